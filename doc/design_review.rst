@@ -1,0 +1,101 @@
+Design review findings
+======================
+
+The architecture was reviewed before any design work, and the plan was changed for each finding. The table below says, for each finding, where the project now answers it. A finding whose part is not built yet names the build step that will bring its test, in the numbering of the architecture's build order.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 7 22 21
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - 1
+     - A single-ended quantizer can't hold the SNDR over corners.
+     - The hand model put the quadratic tuning coefficient between -0.010 and +0.017 over corners and supply, while 54 dB needs about 0.003.
+     - high
+     - The baseline is a pseudo-differential pair whose codes are subtracted, which cancels even-order distortion.
+     - Not built yet. Step 2 brings the tuning bench on two vco_core instances at all corners, step 3 the row sndr_model from the pair's curves.
+   * - 2
+     - A 1024-point SNDR is one draw of the quantization pattern.
+     - Over ring start phases an ideal quantizer scattered by 2.4 dB, and a 1.5 dB agreement on SNDR passed a perfect model only part of the time.
+     - high
+     - The target is the model's 1st percentile over start phases, and model agreement is judged on signal, harmonics and 1 to 25 MHz noise.
+     - Not built yet. Step 6 brings the model agreement check in CI, with a curve scaled by two and a harmonic of the wrong sign as cases that must fail.
+   * - 3
+     - The noise slope can't be fitted on 1024 points.
+     - With the tone at bin 3 the harmonics cover every bin of the fit range, and keeping them scattered the slope by 4 dB per decade.
+     - high
+     - The binding row is noise_shaping (5 to 25 MHz over 1 to 5 MHz), and the 20 dB per decade slope is fitted on long model records.
+     - Not built yet. Step 3 brings the unit cases on white, first-order and second-order sequences and the slope check on the extracted tt curves.
+   * - 4
+     - The corner spread is about twice the planned one, and the locked extremes were the mild corners.
+     - At ff_cold the low rppd corner put fmax at 47 to 48 MHz, over the 45 MHz row.
+     - high
+     - Five locked corners, the tt range sized from the measured spread, R2 returned to VSS as an option, and the crossings run outside CI.
+     - Not built yet. Step 2 brings the tuning bench at the five corners in CI and at the crossings outside it.
+   * - 5
+     - CI does not fit 60 minutes on 2 cores.
+     - Four sndr runs with everything else came to 65 to 78 minutes.
+     - high
+     - The budget is kept in wall-clock minutes on 2 cores and brought down by a leaner slice and simulator settings, never by dropping a corner, row, record or fault.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The whole figure waits for the benches, and stands as the open item ``release1:ci_time``.
+   * - 6
+     - The crossed ring has a stable stopped state, and crossing an odd ring latches it.
+     - For odd N a crossed loop has positive gain and never runs. For even N the pattern with each stage's two outputs equal holds itself.
+     - medium
+     - The generator crosses only even rings and closes odd rings straight, and refuses any other closure. The ring carries a start-up device at stage 0.
+     - Unit tests for N = 7 straight, N = 8 crossed, and both wrong closures. The deck ``benches/ring_start.sp`` starts the ring from the stopped pattern at five corners. Step 2 brings the startup row at every corner.
+   * - 7
+     - The missized_degeneration fault is caught for a large error in one direction only.
+     - R1 30% low gave 1.17% tuning error, while 20% low or twice too large stayed under 0.75%.
+     - medium
+     - The patch mis-sizes R1 in the direction and size that the row sees, and the other direction is run once and recorded.
+     - Not built yet. Step 2 brings the fault entry and the record of the other direction.
+   * - 8
+     - Losing one phase costs about 2 dB, which the sndr row does not see.
+     - Cutting a sampler input removed one phase and cost about 2 dB in the ideal model.
+     - medium
+     - open_phase_flop cuts the wire between the two flip-flops instead, and the input cut is kept as a second fault, listed as a miss while the margin is larger.
+     - Not built yet. Step 6 brings both faults.
+   * - 9
+     - The SNDR figure took the code's mean for noise.
+     - A mean of 4 to 5 counts leaked into bin 1 through the window and gave -4.2 dB on an ideal quantizer.
+     - low
+     - The mean is removed before the window.
+     - Not built yet. Step 3 brings the unit case of an offset added to a bin-3 sine.
+   * - 10
+     - The white-noise SQNR formula is optimistic.
+     - At a 20% smaller span the model gave 55.9 dB mean where the formula gave 59.7 dB.
+     - medium
+     - Every SNDR budget comes from the phase-domain model at the measured span.
+     - Not built yet. Step 3 brings the model at every corner's measured tuning curves (row sndr_model).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 22 22
+
+   * - #
+     - case
+     - what we ran
+     - fix
+     - state
+   * - 1
+     - The ring stays in the stopped pattern when vctl comes up after the supply, because a start-up device that acts only on the supply ramp has already let go.
+     - ``make ring-start`` at the five corners: eight bare stages against the ring with its start-up device, from the stopped pattern with vctl held, and from 0 V with the input arriving late. The bare stages stayed stopped in some of these starts, which shows the case. The figures are in the ring note.
+     - The start-up device is level-sensitive. It compares stage 0's two inputs through the ring itself and acts whenever vctl is up, with no reference to the supply ramp.
+     - Fixed in the ring. The tuning bench's start with the supply settled and the input stepping up from 0 V comes with step 2.
+   * - 2
+     - Three ring periods within 300 ns need at least 10 MHz at the slowest corner and lowest input, which narrows the frequency window and costs SNDR. A slow supply ramp would also let the ring run before the 90% point.
+     - Nothing simulated. The 10 MHz floor follows from the row's definition alone.
+     - The tuning bench must ramp its supply fast (within a few ns) so that the start is judged from the 90% point, and the frequency window and the number of phases must be sized with the 10 MHz floor at ss_cold.
+     - Still open. The swing, N and the budgets are settled by the tuning bench and the phase-domain model in steps 2 and 3.

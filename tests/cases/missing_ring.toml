@@ -1,0 +1,3 @@
+[design]
+name = "vco_adc"
+kit = "ihp-sg13g2"

@@ -1,0 +1,2 @@
+[design]
+kit = "nokit"

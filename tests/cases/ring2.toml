@@ -1,0 +1,3 @@
+[ring]
+stages = 2
+closure = "crossed"

@@ -1,0 +1,3 @@
+[ring]
+stages = 7
+closure = "straight"

@@ -1,0 +1,3 @@
+[ring]
+stages = 8
+closure = "straight"

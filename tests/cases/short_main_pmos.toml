@@ -1,0 +1,3 @@
+[stage.main.pmos]
+w = 3.0
+l = 0.12

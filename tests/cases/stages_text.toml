@@ -1,0 +1,3 @@
+[ring]
+stages = "eight"
+closure = "crossed"

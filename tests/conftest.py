@@ -1,0 +1,28 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DESIGN = ROOT / "designs" / "vco_adc.toml"
+
+
+def merged(*overrides):
+    table = tomllib.loads(DESIGN.read_text())
+    for name in overrides:
+        _merge(table, tomllib.loads((CASES / name).read_text()))
+    return table
+
+
+def _merge(base, extra):
+    for key, value in extra.items():
+        if isinstance(value, dict) and isinstance(base.get(key), dict):
+            _merge(base[key], value)
+        else:
+            base[key] = value
+
+
+@pytest.fixture
+def design_table():
+    return merged()

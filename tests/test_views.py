@@ -1,0 +1,52 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from conftest import DESIGN, merged
+from terraphase import netlist, params, tiler
+
+TEXT_LAYERS = {(8, 25), (10, 25), (30, 25)}
+
+
+def subckt_ports(text, cell):
+    match = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
+    assert match, f"no subcircuit {cell}"
+    return match.group(1).split()
+
+
+def layout_ports(path, cell):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    names = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in TEXT_LAYERS:
+            names += [shape.text_string for shape in top.shapes(index).each() if shape.is_text()]
+    return names
+
+
+@pytest.fixture(scope="module", params=["vco_adc.toml", "ring7_straight.toml"])
+def built(request, tmp_path_factory):
+    table = merged() if request.param == "vco_adc.toml" else merged(request.param)
+    design = params.build(table)
+    folder = tmp_path_factory.mktemp("views")
+    netlist.write(design, folder)
+    tiler.Tiler(design).write(folder)
+    return folder
+
+
+@pytest.mark.parametrize("cell", list(netlist.CELLS))
+def test_netlist_and_layout_agree_on_ports(built, cell):
+    ports = subckt_ports((built / f"{cell}.spice").read_text(), cell)
+    labels = layout_ports(built / f"{cell}.gds", cell)
+    assert sorted(labels) == sorted(ports)
+    assert len(set(labels)) == len(labels)
+
+
+def test_ring_netlist_holds_every_stage_and_one_start_up_device():
+    design = params.load(DESIGN)
+    text = netlist.text(design, "vco_ring")
+    assert len(re.findall(r"^Xstage\d+ ", text, re.M)) == design.stages
+    assert len(re.findall(r"^Xstartup ", text, re.M)) == 1

@@ -1,0 +1,39 @@
+# terraphase
+
+terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the read-out of compute-in-memory columns. The first release is the quantizer: a pseudo-differential pair of rings sampled at 100 MHz for a 1 MHz band, each ring with a two-flop readout per phase. The design is drawn by our own array compiler, the Python package `terraphase`, which writes a hierarchical SPICE netlist and a layout of the same hierarchy from one parameter set.
+
+## What is built
+
+| cell | holds |
+|---|---|
+| vco_stage | two main inverters and two cross-coupled auxiliary inverters, supplied from vctl and vss |
+| vco_ring | eight stages abutted in a row, the crossed closure and the start-up device |
+
+The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
+
+## Set-up
+
+The kit ihp-sg13g2 under `PDK_ROOT` (default /opt/pdk), ngspice, Magic, netgen, KLayout and the interpreter in `PYTHON_EXE` with the klayout module are needed. The sign-off tool `signoff` must be on the path. It is the project's sign-off, and only a last line reading SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+
+The main job builds every netlist and layout from source and runs the whole sign-off:
+
+    make signoff
+
+The tests:
+
+    make test
+
+`.ci/run` runs both, then prints the pending list.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| terraphase/ | parameter reader, netlister and tiler |
+| designs/vco_adc.toml | the parameter set |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| tests/ | pytest, with inputs in tests/cases/ |
+| doc/ | design notes |
+
+`make` writes `build/netlist/*.spice` and `build/gds/*.gds`. Nothing under build/ is committed.
