@@ -23,6 +23,7 @@ NWELL_TAP_ENCLOSURE = 300
 EDGE = 110
 END_STUB = 360
 PSD_ENCLOSURE = 300
+LONG_WIRE = 200
 
 # PCell geometry: gate 340 nm inside Activ, contact rows centred 190 nm from the gate
 GATE_INSET = 340
@@ -95,7 +96,11 @@ class Tiler:
         self.nwell_bottom = self.pmos_bottom - NWELL_MARGIN
         self.vctl_bottom = self.pmos_top + ROW_SPACE
         self.height = self.vctl_bottom + RAIL
-        self.returns = [self.tracks[0] - (k + 1) * TRACK_PITCH for k in range(3)]
+        # Metal3 levels of the long wires: the return into a below the
+        # tracks, the return into b above them, the start-up lead between.
+        self.return_a = RAIL + ROW_SPACE
+        self.return_b = self.pmos_top - ROW_SPACE
+        self.lead_level = self.tracks[0] - TRACK_PITCH
 
     def device(self, dev):
         key = (dev.kind, dev.w, dev.l)
@@ -283,7 +288,6 @@ class Tiler:
         design = self.design
         nets = ring.Nets(design)
         t1, t2, t3 = self.tracks
-        low, middle, high = sorted(self.returns)
         pitch = 600
 
         # left closure, start-up device, stages, right closure
@@ -298,20 +302,20 @@ class Tiler:
         self.rails(cell, end, width)
 
         # return wires
-        # The lower return keeps its turns outside the upper one's, so that
-        # no Metal3 run crosses another.
+        # One return runs below the tracks and one above, so that neither
+        # crosses the other and the two lie far apart.
         track = {"p": t1, "n": t2}
         last = design.stages - 1
         a_net, b_net = nets.inputs(0)
-        routes = [(a_net, t1, low, pitch // 2, end + pitch + pitch // 2),
-                  (b_net, t2, middle, pitch + pitch // 2, end + pitch // 2)]
+        routes = [(a_net, t1, self.return_a, pitch // 2, end + pitch + pitch // 2),
+                  (b_net, t2, self.return_b, pitch + pitch // 2, end + pitch // 2)]
         for net, entry, level, x_left, x_right in routes:
             exit = track[net[0]]
             self.wire(cell, "Metal2", end, exit, x_right, exit)
             self.via2(cell, x_right, exit)
-            self.wire(cell, "Metal3", x_right, exit, x_right, level)
-            self.wire(cell, "Metal3", x_left, level, x_right, level)
-            self.wire(cell, "Metal3", x_left, level, x_left, entry)
+            self.wire(cell, "Metal3", x_right, exit, x_right, level, LONG_WIRE)
+            self.wire(cell, "Metal3", x_left, level, x_right, level, LONG_WIRE)
+            self.wire(cell, "Metal3", x_left, level, x_left, entry, LONG_WIRE)
             self.via2(cell, x_left, entry)
             self.wire(cell, "Metal2", x_left, entry, left, entry)
 
@@ -321,10 +325,10 @@ class Tiler:
         x_tap = first + (k + 1) * self.stage_width
         tap_track = track[lead[0]]
         self.via2(cell, x_tap, tap_track)
-        self.wire(cell, "Metal3", x_tap, tap_track, x_tap, high)
+        self.wire(cell, "Metal3", x_tap, tap_track, x_tap, self.lead_level, LONG_WIRE)
         x_lead = left + self.lead_x
-        self.wire(cell, "Metal3", x_lead, high, x_tap, high)
-        self.wire(cell, "Metal3", x_lead, high, x_lead, t3)
+        self.wire(cell, "Metal3", x_lead, self.lead_level, x_tap, self.lead_level, LONG_WIRE)
+        self.wire(cell, "Metal3", x_lead, self.lead_level, x_lead, t3, LONG_WIRE)
 
         # ports
         for k in range(design.stages):
