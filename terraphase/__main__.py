@@ -21,7 +21,12 @@ def main(argv=None):
     if args.gds:
         from terraphase import tiler
 
-        for path in tiler.Tiler(design).write(args.gds):
+        try:
+            written = tiler.Tiler(design).write(args.gds)
+        except RuntimeError as error:
+            print(f"terraphase: {error}", file=sys.stderr)
+            return 2
+        for path in written:
             print(f"wrote {path}")
     return 0
 

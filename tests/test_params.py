@@ -82,3 +82,19 @@ def test_command_stops_with_the_parameter_name(capsys):
 
     assert main([str(CASES / "garbled.toml")]) == 2
     assert "not a valid parameter file" in capsys.readouterr().err
+
+
+def test_kit_missing_under_pdk_root_is_named(monkeypatch, tmp_path):
+    from terraphase import kit
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="ihp-sg13g2 is not installed"):
+        kit.root()
+
+
+def test_unset_pdk_root_is_named(monkeypatch):
+    from terraphase import kit
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        kit.root()
