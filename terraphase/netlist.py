@@ -7,6 +7,13 @@ def device(name, drain, gate, source, bulk, dev):
     return f"X{name} {drain} {gate} {source} {bulk} {dev.model} w={dev.w:g}u l={dev.l:g}u ng=1 m=1"
 
 
+def inverter(name, gate, output, pair):
+    return [
+        device(f"MN{name}", output, gate, "vss", "vss", pair.nmos),
+        device(f"MP{name}", output, gate, "vctl", "vctl", pair.pmos),
+    ]
+
+
 def subckt(name, ports, lines):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends", ""])
 
@@ -16,15 +23,11 @@ def subckt(name, ports, lines):
 def vco_stage(design):
     lines = [
         "* MAIN INVERTERS",
-        device("MNA", "p", "a", "vss", "vss", design.main.nmos),
-        device("MPA", "p", "a", "vctl", "vctl", design.main.pmos),
-        device("MNB", "n", "b", "vss", "vss", design.main.nmos),
-        device("MPB", "n", "b", "vctl", "vctl", design.main.pmos),
+        *inverter("A", "a", "p", design.main),
+        *inverter("B", "b", "n", design.main),
         "* AUXILIARY LATCH",
-        device("MNXP", "p", "n", "vss", "vss", design.aux.nmos),
-        device("MPXP", "p", "n", "vctl", "vctl", design.aux.pmos),
-        device("MNXN", "n", "p", "vss", "vss", design.aux.nmos),
-        device("MPXN", "n", "p", "vctl", "vctl", design.aux.pmos),
+        *inverter("XP", "n", "p", design.aux),
+        *inverter("XN", "p", "n", design.aux),
     ]
     return subckt("vco_stage", ring.STAGE_PORTS, lines)
 

@@ -10,7 +10,10 @@ from terraphase import kit, ring
 PAD = 300
 CONTACT = 160
 VIA = 190
-GATE_OFFSET = 300
+GATE_CONTACT_OFFSET = 300
+CONTACT_ENCLOSURE = 70
+TAP_IMPLANT_ENCLOSURE = 30
+STRAP = 160
 COLUMN_GAP = 980
 TRACK_PITCH = 520
 RAIL = 600
@@ -40,7 +43,7 @@ class Column:
 
     x: int
     inverter: object
-    gate_track: object
+    gate_track: int
     drain_tracks: tuple
 
     @property
@@ -53,7 +56,7 @@ class Column:
 
     @property
     def gate_contact(self):
-        return self.x - GATE_OFFSET
+        return self.x - GATE_CONTACT_OFFSET
 
     @property
     def drain(self):
@@ -64,10 +67,6 @@ class Column:
         return self.x - CONTACT_CENTRE
 
     @property
-    def left(self):
-        return self.x - GATE_OFFSET - PAD // 2
-
-    @property
     def right(self):
         return self.drain + PAD // 2
 
@@ -75,7 +74,7 @@ class Column:
 class Tiler:
     def __init__(self, design):
         self.design = design
-        self.library = kit.load_pcells()
+        kit.load_pcells()
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = kit.TECHNOLOGY
@@ -109,13 +108,11 @@ class Tiler:
             self.devices[key] = self.layout.create_cell(dev.kind, kit.LIBRARY, parameters)
         return self.devices[key]
 
-    def gate_offset(self, dev):
+    def check_gate_inset(self, dev):
         cell = self.device(dev)
-        gate = cell.bbox_per_layer(self.layers["GatPoly"])
-        activ = cell.bbox_per_layer(self.layers["Activ"])
-        if gate.left - activ.left != GATE_INSET:
-            raise RuntimeError(f"the kit's {dev.kind} PCell puts its gate {gate.left - activ.left} nm into Activ, the tiler expects {GATE_INSET} nm")
-        return GATE_INSET
+        inset = cell.bbox_per_layer(self.layers["GatPoly"]).left - cell.bbox_per_layer(self.layers["Activ"]).left
+        if inset != GATE_INSET:
+            raise RuntimeError(f"the kit's {dev.kind} PCell puts its gate {inset} nm into Activ, the tiler expects {GATE_INSET} nm")
 
     # SHAPES
 
@@ -157,51 +154,49 @@ class Tiler:
         self.box(cell, "Metal1", start, self.vctl_bottom, end, self.height)
         middle = RAIL // 2
         self.box(cell, "Activ", start + EDGE, middle - TAP // 2, end - EDGE, middle + TAP // 2)
-        self.box(cell, "pSD", start, middle - TAP // 2 - 30, end, middle + TAP // 2 + 30)
+        self.box(cell, "pSD", start, middle - TAP // 2 - TAP_IMPLANT_ENCLOSURE, end, middle + TAP // 2 + TAP_IMPLANT_ENCLOSURE)
         self.box(cell, "pSD", start, self.pmos_bottom - PSD_ENCLOSURE, end, self.pmos_top + PSD_ENCLOSURE)
         top = self.vctl_bottom + RAIL // 2
         inset = NWELL_TAP_ENCLOSURE
         self.box(cell, "Activ", start + inset, top - TAP // 2, end - inset, top + TAP // 2)
         self.box(cell, "NWell", start, self.nwell_bottom, end, self.height + NWELL_TAP_ENCLOSURE)
-        for x in range(start + inset + 70 + CONTACT // 2, end - inset - 70 - CONTACT // 2 + 1, TAP_PITCH):
+        margin = inset + CONTACT_ENCLOSURE + CONTACT // 2
+        for x in range(start + margin, end - margin + 1, TAP_PITCH):
             self.square(cell, "Cont", x, middle, CONTACT)
             self.square(cell, "Cont", x, top, CONTACT)
 
     # COLUMNS
 
-    def column(self, cell, col, gate_net_track, drain_track_list):
+    def column(self, cell, col):
         inv = col.inverter
-        nmos, pmos = self.device(inv.nmos), self.device(inv.pmos)
-        activ_left = col.x - self.gate_offset(inv.nmos)
-        wn, wp = nm(inv.nmos.w), nm(inv.pmos.w)
-        nmos_y = self.nmos_bottom
-        pmos_y = self.pmos_top - wp
-        cell.insert(db.CellInstArray(nmos.cell_index(), db.Trans(activ_left, nmos_y)))
-        cell.insert(db.CellInstArray(pmos.cell_index(), db.Trans(activ_left, pmos_y)))
+        for dev in (inv.nmos, inv.pmos):
+            self.check_gate_inset(dev)
+        activ_left = col.x - GATE_INSET
+        wn = nm(inv.nmos.w)
+        pmos_y = self.pmos_top - nm(inv.pmos.w)
+        cell.insert(db.CellInstArray(self.device(inv.nmos).cell_index(), db.Trans(activ_left, self.nmos_bottom)))
+        cell.insert(db.CellInstArray(self.device(inv.pmos).cell_index(), db.Trans(activ_left, pmos_y)))
 
         # gate strip and pad
-        self.box(cell, "GatPoly", col.x, nmos_y + wn, col.gate_right, pmos_y)
-        if gate_net_track is not None:
-            y = self.tracks[gate_net_track]
-            self.box(cell, "GatPoly", col.gate_contact - PAD // 2, y - PAD // 2, col.x, y + PAD // 2)
-            self.square(cell, "Cont", col.gate_contact, y, CONTACT)
-            self.via1(cell, col.gate_contact, y)
-        return nmos_y, wn, pmos_y, wp
+        self.box(cell, "GatPoly", col.x, self.nmos_bottom + wn, col.gate_right, pmos_y)
+        y = self.tracks[col.gate_track]
+        self.box(cell, "GatPoly", col.gate_contact - PAD // 2, y - PAD // 2, col.x, y + PAD // 2)
+        self.square(cell, "Cont", col.gate_contact, y, CONTACT)
+        self.via1(cell, col.gate_contact, y)
 
-    def output(self, cell, col, drain_tracks):
-        nmos_y, wn = self.nmos_bottom, nm(col.inverter.nmos.w)
-        pmos_y = self.pmos_top - nm(col.inverter.pmos.w)
-        self.wire(cell, "Metal1", col.drain, nmos_y + wn // 2, col.drain, pmos_y + 10, width=160)
-        for track in drain_tracks:
-            self.via1(cell, col.drain, self.tracks[track])
-
-    def sources_to_rails(self, cell, col, nmos=True, pmos=True):
+    def output(self, cell, col):
+        # The strap's square end stays on the PMOS drain, clear of the gate pads below the row.
         wn = nm(col.inverter.nmos.w)
         pmos_y = self.pmos_top - nm(col.inverter.pmos.w)
-        if nmos:
-            self.wire(cell, "Metal1", col.source, RAIL // 2, col.source, self.nmos_bottom + wn // 2, width=160)
-        if pmos:
-            self.wire(cell, "Metal1", col.source, pmos_y + 90, col.source, self.height - RAIL // 2, width=160)
+        self.wire(cell, "Metal1", col.drain, self.nmos_bottom + wn // 2, col.drain, pmos_y + STRAP // 2, width=STRAP)
+        for track in col.drain_tracks:
+            self.via1(cell, col.drain, self.tracks[track])
+
+    def sources_to_rails(self, cell, col):
+        wn = nm(col.inverter.nmos.w)
+        pmos_y = self.pmos_top - nm(col.inverter.pmos.w)
+        self.wire(cell, "Metal1", col.source, RAIL // 2, col.source, self.nmos_bottom + wn // 2, width=STRAP)
+        self.wire(cell, "Metal1", col.source, pmos_y + STRAP // 2, col.source, self.height - RAIL // 2, width=STRAP)
 
     # CELLS
 
@@ -210,7 +205,7 @@ class Tiler:
             return self.cells["vco_stage"]
         cell = self.layout.create_cell("vco_stage")
         main, aux = self.design.main, self.design.aux
-        x = END_STUB + GATE_OFFSET
+        x = END_STUB + GATE_CONTACT_OFFSET
         columns = []
         for inverter, gate, drains in ((main, 0, (0,)), (aux, 2, (0,)), (aux, 0, (2,)), (main, 1, (1, 2))):
             col = Column(x, inverter, gate, drains)
@@ -220,8 +215,8 @@ class Tiler:
         width = main_b.drain + END_STUB
 
         for col in columns:
-            self.column(cell, col, col.gate_track, col.drain_tracks)
-            self.output(cell, col, col.drain_tracks)
+            self.column(cell, col)
+            self.output(cell, col)
             self.sources_to_rails(cell, col)
         self.rails(cell, 0, width)
 
@@ -248,20 +243,20 @@ class Tiler:
             return self.cells["vco_startup"]
         cell = self.layout.create_cell("vco_startup")
         inverter = self.design.startup
-        lead = Column(END_STUB + GATE_OFFSET, inverter, 2, ())
+        lead = Column(END_STUB + GATE_CONTACT_OFFSET, inverter, 2, ())
         compare = Column(lead.gate_right + COLUMN_GAP, inverter, 0, (1,))
         width = compare.right + EDGE
 
-        self.column(cell, lead, 2, ())
-        self.column(cell, compare, 0, (1,))
-        self.output(cell, compare, (1,))
+        self.column(cell, lead)
+        self.column(cell, compare)
+        self.output(cell, compare)
         self.sources_to_rails(cell, lead)
 
         # series nodes ns and ps join the lead column's drains to the compare column's sources
         wn = nm(inverter.nmos.w)
         wp = nm(inverter.pmos.w)
         for y in (self.nmos_bottom + wn // 2, self.pmos_top - wp // 2):
-            self.wire(cell, "Metal1", lead.drain, y, compare.source, y, width=160)
+            self.wire(cell, "Metal1", lead.drain, y, compare.source, y, width=STRAP)
 
         t1, t2, t3 = self.tracks
         self.wire(cell, "Metal2", 0, t1, width, t1)
