@@ -91,7 +91,7 @@ Cases of the second review
      - state
    * - 1
      - The ring stays in the stopped pattern when vctl comes up after the supply, because a start-up device that acts only on the supply ramp has already let go.
-     - ``make ring-start`` at the five corners: eight bare stages against the ring with its start-up device, from the stopped pattern with vctl held, and from 0 V with the input arriving late. The bare stages stayed stopped in some of these starts, which shows the case. The figures are in the ring note.
+     - ``make ring-start`` at the five corners: eight bare stages against the ring with its start-up device, from the stopped pattern with vctl held, and from 0 V with the input arriving late. The bare stages stayed stopped in four of 30 starts, all at the ss corner, which shows the case. The ring with its start-up device ran in all 30. The figures are in the ring note.
      - The start-up device is level-sensitive. It compares stage 0's two inputs through the ring itself and acts whenever vctl is up, with no reference to the supply ramp.
      - Fixed in the ring. The tuning bench's start with the supply settled and the input stepping up from 0 V comes with step 2.
    * - 2
