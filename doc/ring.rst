@@ -87,16 +87,16 @@ The start-up device sits between the left closure and stage 0, with a and b runn
      - 54.69 by 8.32
      - 455.0
 
-The areas are the figures of ``signoff run signoff/vco_adc.toml`` in CI.
+The areas are the figures of ``signoff run signoff/vco_adc.toml`` in ``.ci/run`` on a clean clone of commit 1c67b94.
 
-The closure wires load their nets more than the other phases. The extraction of the ring (the same run, ``build/signoff/vco_adc/netlists/vco_ring.spice``) gives a total wiring capacitance of 5.2 fF on p0 to p6 and 7.3 fF on n0 to n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5 lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
+The closure wires load their nets more than the other phases. The extraction of the ring in the same run gives a total wiring capacitance of 5.2 fF on p0 to p6 and 7.3 fF on n0 to n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5 lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
 
 Start-up check
 --------------
 
 The deck ``benches/ring_start.sp`` puts the ring beside eight bare stages closed the same way without the start-up device. Each is fed through 20 kOhm with 1 pF on its vctl. The deck starts both from the stopped pattern with vctl held (late = 0), and from 0 V on every node with the input rising from 0 V between 20 and 60 ns (late = 1), at three input levels. It prints the peak-to-peak differential swing of stage 3 between 0.5 and 1 us. ``make ring-start CORNER=ss TEMP=-40`` runs one process corner and temperature.
 
-We ran it on the schematic netlist at five process and temperature pairs. The ring with its start-up device ran in all 30 starts. The bare stages stayed stopped in four of them, all at the ss corner.
+We ran it with ``make ring-start`` on the schematic netlist at five process and temperature pairs, with the deck and the generator of commit 852b340. The ring with its start-up device ran in all 30 starts. The bare stages stayed stopped in four of them, all at the ss corner.
 
 .. list-table:: Swing of stage 3, peak to peak (V), ring with start-up device and bare stages
    :header-rows: 1
