@@ -89,7 +89,7 @@ The start-up device sits between the left closure and stage 0, with a and b runn
 
 The areas are the figures of ``signoff run signoff/vco_adc.toml`` in ``.ci/run`` on a clean clone of commit 1c67b94.
 
-The closure wires load their nets more than the other phases. The extraction of the ring in the same run gives a total wiring capacitance of 5.2 fF on p0 to p6 and 7.3 fF on n0 to n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5 lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
+The closure wires load their nets more than the other phases. The extraction of the ring in the same run gives a total wiring capacitance of 5.1 to 5.2 fF on p0 to p6 and 7.2 to 7.3 fF on n0 to n4 and n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5, the start-up lead. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5, not kept, lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
 
 Start-up check
 --------------
