@@ -78,16 +78,16 @@ The start-up device sits between the left closure and stage 0, with a and b runn
    :header-rows: 1
 
    * - cell
-     - size (um)
+     - bounding box (um)
      - area from the LVS check (um2)
    * - vco_stage
-     - 6.30 by 8.32
+     - 6.45 by 8.32 (abutment pitch 6.30)
      - 53.7
    * - vco_ring
      - 54.69 by 8.32
      - 455.0
 
-The areas are the figures of ``signoff run signoff/vco_adc.toml`` in ``.ci/run`` on a clean clone of commit 1c67b94.
+The areas are the figures of ``signoff run signoff/vco_adc.toml`` in ``.ci/run`` on a clean clone of commit 1c67b94, and the bounding boxes are those of the layouts that the same run built. The stage's n-well reaches 0.15 um past its left edge, which the neighbour's well absorbs in the ring.
 
 The closure wires load their nets more than the other phases. The extraction of the ring in the same run gives a total wiring capacitance of 5.1 to 5.2 fF on p0 to p6 and 7.2 to 7.3 fF on n0 to n4 and n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5, the start-up lead. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5, not kept, lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
 

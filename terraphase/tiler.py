@@ -105,14 +105,12 @@ class Tiler:
         key = (dev.kind, dev.w, dev.l)
         if key not in self.devices:
             parameters = {"model": dev.model, "w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": "1"}
-            self.devices[key] = self.layout.create_cell(dev.kind, kit.LIBRARY, parameters)
+            cell = self.layout.create_cell(dev.kind, kit.LIBRARY, parameters)
+            inset = cell.bbox_per_layer(self.layers["GatPoly"]).left - cell.bbox_per_layer(self.layers["Activ"]).left
+            if inset != GATE_INSET:
+                raise RuntimeError(f"the kit's {dev.kind} PCell puts its gate {inset} nm into Activ, the tiler expects {GATE_INSET} nm")
+            self.devices[key] = cell
         return self.devices[key]
-
-    def check_gate_inset(self, dev):
-        cell = self.device(dev)
-        inset = cell.bbox_per_layer(self.layers["GatPoly"]).left - cell.bbox_per_layer(self.layers["Activ"]).left
-        if inset != GATE_INSET:
-            raise RuntimeError(f"the kit's {dev.kind} PCell puts its gate {inset} nm into Activ, the tiler expects {GATE_INSET} nm")
 
     # SHAPES
 
@@ -169,8 +167,6 @@ class Tiler:
 
     def column(self, cell, col):
         inv = col.inverter
-        for dev in (inv.nmos, inv.pmos):
-            self.check_gate_inset(dev)
         activ_left = col.x - GATE_INSET
         wn = nm(inv.nmos.w)
         pmos_y = self.pmos_top - nm(inv.pmos.w)
@@ -305,10 +301,10 @@ class Tiler:
         routes = [(a_net, t1, self.return_a, pitch // 2, end + pitch + pitch // 2),
                   (b_net, t2, self.return_b, pitch + pitch // 2, end + pitch // 2)]
         for net, entry, level, x_left, x_right in routes:
-            exit = track[net[0]]
-            self.wire(cell, "Metal2", end, exit, x_right, exit)
-            self.via2(cell, x_right, exit)
-            self.wire(cell, "Metal3", x_right, exit, x_right, level, LONG_WIRE)
+            source = track[net[0]]
+            self.wire(cell, "Metal2", end, source, x_right, source)
+            self.via2(cell, x_right, source)
+            self.wire(cell, "Metal3", x_right, source, x_right, level, LONG_WIRE)
             self.wire(cell, "Metal3", x_left, level, x_right, level, LONG_WIRE)
             self.wire(cell, "Metal3", x_left, level, x_left, entry, LONG_WIRE)
             self.via2(cell, x_left, entry)

@@ -4,9 +4,9 @@ import klayout.db as db
 import pytest
 
 from conftest import DESIGN, merged
-from terraphase import netlist, params, tiler
+from terraphase import kit, netlist, params, tiler
 
-TEXT_LAYERS = {(8, 25), (10, 25), (30, 25)}
+TEXT_LAYERS = {spec for name, spec in kit.LAYERS.items() if name.endswith(".text")}
 
 
 def subckt_ports(text, cell):
@@ -27,10 +27,9 @@ def layout_ports(path, cell):
     return names
 
 
-@pytest.fixture(scope="module", params=["vco_adc.toml", "ring7_straight.toml"])
+@pytest.fixture(scope="module", params=[(), ("ring7_straight.toml",)], ids=["ring8", "ring7"])
 def built(request, tmp_path_factory):
-    table = merged() if request.param == "vco_adc.toml" else merged(request.param)
-    design = params.build(table)
+    design = params.build(merged(*request.param))
     folder = tmp_path_factory.mktemp("views")
     netlist.write(design, folder)
     tiler.Tiler(design).write(folder)
