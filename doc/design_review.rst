@@ -57,13 +57,13 @@ Findings of the first review
      - R1 30% low gave 1.17% tuning error, while 20% low or twice too large stayed under 0.75%.
      - medium
      - The patch mis-sizes R1 in the direction and size that the row sees, and the other direction is run once and recorded.
-     - Not built yet. Step 2 brings the fault entry and the record of the other direction.
+     - Not built yet. The open item ``release1:fault_missized_degeneration`` stands for the fault until step 2 brings its entry and the record of the other direction.
    * - 8
      - Losing one phase costs about 2 dB, which the sndr row does not see.
      - Cutting a sampler input removed one phase and cost about 2 dB in the ideal model.
      - medium
      - open_phase_flop cuts the wire between the two flip-flops instead, and the input cut is kept as a second fault, listed as a miss while the margin is larger.
-     - Not built yet. Step 6 brings both faults.
+     - Not built yet. The open items ``release1:fault_open_phase_flop`` and ``release1:fault_open_phase_input`` stand for the two faults until step 6 brings them.
    * - 9
      - The SNDR figure took the code's mean for noise.
      - A mean of 4 to 5 counts leaked into bin 1 through the window and gave -4.2 dB on an ideal quantizer.
