@@ -4,13 +4,14 @@ TEST_PACKAGES := build/python
 DESIGN ?= designs/vco_adc.toml
 CORNER ?= tt
 TEMP ?= 27
-SOURCES := $(wildcard terraphase/*.py) $(DESIGN)
-CELLS := vco_stage vco_ring
+RES ?= typ
+SOURCES := $(wildcard terraphase/*.py terraphase/*/*.py) $(DESIGN)
+CELLS := vco_stage vco_ring vco_buffer vco_control vco_core
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff ring-start clean
+.PHONY: all netlist gds test signoff ring-start core-check control-pole clean
 
 all: netlist gds
 
@@ -41,6 +42,18 @@ ring-start: build/netlist/vco_ring.spice
 	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/^.temp 27/.temp $(TEMP)/' benches/ring_start.sp > build/benches/ring_start_$(CORNER)_$(TEMP)/ring_start.sp
 	cd build/benches/ring_start_$(CORNER)_$(TEMP) && PDK=ihp-sg13g2 ngspice -b ring_start.sp > ring_start.log 2>&1
 	grep -E '^(late|ring|bare) ' build/benches/ring_start_$(CORNER)_$(TEMP)/ring_start.log
+
+# Any deck under benches/ at one corner: make bench-core_check CORNER=ss TEMP=-40 RES=wcs
+RUN = build/benches/$*_$(CORNER)_$(TEMP)_$(RES)
+bench-%: benches/%.sp $(NETLISTS)
+	mkdir -p $(RUN)
+	cp $(KIT_NGSPICE)/.spiceinit $(NETLISTS) $(RUN)/
+	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' $< > $(RUN)/$*.sp
+	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	grep -E '^[a-z_()]+ = ' $(RUN)/$*.log | tee $(RUN)/$*.figures
+
+core-check: bench-core_check
+control-pole: bench-control_pole
 
 clean:
 	rm -rf build

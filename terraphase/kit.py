@@ -7,8 +7,15 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-MIN_W = {"nmos": 0.15, "pmos": 0.15}
-MIN_L = {"nmos": 0.13, "pmos": 0.13}
+MIN_W = {"nmos": 0.15, "pmos": 0.15, "rppd": 0.5}
+MIN_L = {"nmos": 0.13, "pmos": 0.13, "rppd": 0.5}
+
+# rppd sheet and end resistance at typ, for the parameter set's hand figures
+RPPD_SHEET = 260.0
+RPPD_END = 35e-6
+
+# NW.f: NWell space to a substrate tie
+NWELL_TO_PTAP = 0.24
 
 # The PCells leave a finger off the 10 nm grid without contacts.
 GRID_NM = 10
@@ -31,7 +38,12 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "NWell": (31, 0),
+    "EXTBlock": (111, 0),
 }
 
 

@@ -7,6 +7,10 @@ def device(name, drain, gate, source, bulk, dev):
     return f"X{name} {drain} {gate} {source} {bulk} {dev.model} w={dev.w:g}u l={dev.l:g}u ng=1 m=1"
 
 
+def resistor(name, a, b, segment):
+    return f"X{name} {a} {b} vss rppd w={segment.w:g}u l={segment.l:g}u b=0 m=1"
+
+
 def inverter(name, gate, output, pair):
     return [
         device(f"MN{name}", output, gate, "vss", "vss", pair.nmos),
@@ -53,11 +57,63 @@ def vco_ring(design):
     return subckt("vco_ring", nets.ports(), lines)
 
 
+def vco_buffer(design):
+    lines = [
+        *inverter("P", "phase_n", "p", design.buffer),
+        *inverter("N", "phase_p", "n", design.buffer),
+    ]
+    return subckt("vco_buffer", BUFFER_PORTS, lines)
+
+
+def control_ports(design):
+    return ["vin", "vctl", "vdd", "vss"] if design.control.r2_return == "vdd" else ["vin", "vctl", "vss"]
+
+
+def vco_control(design):
+    control = design.control
+    lines = []
+    for name, start, count in (("R1", "vin", control.r1_segments), ("R2", control.r2_return, control.r2_segments)):
+        nodes = [start] + [f"{name.lower()}_{k}" for k in range(1, count)] + ["vctl"]
+        lines.append(f"* {name}")
+        lines += [resistor(f"{name}_{k}", nodes[k], nodes[k + 1], control.segment) for k in range(count)]
+    lines += [
+        "* DUMMY SEGMENTS",
+        resistor("RD0", "vss", "vss", control.segment),
+        resistor("RD1", "vss", "vss", control.segment),
+        "* DECOUPLING",
+        device("MC", "vss", "vctl", "vss", "vss", control.decap),
+    ]
+    return subckt("vco_control", control_ports(design), lines)
+
+
+def core_ports(design):
+    count = range(design.stages)
+    return ["vin"] + [f"p{k}" for k in count] + [f"n{k}" for k in count] + ["vdd", "vss"]
+
+
+def vco_core(design):
+    count = range(design.stages)
+    ring_nets = [f"ring_p{k}" for k in count] + [f"ring_n{k}" for k in count]
+    control = " ".join(control_ports(design))
+    lines = [
+        f"Xcontrol {control} vco_control",
+        f"Xring {' '.join(ring_nets)} vctl vss vco_ring",
+        "* PHASE BUFFERS",
+    ]
+    lines += [f"Xbuffer{k} ring_p{k} ring_n{k} p{k} n{k} vctl vss vco_buffer" for k in count]
+    return subckt("vco_core", core_ports(design), lines)
+
+
 # FILES
+
+BUFFER_PORTS = ["phase_p", "phase_n", "p", "n", "vctl", "vss"]
 
 CELLS = {
     "vco_stage": [vco_stage],
     "vco_ring": [vco_stage, vco_startup, vco_ring],
+    "vco_buffer": [vco_buffer],
+    "vco_control": [vco_control],
+    "vco_core": [vco_stage, vco_startup, vco_ring, vco_buffer, vco_control, vco_core],
 }
 
 

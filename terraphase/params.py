@@ -6,6 +6,9 @@ from pathlib import Path
 from terraphase import kit
 
 
+SUPPLY = 1.2
+
+
 class ParameterError(ValueError):
     def __init__(self, name, message):
         super().__init__(f"{name}: {message}")
@@ -30,6 +33,48 @@ class Inverter:
 
 
 @dataclass(frozen=True)
+class Segment:
+    w: float
+    l: float
+
+    @property
+    def ohms(self):
+        # typ sheet and both end contacts
+        return kit.RPPD_SHEET * self.l / self.w + 2 * kit.RPPD_END / (self.w * 1e-6)
+
+
+@dataclass(frozen=True)
+class Control:
+    segment: Segment
+    r1_segments: int
+    r2_segments: int
+    r2_return: str
+    decap: Device
+
+    @property
+    def r1_ohms(self):
+        return self.r1_segments * self.segment.ohms
+
+    @property
+    def r2_ohms(self):
+        return self.r2_segments * self.segment.ohms
+
+
+@dataclass(frozen=True)
+class Input:
+    common_mode: float
+    swing: float
+
+    @property
+    def lowest(self):
+        return self.common_mode - self.swing
+
+    @property
+    def highest(self):
+        return self.common_mode + self.swing
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -38,6 +83,10 @@ class Design:
     main: Inverter
     aux: Inverter
     startup: Inverter
+    buffer: Inverter
+    control: Control
+    input: Input
+    guard_clearance: float
 
 
 # READING
@@ -82,6 +131,10 @@ def build(table):
         main=_inverter(table, "stage.main"),
         aux=_inverter(table, "stage.aux"),
         startup=_inverter(table, "startup"),
+        buffer=_inverter(table, "buffer"),
+        control=_control(table),
+        input=_input(table),
+        guard_clearance=_clearance(table, "guard.clearance"),
     )
 
 
@@ -116,6 +169,22 @@ def _integer(table, dotted):
     return value
 
 
+def _segments(table, dotted):
+    value = _lookup(table, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != int(value) or value < 1:
+        raise ParameterError(dotted, f"{value!r} is no whole number of unit segments")
+    return int(value)
+
+
+def _volts(table, dotted, low, high):
+    value = _lookup(table, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(dotted, f"expected a voltage, found {value!r}")
+    if not low <= value <= high:
+        raise ParameterError(dotted, f"{value} V is outside {low} to {high} V")
+    return float(value)
+
+
 def _length(table, dotted):
     value = _lookup(table, dotted)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -134,6 +203,42 @@ def _device(table, dotted, kind):
     if l < kit.MIN_L[kind]:
         raise ParameterError(f"{dotted}.l", f"{l} um is under the kit's minimum length {kit.MIN_L[kind]} um")
     return Device(kind, w, l)
+
+
+def _clearance(table, dotted):
+    value = _length(table, dotted)
+    if value < 0:
+        raise ParameterError(dotted, f"{value} um puts the guard ring inside what it should enclose")
+    if value < kit.NWELL_TO_PTAP:
+        raise ParameterError(dotted, f"{value} um leaves the guard ring's substrate tie closer to the enclosed NWell than the kit's {kit.NWELL_TO_PTAP} um")
+    return value
+
+
+def _control(table):
+    w = _length(table, "control.segment.w")
+    l = _length(table, "control.segment.l")
+    if w < kit.MIN_W["rppd"]:
+        raise ParameterError("control.segment.w", f"{w} um is under the kit's minimum rppd width {kit.MIN_W['rppd']} um")
+    if l < kit.MIN_L["rppd"]:
+        raise ParameterError("control.segment.l", f"{l} um is under the kit's minimum rppd length {kit.MIN_L['rppd']} um")
+    r2_return = _text(table, "control.r2_return")
+    if r2_return not in ("vdd", "vss"):
+        raise ParameterError("control.r2_return", f"'{r2_return}' is neither vdd nor vss")
+    return Control(
+        segment=Segment(w, l),
+        r1_segments=_segments(table, "control.r1.segments"),
+        r2_segments=_segments(table, "control.r2.segments"),
+        r2_return=r2_return,
+        decap=_device(table, "control.decap", "nmos"),
+    )
+
+
+def _input(table):
+    common_mode = _volts(table, "input.common_mode", 0.0, SUPPLY)
+    swing = _volts(table, "input.swing", 0.0, SUPPLY)
+    if swing == 0 or common_mode - swing < 0 or common_mode + swing > SUPPLY:
+        raise ParameterError("input.swing", f"{swing} V around {common_mode} V leaves the 0 to {SUPPLY} V supply or spans nothing")
+    return Input(common_mode, swing)
 
 
 def _inverter(table, dotted):

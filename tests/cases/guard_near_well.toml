@@ -1,0 +1,2 @@
+[guard]
+clearance = 0.2

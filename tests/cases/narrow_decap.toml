@@ -1,0 +1,2 @@
+[control.decap]
+w = 0.1

@@ -1,0 +1,2 @@
+[control.segment]
+w = 0.4

@@ -1,0 +1,2 @@
+[control.r1]
+segments = 7.5

@@ -1,0 +1,2 @@
+[control.r2]
+segments = 0

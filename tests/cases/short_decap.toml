@@ -1,0 +1,2 @@
+[control.decap]
+l = 0.12

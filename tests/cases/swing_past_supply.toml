@@ -1,0 +1,3 @@
+[input]
+common_mode = 0.6
+swing = 0.7
