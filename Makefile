@@ -44,10 +44,14 @@ ring-start: build/netlist/vco_ring.spice
 	grep -E '^(late|ring|bare) ' build/benches/ring_start_$(CORNER)_$(TEMP)/ring_start.log
 
 # Any deck under benches/ at one corner: make bench-core_check CORNER=ss TEMP=-40 RES=wcs
-RUN = build/benches/$*_$(CORNER)_$(TEMP)_$(RES)
+# VIEW=extracted takes the netlists of the last signoff run in place of the schematic ones.
+VIEW ?= schematic
+VIEW_NETLISTS = $(if $(filter extracted,$(VIEW)),$(wildcard build/signoff/vco_adc/netlists/*.spice),$(NETLISTS))
+RUN = build/benches/$*_$(VIEW)_$(CORNER)_$(TEMP)_$(RES)
 bench-%: benches/%.sp $(NETLISTS)
 	mkdir -p $(RUN)
-	cp $(KIT_NGSPICE)/.spiceinit $(NETLISTS) $(RUN)/
+	test -n "$(VIEW_NETLISTS)"
+	cp $(KIT_NGSPICE)/.spiceinit $(VIEW_NETLISTS) $(RUN)/
 	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' $< > $(RUN)/$*.sp
 	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_()]+ = ' $(RUN)/$*.log | tee $(RUN)/$*.figures

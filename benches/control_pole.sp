@@ -13,6 +13,10 @@ Vdd vdd 0 {vdd}
 Vin vin 0 dc {vin} ac 1
 Xcontrol vin vctl vdd 0 vco_control
 
+* ONE UNIT SEGMENT
+Vsegment segment 0 0.1
+Xsegment segment 0 0 rppd w=0.5u l=12u b=0 m=1
+
 .control
 set num_threads=1
 foreach level 1.2 0.6
@@ -20,7 +24,8 @@ foreach level 1.2 0.6
   reset
   op
   echo "vin = $level"
-  print v(vctl)
+  let segment_ohm = 0.1 / -i(Vsegment)
+  print v(vctl) segment_ohm
   ac dec 100 100k 10g
   let gain = db(v(vctl))
   meas ac flat find gain at=100k
