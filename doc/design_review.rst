@@ -39,7 +39,7 @@ Findings of the first review
      - At ff_cold the low rppd corner put fmax at 47 to 48 MHz, over the 45 MHz row.
      - high
      - Five locked corners, the tt range sized from the measured spread, R2 returned to VSS as an option, and the crossings run outside CI.
-     - Not built yet. Step 2 brings the tuning bench at the five corners in CI and at the crossings outside it.
+     - The parameter set builds R2 returned to either rail, and both cores pass drc, lvs and pex (core note). Step 2 brings the tuning bench at the five corners in CI and at the crossings outside it.
    * - 5
      - CI does not fit 60 minutes on 2 cores.
      - Four sndr runs with everything else came to 65 to 78 minutes.

@@ -72,7 +72,7 @@ Layout
 
 Each stage has a vss rail with a substrate tap row at the bottom, an NMOS row, a band of three Metal2 tracks, a PMOS row and a vctl rail with a well tap row at the top. The device columns are, from left to right, the main inverter on a, the auxiliary inverter into p, the auxiliary inverter into n and the main inverter on b. The tracks carry a into the left edge and p out of the right edge on one track, b and n likewise on a second, and the stage's own n on the third. Abutted stages therefore join without any wiring in the ring cell.
 
-The start-up device sits between the left closure and stage 0, with a and b running through it. The two return wires of the closure run on Metal3, the one into a below the tracks and the one into b above them, so that neither crosses the other. The lead of the start-up device runs on Metal3 between them.
+The start-up device sits between the left closure and stage 0, with a and b running through it. The two return wires of the closure run on Metal3, the one into a below the tracks and the one into b above them, so that neither crosses the other. Their vertical legs stand 0.65 um apart, which keeps them clear of the last stage's phase tap in the core. The lead of the start-up device runs on Metal3 between the returns and takes n5 where the core's riser for that phase leaves the track.
 
 .. list-table:: Layout figures
    :header-rows: 1
@@ -84,12 +84,12 @@ The start-up device sits between the left closure and stage 0, with a and b runn
      - 6.45 by 8.32 (abutment pitch 6.30)
      - 53.7
    * - vco_ring
-     - 54.69 by 8.32
-     - 455.0
+     - 54.89 by 8.32
+     - 456.7
 
-The areas are the figures of ``signoff run signoff/vco_adc.toml`` in ``.ci/run`` on a clean clone of commit 1c67b94, and the bounding boxes are those of the layouts that the same run built. The stage's n-well reaches 0.15 um past its left edge, which the neighbour's well absorbs in the ring.
+The areas are the figures of ``signoff run signoff/vco_adc.toml`` on the layouts of commit 238182a, and the bounding boxes are those of the same layouts. The ring grew by 0.2 um from the 455.0 um2 of commit 1c67b94 when the closure legs moved apart. The stage's n-well reaches 0.15 um past its left edge, which the neighbour's well absorbs in the ring.
 
-The closure wires load their nets more than the other phases. The extraction of the ring in the same run gives a total wiring capacitance of 5.1 to 5.2 fF on p0 to p6 and 7.2 to 7.3 fF on n0 to n4 and n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5, the start-up lead. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5, not kept, lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
+The closure wires load their nets more than the other phases. The extraction of the ring in the run of commit 238182a gives, as at commit 1c67b94, a total wiring capacitance of 5.1 to 5.2 fF on p0 to p6 and 7.2 to 7.3 fF on n0 to n4 and n6 (n carries the third track), against 13.2 fF on p7, 12.1 fF on n7 and 12.1 fF on n5, the start-up lead. Stage 7 is therefore slower than the others. A fixed spacing error between phases enters the code as the first difference of a bounded error, like the quantization error itself, so it is shaped too. We have not measured its cost. A trial layout with the long wires on Metal5, not kept, lowered p7 only to 12.6 fF, since most of the excess is coupling between the long wires and to the rails, so we kept Metal3.
 
 Start-up check
 --------------

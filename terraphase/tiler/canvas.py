@@ -84,7 +84,6 @@ class Canvas:
         self.layout.technology_name = kit.TECHNOLOGY
         self.layers = {name: self.layout.layer(*spec) for name, spec in kit.LAYERS.items()}
         self.devices = {}
-        self.cells = {}
         self._rows()
 
     # DEVICE ROWS

@@ -8,6 +8,9 @@ terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the 
 |---|---|
 | vco_stage | two main inverters and two cross-coupled auxiliary inverters, supplied from vctl and vss |
 | vco_ring | eight stages abutted in a row, the crossed closure and the start-up device |
+| vco_buffer | the two phase buffers of one stage, in the vctl domain |
+| vco_control | R1 and R2 as chains of rppd unit segments, and the NMOS decoupling capacitor on vctl |
+| vco_core | one half's VCO: control network, ring and phase buffers inside a ptap guard ring |
 
 The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
 
@@ -31,7 +34,7 @@ The tests:
 |---|---|
 | terraphase/ | parameter reader, netlister and tiler |
 | designs/vco_adc.toml | the parameter set |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, run by hand with `make bench-DECK CORNER= TEMP= RES= VIEW=` |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ |
 | doc/ | design notes |
