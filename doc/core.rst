@@ -184,5 +184,5 @@ The extracted core runs 22 to 25% slower than the schematic one. Part of that is
 Cost
 ~~~~
 
-One run of the deck simulates 3.6 us. Run again alone on one core with ``taskset -c 0``, it took 208 s on the schematic netlist and 236 s on the extracted one, about 58 and 66 s per simulated microsecond for one core. That is more than the architecture's estimate of about 44 s per us for a whole half, because the ring's slow edges near threshold keep the time step short. The tuning bench, with two cores and eleven input steps, will have to be budgeted from this figure.
+One run of the deck simulates 3.6 us. Run again alone on one core with ``taskset -c 0``, it took 208 s on the schematic netlist and 236 s on the extracted one, about 58 and 66 s per simulated microsecond for one core. That is more than the 44 s per us that the architecture measured for a whole quantizer of 344 transistors. We have not yet found where the time goes. The tuning bench, with two cores and eleven input steps, will have to be budgeted from this figure.
 The check is not a specification row. The tuning bench takes the figures over in step 2 of the build order, on two extracted cores at all five corners and under mismatch.
