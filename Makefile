@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff ring-start core-check control-pole clean
+.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing clean
 
 all: netlist gds
 
@@ -55,6 +55,50 @@ bench-%: benches/%.sp $(NETLISTS)
 	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' $< > $(RUN)/$*.sp
 	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_()]+ = ' $(RUN)/$*.log | tee $(RUN)/$*.figures
+
+# A signoff deck at a corner that the specification does not lock, on the
+# extracted netlists of the last signoff run:
+# make corner-tuning PROCESS=ff TEMP=125 RES=bcs VDD=1.08
+PROCESS ?= tt
+VDD ?= 1.2
+MODELS := $(KIT_NGSPICE)/models
+POSTS := tuning
+CORNER_RUN = build/benches/$*_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
+corner-%: benches/%.sp
+	test -n "$(wildcard build/signoff/vco_adc/netlists/*.spice)"
+	mkdir -p $(CORNER_RUN)
+	{ echo "set num_threads=1"; cat $(KIT_NGSPICE)/.spiceinit; } > $(CORNER_RUN)/.spiceinit
+	cat build/signoff/vco_adc/netlists/*.spice > $(CORNER_RUN)/cells.spice
+	{ echo '* $* at $(PROCESS), $(VDD) V, $(TEMP) C, $(RES) resistors'; \
+	  echo '.lib $(MODELS)/cornerMOSlv.lib mos_$(PROCESS)'; \
+	  echo '.lib $(MODELS)/cornerRES.lib res_$(RES)'; \
+	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; echo '.include cells.spice'; \
+	  tail -n +2 $<; } > $(CORNER_RUN)/run.sp
+	cd $(CORNER_RUN) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(if $(filter $*,$(POSTS)),python3 -m terraphase.$* $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
+
+# RING CHARACTERISTIC AND SIZING
+# The tuning deck with a wide input, so that the ring and its buffers run from
+# about 3 to 27 uA, at each process and temperature, on the extracted core.
+# terraphase.sizing then predicts every network and input range from them.
+PAIRS := tt:27 ss:-40 ss:125 ff:-40 ff:125
+WIDE := -e 's/^.param vlow=.*/.param vlow=-0.15 vhigh=1.05/' -e 's/flo=[^ ]* fhi=[^ ]* cycles=[^ ]*/flo=4e6 fhi=30e6 cycles=4/'
+characteristic: benches/tuning.sp
+	test -n "$(wildcard build/signoff/vco_adc/netlists/*.spice)"
+	for pair in $(PAIRS); do \
+	  process=$${pair%%:*}; temp=$${pair##*:}; run=build/benches/characteristic_$${process}_$${temp}; \
+	  mkdir -p $$run; \
+	  { echo "set num_threads=1"; cat $(KIT_NGSPICE)/.spiceinit; } > $$run/.spiceinit; \
+	  cat build/signoff/vco_adc/netlists/*.spice > $$run/cells.spice; \
+	  { echo "* ring characteristic at $$process, $$temp C"; \
+	    echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$process"; echo ".lib $(MODELS)/cornerRES.lib res_typ"; \
+	    echo ".temp $$temp"; echo ".param vdd=1.2"; echo ".include cells.spice"; \
+	    tail -n +2 $< | sed $(WIDE); } > $$run/run.sp; \
+	  ( cd $$run && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 ) & \
+	done; wait
+
+sizing:
+	python3 -m terraphase.sizing build/benches --design $(DESIGN)
 
 core-check: bench-core_check
 control-pole: bench-control_pole

@@ -28,6 +28,8 @@ The input drives vctl through R1, and R2 from vdd adds a bias current into vctl.
 
 and its frequency follows that current far more closely than it follows vctl. R2 can return to vss instead (``control.r2_return``), which removes the supply term. Both returns build. A build of commit 238182a with ``r2_return = "vss"`` passed drc, lvs and pex in ``signoff run signoff/vco_adc.toml --only drc,lvs,pex``, with a core of 1572.6 um2. The tuning bench decides between the two at all corners.
 
+The tuning study has since set R1 to 6 segments, R2 to 7 and the input to 0.375 to 0.575 V (tuning note). The figures in this note are for the first sizing below, at the commits that they name.
+
 Both resistors are chains of one rppd unit segment, so their ratio holds over the resistor corners. The segments stand side by side in one row, R1 from the left and R2 from the right, so that both chains end on vctl in the middle of the row. A dummy segment tied to vss closes each end of the row.
 
 .. list-table:: Control network in the parameter set

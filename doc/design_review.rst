@@ -21,7 +21,7 @@ Findings of the first review
      - The hand model put the quadratic tuning coefficient between -0.010 and +0.017 over corners and supply, while 54 dB needs about 0.003.
      - high
      - The baseline is a pseudo-differential pair whose codes are subtracted, which cancels even-order distortion.
-     - Not built yet. Step 2 brings the tuning bench on two vco_core instances at all corners, step 3 the row sndr_model from the pair's curves.
+     - The tuning bench runs two extracted vco_core instances at the five corners and five mismatch samples in ``signoff run`` and writes both curves for the model (tuning note). Step 3 brings the row sndr_model from the pair's curves.
    * - 2
      - A 1024-point SNDR is one draw of the quantization pattern.
      - Over ring start phases an ideal quantizer scattered by 2.4 dB, and a 1.5 dB agreement on SNDR passed a perfect model only part of the time.
@@ -39,7 +39,7 @@ Findings of the first review
      - At ff_cold the low rppd corner put fmax at 47 to 48 MHz, over the 45 MHz row.
      - high
      - Five locked corners, the tt range sized from the measured spread, R2 returned to VSS as an option, and the crossings run outside CI.
-     - The parameter set builds R2 returned to either rail, and both cores pass drc, lvs and pex (core note). Step 2 brings the tuning bench at the five corners in CI and at the crossings outside it.
+     - The tuning bench runs at the five locked corners in CI and at six crossings outside it. fmin runs from 14.9 MHz (ss_cold) and fmax to 41.6 MHz (ff_hot). The sizing study chose R2 to vdd and the input range from the measured rings (tuning note).
    * - 5
      - CI does not fit 60 minutes on 2 cores.
      - Four sndr runs with everything else came to 65 to 78 minutes.
@@ -57,7 +57,7 @@ Findings of the first review
      - R1 30% low gave 1.17% tuning error, while 20% low or twice too large stayed under 0.75%.
      - medium
      - The patch mis-sizes R1 in the direction and size that the row sees, and the other direction is run once and recorded.
-     - Not built yet. The open item ``release1:fault_missized_degeneration`` stands for the fault until step 2 brings its entry and the record of the other direction.
+     - Not caught. The patch draws R1 with two segments instead of six, which gave 0.710% at ff_hot against the 0.75% row, and one segment and twelve segments stayed under the row too (tuning note). The open item ``vco_adc:faults:missized_degeneration`` stands for it.
    * - 8
      - Losing one phase costs about 2 dB, which the sndr row does not see.
      - Cutting a sampler input removed one phase and cost about 2 dB in the ideal model.
@@ -93,9 +93,9 @@ Cases of the second review
      - The ring stays in the stopped pattern when vctl comes up after the supply, because a start-up device that acts only on the supply ramp has already let go.
      - ``make ring-start`` at the five corners: eight bare stages against the ring with its start-up device, from the stopped pattern with vctl held, and from 0 V with the input arriving late. The bare stages stayed stopped in four of 30 starts, all at the ss corner, which shows the case. The ring with its start-up device ran in all 30. The figures are in the ring note.
      - The start-up device is level-sensitive. It compares stage 0's two inputs through the ring itself and acts whenever vctl is up, with no reference to the supply ramp.
-     - Fixed in the ring. The tuning bench's start with the supply settled and the input stepping up from 0 V comes with step 2.
+     - Fixed in the ring. The tuning bench starts the extracted core from 0 V with the input and the supply together, and from the stopped pattern with both up. A start with the input arriving after the supply runs only in ``make ring-start``, on the schematic ring.
    * - 2
      - Three ring periods within 300 ns need at least 10 MHz at the slowest corner and lowest input, which narrows the frequency window and costs SNDR. A slow supply ramp would also let the ring run before the 90% point.
      - Nothing simulated. The 10 MHz floor follows from the row's definition alone.
      - The tuning bench must ramp its supply fast (within a few ns) so that the start is judged from the 90% point, and the frequency window and the number of phases must be sized with the 10 MHz floor at ss_cold.
-     - Still open. The swing, N and the budgets are settled by the tuning bench and the phase-domain model in steps 2 and 3.
+     - The tuning bench ramps the supply in 1 ns and measures from its 90% point, and the sizing study kept fmin at 14 MHz or more at every corner. The start at ss_cold takes 225 ns. The cost in span is large (tuning note), and N is still for the phase-domain model in step 3.

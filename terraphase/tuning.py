@@ -1,0 +1,244 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+INSTANCES = ("a", "b")
+STEPS = 11
+MIN_PERIODS = 3
+SETTLE = 20e-9
+SUPPLY_POINT = 0.9
+FULL_SWING = 0.5
+LEVEL_TOLERANCE = 1e-6
+
+
+class TuningError(ValueError):
+    pass
+
+
+@dataclass
+class Curve:
+    inputs: np.ndarray
+    frequencies: np.ndarray
+
+    @property
+    def fmin(self):
+        return self.frequencies[0]
+
+    @property
+    def fmax(self):
+        return self.frequencies[-1]
+
+    @property
+    def fmid(self):
+        return self.frequencies[len(self.frequencies) // 2]
+
+    def error_pct(self):
+        return line_error(self.inputs, self.frequencies)
+
+
+# READING
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TuningError(f"{path}: cannot read ({error.strerror})") from error
+    if not lines:
+        raise TuningError(f"{path}: empty")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise TuningError(f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise TuningError(f"{path}:{number}: {error}") from error
+    if len(rows) < 2:
+        raise TuningError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise TuningError(f"{path}: time does not rise")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(table, name, path):
+    if name not in table:
+        raise TuningError(f"{path}: no column {name}")
+    return table[name]
+
+
+# WAVEFORMS
+
+def rising_crossings(time, signal):
+    below = signal[:-1] < 0
+    above = signal[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def plateaus(time, level):
+    """Stretches where the input holds one value, as (start, end, value)."""
+    steady = np.abs(np.diff(level)) <= LEVEL_TOLERANCE
+    found = []
+    start = None
+    for k, still in enumerate(steady):
+        if still and start is None:
+            start = k
+        if not still and start is not None:
+            found.append((time[start], time[k], level[start]))
+            start = None
+    if start is not None:
+        found.append((time[start], time[-1], level[start]))
+    return [stretch for stretch in found if stretch[1] - stretch[0] > 2 * SETTLE]
+
+
+def edges(time, phase):
+    """Rising and falling zero crossings, each a clock of whole periods."""
+    return [rising_crossings(time, phase), rising_crossings(time, -phase)]
+
+
+def frequency(clocks, start, end):
+    """Mean frequency over the most whole periods that one edge gives between start and end."""
+    best = None
+    for crossings in clocks:
+        inside = crossings[(crossings >= start) & (crossings <= end)]
+        if len(inside) >= 2 and (best is None or len(inside) > len(best)):
+            best = inside
+    periods = 0 if best is None else len(best) - 1
+    if periods < MIN_PERIODS:
+        raise TuningError(
+            f"{periods} whole periods between {start * 1e9:.1f} and {end * 1e9:.1f} ns, the mean needs {MIN_PERIODS}"
+        )
+    return periods / (best[-1] - best[0])
+
+
+def supply_time(time, supply):
+    target = SUPPLY_POINT * supply[-1]
+    reached = np.nonzero(supply >= target)[0]
+    if len(reached) == 0:
+        raise TuningError("the supply never reaches 90% of its final value")
+    k = reached[0]
+    if k == 0:
+        return time[0]
+    return time[k - 1] + (target - supply[k - 1]) / (supply[k] - supply[k - 1]) * (time[k] - time[k - 1])
+
+
+def start_time(time, supply, phase, settled_swing):
+    """From the supply at 90% to the end of the third full ring period."""
+    origin = supply_time(time, supply)
+    crossings = rising_crossings(time, phase)
+    crossings = crossings[crossings >= origin]
+    full = []
+    for begin, end in zip(crossings[:-1], crossings[1:]):
+        inside = (time >= begin) & (time <= end)
+        swing = np.ptp(phase[inside]) if np.any(inside) else 0.0
+        full.append(swing >= FULL_SWING * settled_swing)
+    for k in range(len(full) - MIN_PERIODS + 1):
+        if all(full[k:k + MIN_PERIODS]):
+            return crossings[k + MIN_PERIODS] - origin
+    raise TuningError(f"the ring made no {MIN_PERIODS} full periods after the supply reached 90%")
+
+
+# FIGURES
+
+def line_error(inputs, frequencies):
+    """Largest distance from the least-squares line, in percent of fmax - fmin."""
+    inputs = np.asarray(inputs, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    span = frequencies[-1] - frequencies[0]
+    if not span > 0:
+        raise TuningError(f"the curve does not rise from the lowest to the highest input ({frequencies[0]:.4g} to {frequencies[-1]:.4g})")
+    slope, offset = np.polyfit(inputs, frequencies, 1)
+    return 100 * np.max(np.abs(frequencies - (slope * inputs + offset))) / span
+
+
+def curve(time, level, phase, after):
+    """The tuning curve, one point per input plateau, skipping the start-up."""
+    stretches = plateaus(time, level)
+    if len(stretches) != STEPS:
+        raise TuningError(f"{len(stretches)} input plateaus, the curve needs {STEPS}")
+    clocks = edges(time, phase)
+    points = []
+    for start, end, value in stretches:
+        begin = max(start + SETTLE, after)
+        points.append((value, frequency(clocks, begin, end)))
+    inputs, frequencies = (np.array(values) for values in zip(*points))
+    if np.any(np.diff(inputs) <= 0):
+        raise TuningError("the input plateaus do not rise")
+    return Curve(inputs, frequencies)
+
+
+def settled_swing(time, phase, start, end):
+    inside = (time >= start) & (time <= end)
+    return np.ptp(phase[inside])
+
+
+def analyse(folder):
+    folder = Path(folder)
+    staircase = folder / "tuning.data"
+    stopped = folder / "stopped.data"
+    table = read_table(staircase)
+    restart = read_table(stopped)
+    time = column(table, "time", staircase)
+    level = column(table, "vin", staircase)
+    supply = column(table, "vdd", staircase)
+    figures = []
+    curves = {}
+    for name in INSTANCES:
+        phase = column(table, f"phase_{name}", staircase)
+        first = plateaus(time, level)
+        if not first:
+            raise TuningError(f"{staircase}: no input plateau")
+        swing = settled_swing(time, phase, first[0][1] - 3 * SETTLE, first[0][1])
+        from_zero = start_time(time, supply, phase, swing)
+        from_stopped = start_time(
+            column(restart, "time", stopped), column(restart, "vdd", stopped), column(restart, f"phase_{name}", stopped), swing
+        )
+        start = max(from_zero, from_stopped)
+        result = curve(time, level, phase, supply_time(time, supply) + from_zero + SETTLE)
+        curves[name] = result
+        figures += [
+            ("fmin_mhz", result.fmin / 1e6),
+            ("fmax_mhz", result.fmax / 1e6),
+            ("fmid_mhz", result.fmid / 1e6),
+            ("error_pct", result.error_pct()),
+            ("start_ns", start * 1e9),
+        ]
+    return figures, curves
+
+
+def write_curves(path, curves):
+    names = list(curves)
+    inputs = curves[names[0]].inputs
+    lines = ["vin " + " ".join(f"f_{name}_mhz" for name in names)]
+    for k, value in enumerate(inputs):
+        lines.append(f"{value:.6g} " + " ".join(f"{curves[name].frequencies[k] / 1e6:.6f}" for name in names))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="terraphase.tuning")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures, curves = analyse(args.folder)
+    except TuningError as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+    write_curves(Path(args.folder) / "curves.data", curves)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,6 +14,8 @@ terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the 
 
 The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
 
+The sign-off runs one bench so far, `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`), on two extracted cores at the five corners and five mismatch samples. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. doc/tuning.rst gives the figures and the study that sized the control network.
+
 ## Set-up
 
 The kit ihp-sg13g2 under `PDK_ROOT` (default /opt/pdk), ngspice, Magic, netgen, KLayout and the interpreter in `PYTHON_EXE` with the klayout module are needed. The sign-off tool `signoff` must be on the path. It is the project's sign-off, and only a last line reading SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
@@ -32,11 +34,11 @@ The tests:
 
 | path | holds |
 |---|---|
-| terraphase/ | parameter reader, netlister and tiler |
+| terraphase/ | parameter reader, netlister, tiler, the tuning analysis and the sizing study |
 | designs/vco_adc.toml | the parameter set |
 | benches/ | ngspice decks, run by hand with `make bench-DECK CORNER= TEMP= RES= VIEW=` |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| tests/ | pytest, with inputs in tests/cases/ |
+| tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes |
 
 `make` writes `build/netlist/*.spice` and `build/gds/*.gds`. Nothing under build/ is committed.
