@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing clean
+.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing study clean
 
 all: netlist gds
 
@@ -99,6 +99,17 @@ characteristic: benches/tuning.sp
 
 sizing:
 	python3 -m terraphase.sizing build/benches --design $(DESIGN)
+
+# PHASE-DOMAIN STUDY
+# Model SNDR by number of phases and sine amplitude on the tuning curves of the
+# last signoff run; writes doc/model_sndr.png. matplotlib goes into a folder of
+# its own, like pytest.
+PLOT_PACKAGES := build/plot
+$(PLOT_PACKAGES)/matplotlib:
+	python3 -m pip install --quiet --disable-pip-version-check --target $(PLOT_PACKAGES) matplotlib
+
+study: $(PLOT_PACKAGES)/matplotlib
+	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.study build/signoff/vco_adc/spec/tuning --design $(DESIGN) --plot doc/model_sndr.png
 
 core-check: bench-core_check
 control-pole: bench-control_pole

@@ -27,13 +27,13 @@ Findings of the first review
      - Over ring start phases an ideal quantizer scattered by 2.4 dB, and a 1.5 dB agreement on SNDR passed a perfect model only part of the time.
      - high
      - The target is the model's 1st percentile over start phases, and model agreement is judged on signal, harmonics and 1 to 25 MHz noise.
-     - Not built yet. Step 6 brings the model agreement check in CI, with a curve scaled by two and a harmonic of the wrong sign as cases that must fail.
+     - The model's 1st percentile over 300 start phases is the row sndr_model (model note). The spectrum analysis reports a harmonic's sign, and a curve scaled by two moves the model's signal by 6 dB (tests). Step 6 brings the agreement check itself.
    * - 3
      - The noise slope can't be fitted on 1024 points.
      - With the tone at bin 3 the harmonics cover every bin of the fit range, and keeping them scattered the slope by 4 dB per decade.
      - high
      - The binding row is noise_shaping (5 to 25 MHz over 1 to 5 MHz), and the 20 dB per decade slope is fitted on long model records.
-     - Not built yet. Step 3 brings the unit cases on white, first-order and second-order sequences and the slope check on the extracted tt curves.
+     - Unit cases on white, first-order and second-order sequences, and the slope check on the extracted tt curves after ``signoff run`` in ``.ci/run`` (model note). The fit takes each band's median, because the tones of a quantizer on a sine pulled a mean fit to 16 dB per decade.
    * - 4
      - The corner spread is about twice the planned one, and the locked extremes were the mild corners.
      - At ff_cold the low rppd corner put fmax at 47 to 48 MHz, over the 45 MHz row.
@@ -69,13 +69,13 @@ Findings of the first review
      - A mean of 4 to 5 counts leaked into bin 1 through the window and gave -4.2 dB on an ideal quantizer.
      - low
      - The mean is removed before the window.
-     - Not built yet. Step 3 brings the unit case of an offset added to a bin-3 sine.
+     - The unit case of an offset added to a bin-3 sine leaves the SNDR unchanged (``tests/test_spectrum.py``).
    * - 10
      - The white-noise SQNR formula is optimistic.
      - At a 20% smaller span the model gave 55.9 dB mean where the formula gave 59.7 dB.
      - medium
      - Every SNDR budget comes from the phase-domain model at the measured span.
-     - Not built yet. Step 3 brings the model at every corner's measured tuning curves (row sndr_model).
+     - The model runs on every corner's measured curves in the row sndr_model. It gives 40.8 to 48.3 dB at the 5.69 MHz tt span of the tuning note (model note).
 
 Cases of the second review
 --------------------------

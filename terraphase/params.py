@@ -64,6 +64,7 @@ class Control:
 class Input:
     common_mode: float
     swing: float
+    sine_amplitude: float
 
     @property
     def lowest(self):
@@ -238,7 +239,10 @@ def _input(table):
     swing = _volts(table, "input.swing", 0.0, SUPPLY)
     if swing == 0 or common_mode - swing < 0 or common_mode + swing > SUPPLY:
         raise ParameterError("input.swing", f"{swing} V around {common_mode} V leaves the 0 to {SUPPLY} V supply or spans nothing")
-    return Input(common_mode, swing)
+    amplitude = _volts(table, "input.sine_amplitude", 0.0, swing)
+    if amplitude == 0:
+        raise ParameterError("input.sine_amplitude", "a sine of 0 V carries no signal")
+    return Input(common_mode, swing, amplitude)
 
 
 def _inverter(table, dotted):

@@ -14,7 +14,7 @@ terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the 
 
 The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
 
-The sign-off runs one bench so far, `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`), on two extracted cores at the five corners and five mismatch samples. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. doc/tuning.rst gives the figures and the study that sized the control network.
+The sign-off runs one bench so far, `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`), on two extracted cores at the five corners and five mismatch samples. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. doc/tuning.rst gives the tuning figures and the study that sized the control network, and doc/model.rst the model, its checks and the study of N and the sine amplitude.
 
 ## Set-up
 
@@ -28,13 +28,13 @@ The tests:
 
     make test
 
-`.ci/run` runs both, then prints the pending list.
+`.ci/run` runs both, then the model check on the extracted tt curves, then prints the pending list.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| terraphase/ | parameter reader, netlister, tiler, the tuning analysis and the sizing study |
+| terraphase/ | parameter reader, netlister, tiler, the tuning analysis, the spectrum analysis, the phase-domain model and the studies |
 | designs/vco_adc.toml | the parameter set |
 | benches/ | ngspice decks, run by hand with `make bench-DECK CORNER= TEMP= RES= VIEW=` |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
