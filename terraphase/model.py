@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from terraphase import spectrum, tuning
+from terraphase import params, spectrum, tuning
 
 RECORD = 1024
 SIGNAL_BIN = 3
@@ -112,8 +112,6 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/vco_adc.toml")
     parser.add_argument("--slope", action="store_true", help="fit the noise slope instead")
     args = parser.parse_args(argv)
-    from terraphase import params
-
     try:
         design = params.load(args.design)
         positive, negative = read_curves(args.curves)

@@ -89,3 +89,12 @@ def test_short_curve_file_fails(tmp_path):
     (tmp_path / "curves.data").write_text("vin f_a_mhz f_b_mhz\n0.4 25 25\n")
     with pytest.raises(model.ModelError, match="1 points"):
         model.read_curves(tmp_path / "curves.data")
+
+
+@pytest.mark.parametrize("value, code", [(20.9, 0), (21.1, 1), (19.1, 0), (18.9, 1)])
+def test_slope_check_just_inside_and_past_its_limits(value, code, monkeypatch, tmp_path, capsys):
+    lines = ["vin f_a_mhz f_b_mhz"] + [f"{v:.4f} {25 + 28.4 * (v - 0.475):.6f} {25 + 28.4 * (v - 0.475):.6f}" for v in INPUTS]
+    (tmp_path / "curves.data").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(model, "slope", lambda *args, **kwargs: value)
+    assert model.main([str(tmp_path / "curves.data"), "--slope"]) == code
+    assert f"noise_slope_db = {value:.4g}" in capsys.readouterr().out
