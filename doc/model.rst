@@ -68,12 +68,12 @@ The tests in ``tests/test_spectrum.py`` and ``tests/test_model.py`` hold these c
      - the model stops with the file named
      - passes
 
-``.ci/run`` runs the model check after ``signoff run``. On the extracted tt curves it prints the noise slope and fails outside 19 to 21 dB per decade. On the curves of the sources of this change it reads 20.74 dB per decade.
+``.ci/run`` runs the model check after ``signoff run``. On the extracted tt curves it prints the noise slope and fails outside 19 to 21 dB per decade. On the tt curves of that run it reads 20.74 dB per decade.
 
 Results
 -------
 
-These are the model's figures on the curves of the ``signoff run`` of this change, at the 80 mV sine and N = 8.
+These are the model's figures on the curves of the ``signoff run`` of commit 3db9fb0, whose design the later commits keep, at the 80 mV sine and N = 8. We ran ``python3 -m terraphase.model`` on each run folder's curves.data.
 
 .. list-table:: Model SNDR, 1st percentile over 300 start phases
    :header-rows: 1
@@ -141,7 +141,7 @@ Study
      - 55.0
      - ss_hot, 51.9
 
-The sweep took 104 s on one core.
+The sweep took 104 s on one core, on the curves of the same run.
 
 The model SNDR moves by several dB between neighbouring amplitudes, and 90 mV is a dip for every N. At this swing the quantization error of a 1024-point record is far from white, and its pattern depends on where the sine takes the two rings. The full-form 8192-point record and the mismatch between halves will smooth this, but the 1st percentile over 300 start phases is what the rows judge.
 

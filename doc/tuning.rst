@@ -25,7 +25,7 @@ With R1 at six segments the pole of the decoupling capacitor with R1 alone lies 
 Tuning bench
 ------------
 
-``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply and input source, with 10 fF on every buffered phase for a sampler input. Every node starts at 0 V and the supply ramps in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 19 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal. The deck writes both waveforms into its run folder.
+``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply and input source, with 10 fF on every buffered phase for a sampler input. Every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 19 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal. The deck writes both waveforms into its run folder.
 
 The post script ``python3 -m terraphase.tuning`` reads them and prints, for each instance:
 
@@ -74,12 +74,12 @@ The time step is held at 200 ps. We chose it from the run folder of ``signoff si
      - 0.352
      - 123
 
-The frequencies agree to 0.03% at all three, but the error moves by 0.05 points at 500 ps, so we keep 200 ps. In the ``signoff run`` below, one run took 119 to 163 s of one core, 136 s on average, about 2.3 core-minutes against a target of 1. The two instances, which the mismatch rows need, double the cost, and the plateaus are as long as the slowest corner needs at every corner. In probes of the core alone, not kept, reltol from 1e-3 to 1e-5 left the frequency at a 1 ns step limit unchanged and 0.6% high, and a 5 ns limit with trtol at 1 stopped the ring. The step limit, not the truncation error control, sets the accuracy here.
+The frequencies agree to 0.03% at all three, but the error moves by 0.05 points at 500 ps, so we keep 200 ps. In that ``signoff run``, one run took 119 to 163 s of one core, 136 s on average, about 2.3 core-minutes against a target of 1. The two instances, which the mismatch rows need, double the cost, and the plateaus are as long as the slowest corner needs at every corner. In probes of the core alone, not kept, reltol from 1e-3 to 1e-5 left the frequency at a 1 ns step limit unchanged and 0.6% high, and a 5 ns limit with trtol at 1 stopped the ring. The step limit, not the truncation error control, sets the accuracy here.
 
 Results at the locked corners
 -----------------------------
 
-These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of this change, under ``taskset -c 0,1``, at the 200 ps step limit. Its spec check took 706 s of wall time for the ten runs. Both instances gave the same figures at each corner, as they should without mismatch.
+These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of commit 3db9fb0, under ``taskset -c 0,1``, at the 200 ps step limit. Its spec check took 706 s of wall time for the ten runs. ``.ci/run`` on a clean clone of the same commit gave the same figures. Both instances gave the same figures at each corner, as they should without mismatch.
 
 .. list-table:: Tuning of the extracted vco_core
    :header-rows: 1
@@ -321,9 +321,9 @@ We looked for an R1 that the row would catch, by running the tuning bench on cop
      - the fault check of ``signoff run``, with the patch then at one segment
      - 0.350 (tt), 0.419 (ss_hot), 0.380 (ff_cold), 0.646 (ff_hot)
      - fmax 45.4 and 49.2 MHz at ff_cold and ff_hot. At ss_cold the ring made no three full periods after the supply in one of the two starts, so that run gave no value
-   * - 2
-     - ``signoff sim`` at ff_hot and at ss_cold
-     - 0.710 (ff_hot)
+   * - 2 (the patch)
+     - the fault check of ``signoff run`` on 3db9fb0, and ``signoff sim`` at ss_cold
+     - 0.472 (tt), 0.372 (ss_hot), 0.624 (ff_cold), 0.710 (ff_hot)
      - fmax 45.6 MHz at ff_hot. At ss_cold the ring took 749 ns to start from 0 V and made no three full periods in the 350 ns from the stopped pattern, so that run gave no value
    * - 3
      - ``signoff sim`` at ff_hot
