@@ -36,13 +36,6 @@ signoff: all
 
 # HAND-RUN DECKS
 # One folder per corner; ngspice reads the kit's .spiceinit from the run folder.
-ring-start: build/netlist/vco_ring.spice
-	mkdir -p build/benches/ring_start_$(CORNER)_$(TEMP)
-	cp $(KIT_NGSPICE)/.spiceinit build/netlist/vco_ring.spice build/benches/ring_start_$(CORNER)_$(TEMP)/
-	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/^.temp 27/.temp $(TEMP)/' benches/ring_start.sp > build/benches/ring_start_$(CORNER)_$(TEMP)/ring_start.sp
-	cd build/benches/ring_start_$(CORNER)_$(TEMP) && PDK=ihp-sg13g2 ngspice -b ring_start.sp > ring_start.log 2>&1
-	grep -E '^(late|ring|bare) ' build/benches/ring_start_$(CORNER)_$(TEMP)/ring_start.log
-
 # Any deck under benches/ at one corner: make bench-core_check CORNER=ss TEMP=-40 RES=wcs
 # VIEW=extracted takes the netlists of the last signoff run in place of the schematic ones.
 VIEW ?= schematic
@@ -59,11 +52,14 @@ bench-%: benches/%.sp $(NETLISTS)
 # A signoff deck at a corner that the specification does not lock, on the
 # extracted netlists of the last signoff run:
 # make corner-tuning PROCESS=ff TEMP=125 RES=bcs VDD=1.08
+# NAME renames the run, EDIT holds sed expressions for the deck, and POST
+# names the post script (the bench's own by default).
 PROCESS ?= tt
 VDD ?= 1.2
 MODELS := $(KIT_NGSPICE)/models
-POSTS := tuning
-CORNER_RUN = build/benches/$*_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
+EDIT ?= -e ''
+POST ?= $(filter tuning,$*)
+CORNER_RUN = build/benches/$(or $(NAME),$*)_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
 corner-%: benches/%.sp
 	test -n "$(wildcard build/signoff/vco_adc/netlists/*.spice)"
 	mkdir -p $(CORNER_RUN)
@@ -73,9 +69,9 @@ corner-%: benches/%.sp
 	  echo '.lib $(MODELS)/cornerMOSlv.lib mos_$(PROCESS)'; \
 	  echo '.lib $(MODELS)/cornerRES.lib res_$(RES)'; \
 	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; echo '.include cells.spice'; \
-	  tail -n +2 $<; } > $(CORNER_RUN)/run.sp
+	  tail -n +2 $< | sed $(EDIT); } > $(CORNER_RUN)/run.sp
 	cd $(CORNER_RUN) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
-	$(if $(filter $*,$(POSTS)),python3 -m terraphase.$* $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
+	$(if $(POST),python3 -m terraphase.$(POST) $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
 
 # RING CHARACTERISTIC AND SIZING
 # The tuning deck with a wide input, so that the ring and its buffers run from
@@ -83,18 +79,9 @@ corner-%: benches/%.sp
 # terraphase.sizing then predicts every network and input range from them.
 PAIRS := tt:27 ss:-40 ss:125 ff:-40 ff:125
 WIDE := -e 's/^.param vlow=.*/.param vlow=-0.15 vhigh=1.05/' -e 's/flo=[^ ]* fhi=[^ ]* cycles=[^ ]*/flo=4e6 fhi=30e6 cycles=4/'
-characteristic: benches/tuning.sp
-	test -n "$(wildcard build/signoff/vco_adc/netlists/*.spice)"
+characteristic:
 	for pair in $(PAIRS); do \
-	  process=$${pair%%:*}; temp=$${pair##*:}; run=build/benches/characteristic_$${process}_$${temp}; \
-	  mkdir -p $$run; \
-	  { echo "set num_threads=1"; cat $(KIT_NGSPICE)/.spiceinit; } > $$run/.spiceinit; \
-	  cat build/signoff/vco_adc/netlists/*.spice > $$run/cells.spice; \
-	  { echo "* ring characteristic at $$process, $$temp C"; \
-	    echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$process"; echo ".lib $(MODELS)/cornerRES.lib res_typ"; \
-	    echo ".temp $$temp"; echo ".param vdd=1.2"; echo ".include cells.spice"; \
-	    tail -n +2 $< | sed $(WIDE); } > $$run/run.sp; \
-	  ( cd $$run && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 ) & \
+	  $(MAKE) -s corner-tuning NAME=characteristic PROCESS=$${pair%%:*} TEMP=$${pair##*:} RES=typ VDD=1.2 POST= EDIT="$(WIDE)" & \
 	done; wait
 
 sizing:
@@ -111,6 +98,7 @@ $(PLOT_PACKAGES)/matplotlib:
 study: $(PLOT_PACKAGES)/matplotlib
 	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.study build/signoff/vco_adc/spec/tuning --design $(DESIGN) --plot doc/model_sndr.png
 
+ring-start: bench-ring_start
 core-check: bench-core_check
 control-pole: bench-control_pole
 

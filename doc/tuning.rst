@@ -48,7 +48,7 @@ A plateau's frequency is the mean over the most whole periods that either the ri
 Simulator settings
 ~~~~~~~~~~~~~~~~~~
 
-The time step is held at 200 ps. We chose it from the run folder of ``signoff sim signoff/vco_adc.toml tuning --corner tt --samples 0`` on the first try of the design (R1 and R2 at 6 and 7 segments, input 0.35 to 0.55 V), run there at 500 ps and then again by hand with the step limit of its deck changed:
+The time step is held at 200 ps. We chose it from the run folder of ``signoff sim signoff/vco_adc.toml tuning --corner tt --samples 0`` on the first try of the design (R1 and R2 at 6 and 7 segments, input 0.35 to 0.55 V), run there at 500 ps and then rerun outside signoff with the step limit of its deck changed:
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,8 @@ The sizing study predicted the same figures from the ring characteristics alone.
 Sizing study
 ------------
 
+The figures of this section come from ``make characteristic`` and ``make sizing`` on the netlists that the ``signoff run`` of 3db9fb0's sources extracted.
+
 The corner spread and the bend of the curve both come from the ring. At one ring current, 12 uA, the frequency spans 21.5 to 26.0 MHz over the five process and temperature pairs, about 9% either side of its middle, while vctl spans 0.39 V at ff and 125 C to 0.56 V at ss and -40 C. The input reaches the ring through R1 and R2, so that vctl spread becomes a current spread through R1 || R2. The ring's frequency also rises less than its current (about 2.4 MHz per uA at 3 uA and 1.6 at 27 uA), because the swing grows with vctl. A small R1 drives the ring more by voltage, where its frequency bends upwards with vctl. A large R1 drives it more by current, where it bends downwards. The network chooses between the two bends, and the input range then trades span against error.
 
 ``make characteristic`` runs the tuning deck with a wide input, -0.15 to 1.05 V, at the five process and temperature pairs on the extracted core, and records the ring current, vctl and frequency on each plateau. ``make sizing`` (``terraphase.sizing``) interpolates those characteristics, solves the network at every corner and crossing with the kit model's segment resistance, and scans R1, R2 and the input range on a 25 mV grid between 0.2 and 0.9 V. It keeps only designs with fmin at least 14 MHz and fmax at most 42.5 MHz at every corner and crossing. The 14 MHz leaves the startup row room for the ring to start before its three periods, and 42.5 MHz keeps 2.5 MHz from the fvco_max row.
@@ -293,11 +295,11 @@ The error grows about in step with the span, by 0.06 to 0.09 points per MHz of t
 Decision
 ~~~~~~~~
 
-R2 returns to vdd. With vss, the input must sit above vctl by R1 times the whole ring current and the current that R2 draws, so no design on the grid with an R2 to vss starts its input below 0.6 V, and none with an input range of 0.2 V fits the window. An input that high leaves a driver on the 1.08 V supply of the slow corners little headroom. With vss the input source also carries the whole ring current, near 25 uA, where with vdd it carries a few uA either way. The supply term that vdd adds to the spread costs no span here, because the error and not the window limits the range.
+R2 returns to vdd. With vss, the input must sit above vctl by R1 times the whole ring current and the current that R2 draws, so no design on the grid with an R2 to vss starts its input below 0.6 V, and none with an input range of 0.2 V fits the window. An input that high leaves a driver on the 1.08 V supply of the slow corners little headroom. With vss the input source also carries the whole ring current, up to about 25 uA, where with vdd it carries a few uA either way. The supply term that vdd adds to the spread costs no span here, because the error and not the window limits the range.
 
-We kept R1 at 6 segments and R2 at 7, with an input of 0.375 to 0.575 V. The study puts the worst error at 0.479% (ff at 125 C and 1.08 V, a crossing), the slowest fmin at 14.89 MHz (ss_cold) and the fastest fmax at 41.64 MHz (ff_hot). The 0.2 V range is the widest that keeps the error near 0.5% at every corner and crossing. We moved the range 25 mV above the 0.35 to 0.55 V of the first try to lift fmin at ss_cold from 14.2 to 14.9 MHz, because the first try's start from 0 V took 287 ns there, against the 300 ns row, in a run at the 500 ps step limit. That also puts fmid at tt at 27.46 MHz, just inside the 22.5 to 27.5 MHz of the fvco_mid stretch row.
+We kept R1 at 6 segments and R2 at 7, with an input of 0.375 to 0.575 V. The study puts the worst error at 0.479% (ff at 125 C and 1.08 V, a crossing), the slowest fmin at 14.89 MHz (ss_cold) and the fastest fmax at 41.64 MHz (ff_hot). The 0.2 V range is the widest that keeps the error near 0.5% at every corner and crossing. We moved the range 25 mV above the 0.35 to 0.55 V of the first try to lift fmin at ss_cold from 14.2 to 14.9 MHz, because the first try's start from 0 V took 287 ns there, against the 300 ns row, in a ``signoff run`` of that first try (not committed) at the 500 ps step limit. That also puts fmid at tt at 27.46 MHz, just inside the 22.5 to 27.5 MHz of the fvco_mid stretch row.
 
-The tt span of 5.69 MHz is far under the architecture's assumption. With N = 8 the ideal pair's SNDR then falls well short of the 54 dB rows. Scaling the architecture's 55.6 dB at a 10 MHz swing (section Budgets) to a 2.85 MHz swing gives about 45 dB, an estimate and not a model run. The phase-domain model of the next step must size N against this span, or the ring must bend less. Both stand as open items of the SNDR rows.
+The tt span of 5.69 MHz is far under the architecture's assumption. With N = 8 the ideal pair's SNDR then falls well short of the 54 dB rows. Scaling the architecture's 55.6 dB at a 10 MHz swing (section Budgets) to a 2.85 MHz swing gives about 45 dB, an estimate and not a model run. The phase-domain model finds no N up to 24 that closes the gap at every corner (model note), so the ring must bend less. The SNDR rows stay open.
 
 Planted fault
 -------------

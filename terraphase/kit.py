@@ -10,10 +10,6 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 MIN_W = {"nmos": 0.15, "pmos": 0.15, "rppd": 0.5}
 MIN_L = {"nmos": 0.13, "pmos": 0.13, "rppd": 0.5}
 
-# rppd sheet and end resistance at typ, for the parameter set's hand figures
-RPPD_SHEET = 260.0
-RPPD_END = 35e-6
-
 # NW.f: NWell space to a substrate tie
 NWELL_TO_PTAP = 0.24
 

@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -37,26 +36,20 @@ class Curve:
         return np.polyval(self.fit, (vin - self.centre) / self.scale)
 
 
+CURVE_COLUMNS = ["vin", "f_a_mhz", "f_b_mhz"]
+
+
 def read_curves(path):
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from error
-    if not lines or lines[0].split() != ["vin", "f_a_mhz", "f_b_mhz"]:
-        raise ModelError(f"{path}: the header is not 'vin f_a_mhz f_b_mhz'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            rows.append([float(field) for field in line.split()])
-        except ValueError as error:
-            raise ModelError(f"{path}:{number}: {error}") from error
-        if len(rows[-1]) != 3:
-            raise ModelError(f"{path}:{number}: expected 3 fields")
-    data = np.array(rows)
-    if len(data) != tuning.STEPS:
-        raise ModelError(f"{path}: {len(data)} points, a curve has {tuning.STEPS}")
-    return Curve(data[:, 0], data[:, 1] * 1e6), Curve(data[:, 0], data[:, 2] * 1e6)
+        table = tuning.read_table(path)
+    except tuning.TuningError as error:
+        raise ModelError(str(error)) from error
+    if list(table) != CURVE_COLUMNS:
+        raise ModelError(f"{path}: the header is not '{' '.join(CURVE_COLUMNS)}'")
+    inputs = table["vin"]
+    if len(inputs) != tuning.STEPS:
+        raise ModelError(f"{path}: {len(inputs)} points, a curve has {tuning.STEPS}")
+    return Curve(inputs, table["f_a_mhz"] * 1e6), Curve(inputs, table["f_b_mhz"] * 1e6)
 
 
 def half_counts(curve, vin, start_phase, stages, fs=spectrum.FS):

@@ -37,11 +37,6 @@ class Segment:
     w: float
     l: float
 
-    @property
-    def ohms(self):
-        # typ sheet and both end contacts
-        return kit.RPPD_SHEET * self.l / self.w + 2 * kit.RPPD_END / (self.w * 1e-6)
-
 
 @dataclass(frozen=True)
 class Control:
@@ -50,14 +45,6 @@ class Control:
     r2_segments: int
     r2_return: str
     decap: Device
-
-    @property
-    def r1_ohms(self):
-        return self.r1_segments * self.segment.ohms
-
-    @property
-    def r2_ohms(self):
-        return self.r2_segments * self.segment.ohms
 
 
 @dataclass(frozen=True)

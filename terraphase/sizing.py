@@ -124,7 +124,7 @@ def scan(study, r2_return, r1_range, r2_range, grid):
 def read_rings(folders):
     rings = {}
     for name, folder in folders.items():
-        table = tuning.read_table(Path(folder) / "tuning.data")
+        table = tuning.read_waveform(Path(folder) / "tuning.data")
         after = tuning.supply_time(table["time"], table["vdd"]) + 350e-9
         rings[name] = network.measured_ring(table, after)
     return rings
@@ -135,7 +135,7 @@ def main(argv=None):
     parser.add_argument("runs", help="folder holding one characteristic run per process and temperature")
     parser.add_argument("--design", default="designs/vco_adc.toml")
     args = parser.parse_args(argv)
-    folders = {name: Path(args.runs) / f"characteristic_{process}_{temp}" for name, (process, temp) in RINGS.items()}
+    folders = {name: Path(args.runs) / f"characteristic_{process}_{temp}_typ_1.2" for name, (process, temp) in RINGS.items()}
     try:
         rings = read_rings(folders)
     except (tuning.TuningError, network.NetworkError) as error:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from terraphase import model, params, spectrum, tuning
+from terraphase import model, params, tuning
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PHASES = [8, 10, 12, 16, 20, 24]

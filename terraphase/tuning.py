@@ -43,7 +43,7 @@ class Curve:
 # READING
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    """Columns of a whitespace table under a header line of names."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -61,12 +61,19 @@ def read_table(path):
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise TuningError(f"{path}:{number}: {error}") from error
-    if len(rows) < 2:
-        raise TuningError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise TuningError(f"{path}: time does not rise")
+    data = np.array(rows).reshape(len(rows), len(names))
     return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def read_waveform(path):
+    """An ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    if len(time) < 2:
+        raise TuningError(f"{path}: fewer than two time points")
+    if np.any(np.diff(time) <= 0):
+        raise TuningError(f"{path}: time does not rise")
+    return table
 
 
 def column(table, name, path):
@@ -186,19 +193,20 @@ def analyse(folder):
     folder = Path(folder)
     staircase = folder / "tuning.data"
     stopped = folder / "stopped.data"
-    table = read_table(staircase)
-    restart = read_table(stopped)
+    table = read_waveform(staircase)
+    restart = read_waveform(stopped)
     time = column(table, "time", staircase)
     level = column(table, "vin", staircase)
     supply = column(table, "vdd", staircase)
+    stretches = plateaus(time, level)
+    if not stretches:
+        raise TuningError(f"{staircase}: no input plateau")
+    first_end = stretches[0][1]
     figures = []
     curves = {}
     for name in INSTANCES:
         phase = column(table, f"phase_{name}", staircase)
-        first = plateaus(time, level)
-        if not first:
-            raise TuningError(f"{staircase}: no input plateau")
-        swing = settled_swing(time, phase, first[0][1] - 3 * SETTLE, first[0][1])
+        swing = settled_swing(time, phase, first_end - 3 * SETTLE, first_end)
         from_zero = start_time(time, supply, phase, swing)
         from_stopped = start_time(
             column(restart, "time", stopped), column(restart, "vdd", stopped), column(restart, f"phase_{name}", stopped), swing

@@ -207,8 +207,8 @@ class Canvas:
         activ_left = col.x - GATE_INSET
         wn = nm(inv.nmos.w)
         pmos_y = self.pmos_top - nm(inv.pmos.w)
-        cell.insert(db.CellInstArray(self.device(inv.nmos).cell_index(), db.Trans(activ_left, self.nmos_bottom)))
-        cell.insert(db.CellInstArray(self.device(inv.pmos).cell_index(), db.Trans(activ_left, pmos_y)))
+        self.instance(cell, self.device(inv.nmos), activ_left, self.nmos_bottom)
+        self.instance(cell, self.device(inv.pmos), activ_left, pmos_y)
 
         # gate strip and pad
         self.box(cell, "GatPoly", col.x, self.nmos_bottom + wn, col.gate_right, pmos_y)

@@ -1,4 +1,4 @@
-from terraphase.tiler.canvas import CONTACT, EDGE, GATE_INSET, PAD, RAIL, STRAP, nm
+from terraphase.tiler.canvas import CONTACT, CONTACT_CENTRE, EDGE, GATE_INSET, PAD, RAIL, STRAP, nm
 
 # rppd PCell: poly from y = 0 to l, Metal1 end pads centred 280 nm beyond it
 END_PAD = 280
@@ -67,7 +67,7 @@ def draw(canvas):
     canvas.instance(cell, decap, x_decap, ARRAY_BOTTOM)
     canvas.box(cell, "GatPoly", x_decap + GATE_INSET, ARRAY_BOTTOM + dw, x_decap + GATE_INSET + dl, gate_y + PAD // 2)
     canvas.square(cell, "Cont", gate_x, gate_y, CONTACT)
-    for x in (x_decap + GATE_INSET - 190, x_decap + GATE_INSET + dl + 190):
+    for x in (x_decap + GATE_INSET - CONTACT_CENTRE, x_decap + GATE_INSET + dl + CONTACT_CENTRE):
         canvas.wire(cell, "Metal1", x, RAIL // 2, x, ARRAY_BOTTOM + dw // 2, width=STRAP)
     canvas.vss_rail(cell, 0, width)
 

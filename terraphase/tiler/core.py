@@ -1,7 +1,5 @@
-import klayout.db as db
-
 from terraphase.tiler import guard
-from terraphase.tiler.canvas import EDGE, LONG_WIRE, PAD, RAIL, TAP_OFFSET
+from terraphase.tiler.canvas import EDGE, LONG_WIRE, PAD, TAP_OFFSET
 
 VCTL_TAP = 650
 
@@ -65,5 +63,4 @@ def draw(canvas, control, ring, buffer):
             canvas.wire(cell, "Metal3", x_out, mirror, x_out, outer.top)
             canvas.label(cell, "Metal3", f"{side}{k}", x_out, outer.top - half)
     canvas.label(cell, "Metal1", "vss", (outer.left + outer.right) // 2, outer.bottom + EDGE + 40)
-    canvas.core_box = outer
     return cell

@@ -36,7 +36,7 @@ The tests:
 |---|---|
 | terraphase/ | parameter reader, netlister, tiler, the tuning analysis, the spectrum analysis, the phase-domain model and the studies |
 | designs/vco_adc.toml | the parameter set |
-| benches/ | ngspice decks, run by hand with `make bench-DECK CORNER= TEMP= RES= VIEW=` |
+| benches/ | ngspice decks: tuning.sp, which the sign-off runs, and decks for `make bench-DECK CORNER= TEMP= RES= VIEW=` outside it |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes |
