@@ -6,12 +6,12 @@ CORNER ?= tt
 TEMP ?= 27
 RES ?= typ
 SOURCES := $(wildcard terraphase/*.py terraphase/*/*.py) $(DESIGN)
-CELLS := vco_stage vco_ring vco_buffer vco_control vco_core
+CELLS := vco_stage vco_ring vco_buffer vco_control vco_core readout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing study clean
+.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing study readout-crossings clean
 
 all: netlist gds
 
@@ -36,7 +36,7 @@ signoff: all
 
 # HAND-RUN DECKS
 # One folder per corner; ngspice reads the kit's .spiceinit from the run folder.
-# Any deck under benches/ at one corner: make bench-core_check CORNER=ss TEMP=-40 RES=wcs
+# Any deck under benches/ at one corner: make bench-core_check CORNER=ss TEMP=-40 RES=wcs VDD=1.08
 # VIEW=extracted takes the netlists of the last signoff run in place of the schematic ones.
 VIEW ?= schematic
 VIEW_NETLISTS = $(if $(filter extracted,$(VIEW)),$(wildcard build/signoff/vco_adc/netlists/*.spice),$(NETLISTS))
@@ -45,7 +45,7 @@ bench-%: benches/%.sp $(NETLISTS)
 	mkdir -p $(RUN)
 	test -n "$(VIEW_NETLISTS)"
 	cp $(KIT_NGSPICE)/.spiceinit $(VIEW_NETLISTS) $(RUN)/
-	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' $< > $(RUN)/$*.sp
+	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' -e 's/^.param vdd=1.2/.param vdd=$(VDD)/' $< > $(RUN)/$*.sp
 	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_()]+ = ' $(RUN)/$*.log | tee $(RUN)/$*.figures
 
@@ -97,6 +97,13 @@ $(PLOT_PACKAGES)/matplotlib:
 
 study: $(PLOT_PACKAGES)/matplotlib
 	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.study build/signoff/vco_adc/spec/tuning --design $(DESIGN) --plot doc/model_sndr.png
+
+# READOUT CROSSINGS
+# The readout bench at the two supply crossings. The slice holds no resistor,
+# so the resistor crossings are its locked corners.
+readout-crossings:
+	signoff sim signoff/vco_adc.toml readout --corner ff_hot --at vdd=1.08 --out build/signoff/readout_ff_hot_low
+	signoff sim signoff/vco_adc.toml readout --corner ss_cold --at vdd=1.32 --out build/signoff/readout_ss_cold_high
 
 ring-start: bench-ring_start
 core-check: bench-core_check

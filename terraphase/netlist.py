@@ -104,9 +104,102 @@ def vco_core(design):
     return subckt("vco_core", core_ports(design), lines)
 
 
+# READOUT SLICE
+
+def nmos(name, drain, gate, source, dev):
+    return device(f"MN{name}", drain, gate, source, "vss", dev)
+
+
+def pmos(name, drain, gate, source, dev):
+    return device(f"MP{name}", drain, gate, source, "vdd", dev)
+
+
+def hold_flop(design):
+    hold = design.readout.hold
+    lines = [
+        "* INPUT LATCH",
+        pmos("1", "a", "d", "vdd", hold.pmos),
+        pmos("2", "x", "clk", "a", hold.pmos),
+        nmos("1", "x", "d", "vss", hold.nmos),
+        "* PRECHARGED STAGE",
+        pmos("3", "y", "clk", "vdd", hold.pmos),
+        nmos("2", "y", "x", "b", hold.nmos),
+        nmos("3", "b", "clk", "vss", hold.nmos),
+        "* OUTPUT STAGE",
+        pmos("4", "qb", "y", "vdd", hold.pmos),
+        nmos("4", "qb", "clk", "c", hold.nmos),
+        nmos("5", "c", "y", "vss", hold.nmos),
+    ]
+    return subckt("hold_flop", HOLD_PORTS, lines)
+
+
+def dff_pair(design):
+    readout = design.readout
+    lines = [
+        "* CLOCK",
+        nmos("CK", "clkb", "clk", "vss", readout.clock.nmos),
+        pmos("CK", "clkb", "clk", "vdd", readout.clock.pmos),
+        "* STRONGARM LATCH",
+        pmos("T", "tail", "clkb", "vdd", readout.tail),
+        pmos("IP", "xp", "p", "tail", readout.input),
+        pmos("IN", "xn", "n", "tail", readout.input),
+        pmos("LR", "reset", "set", "xp", readout.latch.pmos),
+        pmos("LS", "set", "reset", "xn", readout.latch.pmos),
+        nmos("LR", "reset", "set", "vss", readout.latch.nmos),
+        nmos("LS", "set", "reset", "vss", readout.latch.nmos),
+        nmos("RR", "reset", "clkb", "vss", readout.reset),
+        nmos("RS", "set", "clkb", "vss", readout.reset),
+        nmos("RP", "xp", "clkb", "vss", readout.reset),
+        nmos("RN", "xn", "clkb", "vss", readout.reset),
+        "* SR LATCH",
+        pmos("Q1", "q1", "q1b", "sq", readout.nor.pmos),
+        pmos("Q2", "sq", "reset", "vdd", readout.nor.pmos),
+        nmos("Q1", "q1", "q1b", "vss", readout.nor.nmos),
+        nmos("Q2", "q1", "reset", "vss", readout.nor.nmos),
+        pmos("B1", "q1b", "q1", "sb", readout.nor.pmos),
+        pmos("B2", "sb", "set", "vdd", readout.nor.pmos),
+        nmos("B1", "q1b", "q1", "vss", readout.nor.nmos),
+        nmos("B2", "q1b", "set", "vss", readout.nor.nmos),
+        "* HOLD FLIP-FLOP",
+        "Xhold q1 clk q2b vdd vss hold_flop",
+    ]
+    return subckt("dff_pair", PAIR_PORTS, lines)
+
+
+def xor_counter(design):
+    counter = design.readout.counter
+    lines = [
+        "* SECOND SAMPLE",
+        nmos("I", "q2", "q2b", "vss", counter.nmos),
+        pmos("I", "q2", "q2b", "vdd", counter.pmos),
+        "* XOR",
+        pmos("A1", "ua", "q1", "vdd", counter.pmos),
+        pmos("A2", "y", "q2b", "ua", counter.pmos),
+        pmos("B1", "ub", "q1b", "vdd", counter.pmos),
+        pmos("B2", "y", "q2", "ub", counter.pmos),
+        nmos("A1", "y", "q1", "da", counter.nmos),
+        nmos("A2", "da", "q2", "vss", counter.nmos),
+        nmos("B1", "y", "q1b", "db", counter.nmos),
+        nmos("B2", "db", "q2b", "vss", counter.nmos),
+    ]
+    return subckt("xor_counter", COUNTER_PORTS, lines)
+
+
+def readout(design):
+    lines = [
+        "Xpair p n clk q1 q1b q2b vdd vss dff_pair",
+        "Xcounter q1 q1b q2b y vdd vss xor_counter",
+    ]
+    return subckt("readout", READOUT_PORTS, lines)
+
+
 # FILES
 
 BUFFER_PORTS = ["phase_p", "phase_n", "p", "n", "vctl", "vss"]
+HOLD_PORTS = ["d", "clk", "qb", "vdd", "vss"]
+PAIR_PORTS = ["p", "n", "clk", "q1", "q1b", "q2b", "vdd", "vss"]
+COUNTER_PORTS = ["q1", "q1b", "q2b", "y", "vdd", "vss"]
+READOUT_PORTS = ["p", "n", "clk", "y", "vdd", "vss"]
 
 CELLS = {
     "vco_stage": [vco_stage],
@@ -114,6 +207,7 @@ CELLS = {
     "vco_buffer": [vco_buffer],
     "vco_control": [vco_control],
     "vco_core": [vco_stage, vco_startup, vco_ring, vco_buffer, vco_control, vco_core],
+    "readout": [hold_flop, dff_pair, xor_counter, readout],
 }
 
 

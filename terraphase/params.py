@@ -63,6 +63,18 @@ class Input:
 
 
 @dataclass(frozen=True)
+class Readout:
+    clock: Inverter
+    tail: Device
+    input: Device
+    latch: Inverter
+    reset: Device
+    nor: Inverter
+    hold: Inverter
+    counter: Inverter
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -75,6 +87,7 @@ class Design:
     control: Control
     input: Input
     guard_clearance: float
+    readout: Readout
 
 
 # READING
@@ -123,6 +136,7 @@ def build(table):
         control=_control(table),
         input=_input(table),
         guard_clearance=_clearance(table, "guard.clearance"),
+        readout=_readout(table),
     )
 
 
@@ -230,6 +244,19 @@ def _input(table):
     if amplitude == 0:
         raise ParameterError("input.sine_amplitude", "a sine of 0 V carries no signal")
     return Input(common_mode, swing, amplitude)
+
+
+def _readout(table):
+    return Readout(
+        clock=_inverter(table, "readout.clock"),
+        tail=_device(table, "readout.tail", "pmos"),
+        input=_device(table, "readout.input", "pmos"),
+        latch=_inverter(table, "readout.latch"),
+        reset=_device(table, "readout.reset", "nmos"),
+        nor=_inverter(table, "readout.nor"),
+        hold=_inverter(table, "readout.hold"),
+        counter=_inverter(table, "readout.counter"),
+    )
 
 
 def _inverter(table, dotted):

@@ -2,10 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from terraphase.tiler import buffer, control, core, ring, stage, startup
+from terraphase.tiler import buffer, control, core, readout, ring, stage, startup
 from terraphase.tiler.canvas import Canvas
 
-CELLS = ["vco_stage", "vco_ring", "vco_buffer", "vco_control", "vco_core"]
+CELLS = ["vco_stage", "vco_ring", "vco_buffer", "vco_control", "vco_core", "readout"]
 
 
 class Tiler:
@@ -23,6 +23,7 @@ class Tiler:
             cells["vco_buffer"] = buffer.draw(canvas)
             cells["vco_control"] = control.draw(canvas)
             cells["vco_core"] = core.draw(canvas, cells["vco_control"], cells["vco_ring"], cells["vco_buffer"])
+            cells["readout"] = readout.draw(canvas)
         return self.cells
 
     def write(self, folder):

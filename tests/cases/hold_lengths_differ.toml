@@ -1,0 +1,3 @@
+[readout.hold.pmos]
+w = 0.6
+l = 0.15

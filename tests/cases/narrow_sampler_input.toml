@@ -1,0 +1,3 @@
+[readout.input]
+w = 0.14
+l = 0.13
