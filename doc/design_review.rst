@@ -45,7 +45,7 @@ Findings of the first review
      - Four sndr runs with everything else came to 65 to 78 minutes.
      - high
      - The budget is kept in wall-clock minutes on 2 cores and brought down by a leaner slice and simulator settings, never by dropping a corner, row, record or fault.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The whole figure waits for the benches, and stands as the open item ``release1:ci_time``.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The readout slice counts 40 transistors, so a half holds 421 before its clock buffer against the 380 of the estimate (readout note). The whole figure waits for the benches, and stands as the open item ``release1:ci_time``.
    * - 6
      - The crossed ring has a stable stopped state, and crossing an odd ring latches it.
      - For odd N a crossed loop has positive gain and never runs. For even N the pattern with each stage's two outputs equal holds itself.
@@ -63,7 +63,7 @@ Findings of the first review
      - Cutting a sampler input removed one phase and cost about 2 dB in the ideal model.
      - medium
      - open_phase_flop cuts the wire between the two flip-flops instead, and the input cut is kept as a second fault, listed as a miss while the margin is larger.
-     - Not built yet. The open items ``release1:fault_open_phase_flop`` and ``release1:fault_open_phase_input`` stand for the two faults until step 6 brings them.
+     - Not built yet. The readout slice they cut is built (readout note), and the open items ``release1:fault_open_phase_flop`` and ``release1:fault_open_phase_input`` stand for the two faults until step 6 brings the sndr bench that they must fail.
    * - 9
      - The SNDR figure took the code's mean for noise.
      - A mean of 4 to 5 counts leaked into bin 1 through the window and gave -4.2 dB on an ideal quantizer.

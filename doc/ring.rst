@@ -81,7 +81,7 @@ The start-up device sits between the left closure and stage 0, with a and b runn
      - bounding box (um)
      - area from the LVS check (um2)
    * - vco_stage
-     - 6.45 by 8.32 (abutment pitch 6.30)
+     - 6.45 by 8.32 (abutment pitch 6.15)
      - 53.7
    * - vco_ring
      - 54.89 by 8.32

@@ -114,6 +114,8 @@ def risers(stack, width):
         y_low = min(reach(stack, low, net))
         y_high = max(reach(stack, high, net))
         if net in PORTS_UP:
+            # Each input riser runs on past its track through the whole channel, so that p and n cross set and reset alike.
+            y_low = min(stack.y(low, y) for y in stack.track_y)
             y_high = stack.height
         if net in PORTS_DOWN:
             y_low = 0

@@ -1,0 +1,302 @@
+Readout slice
+=============
+
+``readout`` is the per-phase readout of the quantizer. A sense-amplifier flip-flop samples the buffered phase pair of one stage at the rising clock edge, a second flip-flop holds the previous sample, and their XOR is the phase's 1-bit counter, high in a period when the phase made an edge since the last one. This is the DFF pair and XOR of the slide "1-bit counter for VCO-ADCs" in "Continuous Time Sigma Delta Modulators and VCO ADCs". The generator draws the slice from ``designs/vco_adc.toml`` at the width of one ring stage, so that a row of eight slices lines up with the ring, and the sign-off's DRC, LVS and extraction pass on it.
+
+.. list-table:: Ports of readout
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - p, n
+     - in
+     - buffered phase pair of one stage, swinging from vss to vctl
+   * - clk
+     - in
+     - 100 MHz sample clock
+   * - y
+     - out
+     - counter bit, valid from 2 ns after the rising edge until the next one
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Circuit
+-------
+
+The phase pair swings only to vctl, about 0.5 V, so the sampler is a PMOS-input StrongARM latch, whose input pair works with its gates near vss. A local inverter makes clkb. While clk is low, four NMOS switches hold the latch outputs set and reset and the internal nodes xp and xn at vss. When clk rises the tail opens, the input pair steers the tail current into xp or xn, and the cross-coupled pair regenerates. set rises when p is above n. A NOR SR latch turns the pulse on set or reset into the sample q1, which holds through the reset phase.
+
+The second flip-flop is a nine-transistor TSPC flip-flop on clk whose output is the inverted previous sample. The counter inverts it once more and takes a static complementary XOR of q1 and the previous sample, with both polarities of each at its inputs.
+
+.. list-table:: Devices of the slice (all at L 0.13 um)
+   :header-rows: 1
+
+   * - part
+     - devices
+     - W (um)
+   * - clock inverter
+     - 1 NMOS, 1 PMOS
+     - 0.5, 1.0
+   * - StrongARM tail and input pair
+     - 3 PMOS
+     - 1.0 each
+   * - StrongARM cross-coupled pair
+     - 2 NMOS, 2 PMOS
+     - 0.5 each
+   * - StrongARM reset switches
+     - 4 NMOS
+     - 0.3 each
+   * - SR latch, two NOR gates
+     - 4 NMOS, 4 PMOS
+     - 0.3, 0.6
+   * - TSPC flip-flop
+     - 5 NMOS, 4 PMOS
+     - 0.4, 0.6
+   * - counter inverter and XOR
+     - 5 NMOS, 5 PMOS
+     - 0.4, 0.8
+
+The slice counts 40 transistors: 21 in the sense flip-flop with its clock inverter, 9 in the TSPC flip-flop and 10 in the counter. One half then holds 421 transistors before its clock buffer (the core's 101 MOS devices and eight slices), against the 380 of the architecture's cost estimate for the sndr bench. A schematic sweep of wider latch, tail, input and NOR devices at ss_hot (a probe deck outside the repository, not committed) gave no shorter decision time, 278 to 280 ps against 257 ps, so the slice keeps the small sizes.
+
+Layout
+------
+
+The slice is 6.15 um wide, the abutment pitch of ``vco_stage``, and 36.68 um tall, 225.6 um2 in ``signoff run``. It stacks six rows of columns between shared vss and vdd rails, every second row mirrored. A column holds an NMOS and a PMOS device, one of them or none, with a common gate or one gate each. The row tiler (``terraphase/tiler/logic.py``) joins neighbouring terminals of one net in Metal1, straps the others into a channel of six Metal2 tracks and finds a track order that keeps every strap clear of the gate pads. Nets that cross rows ride Metal3 risers on fixed slots, and the rails of each supply meet on a Metal4 strap at each side.
+
+.. list-table:: Rows, from the bottom
+   :header-rows: 1
+
+   * - row
+     - holds
+   * - 0
+     - the XOR, with y leaving at the bottom edge
+   * - 1
+     - the TSPC output stage and the counter inverter
+   * - 2
+     - the TSPC input and precharged stages, with clk on a track across the whole width
+   * - 3
+     - the SR latch
+   * - 4
+     - the clock inverter and the output reset switches
+   * - 5
+     - the StrongARM core, with p and n entering at the top edge
+
+The sense row is drawn as a mirror image about the tail device, with the gate pads of each half on its inner side, so that set and reset, and xp and xn, have one shape. Their risers, the inputs' risers and the two output resets stand in mirror pairs too, and the SR latch row is mirrored the same way.
+
+This symmetry is what the slow phase edges demand. In the first layout the tail track ran next to reset and the two shared 0.9 fF, and the extracted slice put the threshold of a rising phase near -8 ps and that of a falling phase near +242 ps at tt, while the schematic put both between 62 and 86 ps. On the extracted netlist of a later draft, striking every coupling capacitor of set and reset (but the one between them) brought the thresholds back to 77 and 70 ps, so the imbalance lies in the wiring around the latch outputs. These were short probe runs outside the repository (264 cycles, not committed). The sense row was then redrawn as above.
+
+.. list-table:: Extracted capacitance of the latch outputs (fF)
+   :header-rows: 1
+
+   * - to
+     - set
+     - reset
+   * - all nets
+     - 5.137
+     - 5.136
+   * - clkb
+     - 0.605
+     - 0.636
+   * - clk
+     - 0.183
+     - 0.211
+   * - tail
+     - 0.104
+     - 0.019
+   * - the facing input (n to set, p to reset)
+     - 0.239
+     - 0.127
+   * - the latch outputs q1 and q1b
+     - 0.405
+     - 0.452
+   * - vss and vdd
+     - 2.146
+     - 2.244
+
+The table is the extraction of ``signoff run --only drc,lvs,pex`` on the sources of bbdce9b. What is left is small next to the 0.9 fF of the first layout, but at these edge rates it still parts the two thresholds by 40 to 130 ps (results below).
+
+Phase pair of the bench
+-----------------------
+
+The bench drives the slice with the smallest swing and the slowest edges of the buffered phases. We took them from ``benches/phase_swing.sp``, one extracted ``vco_core`` at its lowest input (0.375 V) with 10 fF on each phase, run by ``make corner-phase_swing PROCESS=ss TEMP=-40 RES=wcs VDD=1.08 POST=`` on the netlists extracted from the sources of commit 2b57417 (this work leaves ``vco_core`` unchanged). The deck measures between 500 and 900 ns.
+
+.. list-table:: Buffered phases at the lowest input
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+   * - smallest swing of the 16 phases (mV)
+     - 578
+     - 530
+   * - rise of p0, 10 to 90% (ns)
+     - 5.08
+     - 2.54
+   * - fall of p0, 10 to 90% (ns)
+     - 2.61
+     - 1.43
+   * - p0 - n0 through 80% of its span (ns)
+     - 3.90
+     - 2.00
+   * - fVCO (MHz)
+     - 14.90
+     - 24.58
+   * - mean vctl (mV)
+     - 530
+     - 497
+
+The swing is larger at ss_cold than at tt because vctl sits higher there. As a check, the buffers swing from vss to vctl, and the swings lie within 10% of the mean vctl at both corners. ``benches/readout.sp`` therefore drives p and n with 578 mV trapezoids that rise in 6.35 ns and fall in 3.26 ns (the 10 to 90% times over 0.8), each one rising while the other falls, the same at every corner.
+
+Readout bench
+-------------
+
+The pair flips every 4/3 clock periods plus 0.8 ps, so every third flip lands near a clock edge, 2.4 ps later than the one before, and the near flips sweep from 200 ps before their edge to 400 ps after it. The other flips land a third of a period from an edge. The clock is an ideal 100 MHz source with 50 ps edges, and y carries 5 fF. The run lasts 1006 periods, of which the post script ``python3 -m terraphase.readout`` judges 1003. It reads the clock, the phase, set, reset, q1 and y from the run folder.
+
+.. list-table:: Figures of the readout bench
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - threshold_rise_ps, threshold_fall_ps
+     - for each direction of the phase, the offset from the clock edge at which the flips turn from read at their own edge to read at the next
+   * - window_ps, setup_ps, hold_ps
+     - the smallest interval holding both thresholds and every flip whose edge took more than 1 ns to decide, its width, and its ends (setup before the edge, hold after it, either of them negative when the window lies on one side)
+   * - bit_errors
+     - wrong counter bits over the judged periods, against a sampler at the window's middle. y must hold the right level from 2 ns after each edge to the next. A flip inside the window excuses its period and the next.
+   * - decision_ps
+     - median time from the clock edge until set and reset stand half the supply apart
+   * - clock_to_q_ps, sample_move_ps
+     - median time from the clock edge until q1 crosses half the supply, and the shortest until it leaves its rail by 10% of the supply
+   * - uncertain_edges
+     - edges whose decision took more than 1 ns
+
+The 1 ns deadline is half of the 2 ns output budget, and the SR latch and the XOR get the rest. Like the setup and hold of a flip-flop the window need not hold the clock edge. The sampler decides a little after the edge, and a flip between the edge and its threshold moves its count by one period only. A window that reaches either end of the sweep is reported as an error, not as a width.
+
+Results
+-------
+
+The five corners come from ``signoff sim signoff/vco_adc.toml readout -j 5`` and the two supply crossings from ``make readout-crossings``, all on the slice extracted from the sources committed as bbdce9b.
+
+.. list-table:: Readout bench on the extracted slice
+   :header-rows: 1
+
+   * - corner
+     - bit_errors
+     - window (ps)
+     - threshold rise / fall (ps)
+     - uncertain edges
+     - decision (ps)
+     - clock to q1 (ps)
+   * - tt
+     - 0
+     - 79.2
+     - 133.6 / 54.4
+     - 1
+     - 241
+     - 526
+   * - ss_cold
+     - 0
+     - 199.2
+     - 205.6 / 164.8
+     - 69
+     - 379
+     - 870
+   * - ss_hot
+     - 0
+     - 132.0
+     - 200.8 / 145.6
+     - 34
+     - 379
+     - 846
+   * - ff_cold
+     - 0
+     - 103.2
+     - 104.8 / 1.6
+     - 0
+     - 159
+     - 334
+   * - ff_hot
+     - 0
+     - 132.0
+     - 124.0 / -8.0
+     - 0
+     - 174
+     - 361
+   * - ff, 125 C, 1.08 V
+     - 0
+     - 86.4
+     - 138.4 / 54.4
+     - 1
+     - 230
+     - 496
+   * - ss, -40 C, 1.32 V
+     - 0
+     - 72.0
+     - 128.8 / 59.2
+     - 1
+     - 235
+     - 515
+
+readout_errors is met at every corner and at both crossings, and it has left the pending list. The slice holds no resistor and its parasitics come from one extraction, so the crossings of resistor and transistor corners are its locked corners.
+
+readout_window (a stretch row, at most 50 ps) is missed everywhere, by 22 to 149 ps. Two things set the window. The rising and the falling threshold still lie 41 to 132 ps apart, from the imbalance left in the sense row. At ss_cold and ss_hot the decisions around the thresholds also pass the 1 ns deadline over 130 to 200 ps, because the phase pair differs by only 0.27 mV per ps near its crossing. For the converter such a window is a fixed timing offset of each phase's rising against its falling edges, about 100 ps against a 40 ns ring period at 25 MHz, or 0.016 rad against the quantizer's step of pi/8. The sndr bench will show its cost.
+
+Hold of the TSPC flip-flop
+--------------------------
+
+The TSPC flip-flop samples q1 at the same clock edge that makes the sense flip-flop write it. It needs q1 to stay put until its precharged node has discharged. ``benches/hold.sp`` runs the TSPC flip-flop of the schematic netlist alone, with 2 fF on its output, and moves d back 300 ps to -100 ps after the second of two edges, in 5 to 20 ps steps. The hold time is the last offset at which qb is still right and at most 10% late. The deck also prints the time from the edge until the precharged node y falls through half the supply, the hand bound on the hold time for a rising d. The two agree within one step at every corner.
+
+.. list-table:: Hold of the TSPC flip-flop against the first move of q1
+   :header-rows: 1
+
+   * - corner
+     - hold, d rising (ps)
+     - hold, d falling (ps)
+     - y discharge (ps)
+     - first move of q1 (ps)
+     - margin (ps)
+   * - ss_hot
+     - 60
+     - -40
+     - 61.3
+     - 431.5
+     - 371
+   * - ff_cold
+     - 30
+     - -20
+     - 32.6
+     - 167.1
+     - 137
+   * - tt
+     - 40
+     - -40
+     - 42.7
+     - 264.8
+     - 225
+   * - ss_cold
+     - 60
+     - -60
+     - 59.0
+     - 461.5
+     - 401
+   * - ff_hot
+     - 35
+     - -20
+     - 34.4
+     - 173.8
+     - 139
+
+The hold times come from ``make bench-hold CORNER= TEMP= RES= VDD=`` at each corner on the schematic netlist of bbdce9b's sources, and the first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) from the extracted runs above. q1 moves at least 137 ps after the end of the TSPC's hold window, at ff_cold. Both flip-flops take their clock from the slice's own clk wire, so the skew across a row of slices does not enter this margin. The TSPC hold is a schematic figure, and the extracted wiring of its two internal nodes would have to slow it by more than 100 ps to close the margin.
+
+Cost
+----
+
+One readout run (1006 periods, 50 ps step limit) took 348 s of one core when five ran side by side on this machine. At tt a step limit of 100 ps moved the falling threshold by one sweep step (59.2 against 54.4 ps) and the decision time by 0.3 ps, at about two thirds of the time. We keep 50 ps.
+
+Open
+----
+
+- readout_window is missed at every corner, with the figures above.
+- The slice's supply current is not measured yet; the current bench comes with the half.
+- The TSPC hold is taken on the schematic; the slice's layout has no cell of the TSPC flip-flop alone.
