@@ -29,7 +29,9 @@ Xdut p n clk y vdd 0 readout
 * About one adder input and its wire.
 Cy y 0 5f
 
-.tran 10p {first_edge+cycles*period-period/4} 0 50p
+* At tt a 100 ps step limit read both thresholds within one sweep step of a
+* 25 ps limit, at less than half its time.
+.tran 10p {first_edge+cycles*period-period/4} 0 100p
 
 .control
 set wr_singlescale
