@@ -62,7 +62,7 @@ The slice counts 40 transistors: 21 in the sense flip-flop with its clock invert
 Layout
 ------
 
-The slice is 6.15 um wide, the abutment pitch of ``vco_stage``, and 36.68 um tall, 225.6 um2 in ``signoff run``. It stacks six rows of columns between shared vss and vdd rails, every second row mirrored. A column holds an NMOS and a PMOS device, one of them or none, with a common gate or one gate each. The row tiler (``terraphase/tiler/logic.py``) joins neighbouring terminals of one net in Metal1, straps the others into a channel of six Metal2 tracks and finds a track order that keeps every strap clear of the gate pads. Nets that cross rows ride Metal3 risers on fixed slots, and the rails of each supply meet on a Metal4 strap at each side.
+The slice is 6.15 um wide, the abutment pitch of ``vco_stage``, and 36.68 um tall, 225.6 um2 in ``signoff run``. It stacks six rows of columns between shared vss and vdd rails, every second row mirrored. A column holds an NMOS and a PMOS device, one of them or none, with a common gate or one gate each. The row tiler (``terraphase/tiler/logic.py``) joins neighbouring terminals of one net in Metal1, straps the others into a channel of six Metal2 tracks and finds a track order that keeps every strap clear of the gate pads. Nets that cross rows ride Metal3 risers on fixed slots, and the rails of each supply meet on a Metal4 strap, vss near the left edge and vdd near the right.
 
 .. list-table:: Rows, from the bottom
    :header-rows: 1
@@ -82,9 +82,9 @@ The slice is 6.15 um wide, the abutment pitch of ``vco_stage``, and 36.68 um tal
    * - 5
      - the StrongARM core, with p and n entering at the top edge
 
-The sense row is drawn as a mirror image about the tail device, with the gate pads of each half on its inner side, so that set and reset, and xp and xn, have one shape. Their risers, the inputs' risers and the two output resets stand in mirror pairs too, and the SR latch row is mirrored the same way.
+The sense row is drawn as a mirror image about the tail device, with the gate pads of each half on its inner side, so that set and reset, and xp and xn, have one shape. Their risers, the inputs' risers and the two output resets stand in mirror pairs too, and the SR latch row is mirrored the same way. The risers of p and n run on through the whole channel of the sense row, past their own tracks, so that both cross the tracks of set and reset.
 
-This symmetry is what the slow phase edges demand. In the first layout the tail track ran next to reset and the two shared 0.9 fF, and the extracted slice put the threshold of a rising phase near -8 ps and that of a falling phase near +242 ps at tt, while the schematic put both between 62 and 86 ps. On the extracted netlist of a later draft, striking every coupling capacitor of set and reset (but the one between them) brought the thresholds back to 77 and 70 ps, so the imbalance lies in the wiring around the latch outputs. These were short probe runs outside the repository (264 cycles, not committed). The sense row was then redrawn as above.
+This symmetry is what the slow phase edges demand. In the first layout the tail track ran next to reset and the two shared 0.9 fF, and the extracted slice put the threshold of a rising phase near -8 ps and that of a falling phase near +242 ps at tt, while the schematic put both between 62 and 86 ps. On the extracted netlist of a later draft, striking every coupling capacitor of set and reset (but the one between them) brought the thresholds back to 77 and 70 ps, so the imbalance lies in the wiring around the latch outputs. The sense row was then redrawn as above. Running the input risers through the channel brought the two thresholds from 82 to 64 ps apart at tt and from 101 to 64 ps at ff_cold. These were short probe runs outside the repository (264 cycles, not committed).
 
 .. list-table:: Extracted capacitance of the latch outputs (fF)
    :header-rows: 1
@@ -93,28 +93,28 @@ This symmetry is what the slow phase edges demand. In the first layout the tail 
      - set
      - reset
    * - all nets
-     - 5.137
-     - 5.136
+     - 5.172
+     - 5.257
    * - clkb
-     - 0.605
-     - 0.636
+     - 0.582
+     - 0.560
    * - clk
      - 0.183
      - 0.211
    * - tail
-     - 0.104
-     - 0.019
+     - 0.101
+     - 0.015
    * - the facing input (n to set, p to reset)
-     - 0.239
-     - 0.127
+     - 0.288
+     - 0.335
    * - the latch outputs q1 and q1b
      - 0.405
      - 0.452
    * - vss and vdd
-     - 2.146
-     - 2.244
+     - 2.145
+     - 2.241
 
-The table is the extraction of ``signoff run --only drc,lvs,pex`` on the sources of bbdce9b. What is left is small next to the 0.9 fF of the first layout, but at these edge rates it still parts the two thresholds by 40 to 130 ps (results below).
+The table is the extraction of ``signoff run --only drc,lvs,pex`` on the sources of 930ea50. What is left is small next to the 0.9 fF of the first layout. At these edge rates, though, the two thresholds part by 7.5 ps for every mV of offset at the sampler (twice the offset over the pair's 0.27 mV per ps near its crossing), so an offset of 7 mV already spends the 50 ps of the readout_window row.
 
 Phase pair of the bench
 -----------------------
@@ -151,7 +151,7 @@ The swing is larger at ss_cold than at tt because vctl sits higher there. As a c
 Readout bench
 -------------
 
-The pair flips every 4/3 clock periods plus 0.8 ps, so every third flip lands near a clock edge, 2.4 ps later than the one before, and the near flips sweep from 200 ps before their edge to 400 ps after it. The other flips land a third of a period from an edge. The clock is an ideal 100 MHz source with 50 ps edges, and y carries 5 fF. The run lasts 1006 periods, of which the post script ``python3 -m terraphase.readout`` judges 1003. It reads the clock, the phase, set, reset, q1 and y from the run folder.
+The pair flips every 4/3 clock periods plus 0.8 ps, so every third flip lands near a clock edge, 2.4 ps later than the one before, and the near flips sweep from 200 ps before their edge to 400 ps after it. The other flips land a third of a period from an edge. The clock is an ideal 100 MHz source with 50 ps edges, and y carries 5 fF. The run lasts 1006 periods at a 100 ps step limit, of which the post script ``python3 -m terraphase.readout`` judges 1003. It reads the clock, the phase, set, reset, q1 and y from the run folder.
 
 .. list-table:: Figures of the readout bench
    :header-rows: 1
@@ -176,7 +176,7 @@ The 1 ns deadline is half of the 2 ns output budget, and the SR latch and the XO
 Results
 -------
 
-The five corners come from ``signoff sim signoff/vco_adc.toml readout -j 5`` and the two supply crossings from ``make readout-crossings``, all on the slice extracted from the sources committed as bbdce9b.
+The five corners come from ``signoff sim signoff/vco_adc.toml readout -j 5`` and the two supply crossings from ``make readout-crossings``, all on the slice extracted from the sources of commit e131112.
 
 .. list-table:: Readout bench on the extracted slice
    :header-rows: 1
@@ -190,62 +190,62 @@ The five corners come from ``signoff sim signoff/vco_adc.toml readout -j 5`` and
      - clock to q1 (ps)
    * - tt
      - 0
-     - 79.2
-     - 133.6 / 54.4
+     - 52.8
+     - 119.2 / 68.8
      - 1
-     - 241
-     - 526
+     - 245
+     - 529
    * - ss_cold
      - 0
-     - 199.2
-     - 205.6 / 164.8
-     - 69
-     - 379
-     - 870
+     - 189.6
+     - 196.0 / 169.6
+     - 71
+     - 382
+     - 884
    * - ss_hot
      - 0
-     - 132.0
-     - 200.8 / 145.6
-     - 34
-     - 379
-     - 846
+     - 112.8
+     - 186.4 / 145.6
+     - 33
+     - 381
+     - 854
    * - ff_cold
+     - 0
+     - 74.4
+     - 90.4 / 16.0
+     - 0
+     - 161
+     - 336
+   * - ff_hot
      - 0
      - 103.2
      - 104.8 / 1.6
      - 0
-     - 159
-     - 334
-   * - ff_hot
-     - 0
-     - 132.0
-     - 124.0 / -8.0
-     - 0
-     - 174
-     - 361
+     - 176
+     - 363
    * - ff, 125 C, 1.08 V
      - 0
-     - 86.4
-     - 138.4 / 54.4
-     - 1
-     - 230
-     - 496
+     - 64.8
+     - 124.0 / 59.2
+     - 0
+     - 233
+     - 499
    * - ss, -40 C, 1.32 V
      - 0
-     - 72.0
-     - 128.8 / 59.2
+     - 50.4
+     - 114.4 / 64.0
      - 1
-     - 235
-     - 515
+     - 239
+     - 520
 
 readout_errors is met at every corner and at both crossings, and it has left the pending list. The slice holds no resistor and its parasitics come from one extraction, so the crossings of resistor and transistor corners are its locked corners.
 
-readout_window (a stretch row, at most 50 ps) is missed everywhere, by 22 to 149 ps. Two things set the window. The rising and the falling threshold still lie 41 to 132 ps apart, from the imbalance left in the sense row. At ss_cold and ss_hot the decisions around the thresholds also pass the 1 ns deadline over 130 to 200 ps, because the phase pair differs by only 0.27 mV per ps near its crossing. For the converter such a window is a fixed timing offset of each phase's rising against its falling edges, about 100 ps against a 40 ns ring period at 25 MHz, or 0.016 rad against the quantizer's step of pi/8. The sndr bench will show its cost.
+readout_window (a stretch row, at most 50 ps) is missed everywhere, by 0.4 to 140 ps. Two things set the window. The rising and the falling threshold still lie 26 to 103 ps apart, from the imbalance left in the sense row. At ss_cold and ss_hot the decisions around the thresholds also pass the 1 ns deadline over 110 to 190 ps, because the extracted latch regenerates slowly there: its nominal decision takes 382 ps against 272 ps on the schematic at ss_cold, where only flips within about 10 ps of the threshold passed 1 ns (a probe run outside the repository). Wider latch, tail and input devices did not help on the schematic (results above). For the converter such a window is a fixed timing offset of each phase's rising against its falling edges, about 100 ps against a 40 ns ring period at 25 MHz, or 0.016 rad against the quantizer's step of pi/8. The sndr bench will show its cost.
 
 Hold of the TSPC flip-flop
 --------------------------
 
-The TSPC flip-flop samples q1 at the same clock edge that makes the sense flip-flop write it. It needs q1 to stay put until its precharged node has discharged. ``benches/hold.sp`` runs the TSPC flip-flop of the schematic netlist alone, with 2 fF on its output, and moves d back 300 ps to -100 ps after the second of two edges, in 5 to 20 ps steps. The hold time is the last offset at which qb is still right and at most 10% late. The deck also prints the time from the edge until the precharged node y falls through half the supply, the hand bound on the hold time for a rising d. The two agree within one step at every corner.
+The TSPC flip-flop samples q1 at the same clock edge that makes the sense flip-flop write it. It needs q1 to stay put until its precharged node has discharged. ``benches/hold.sp`` runs the TSPC flip-flop of the schematic netlist alone, with 2 fF on its output, and returns d to its first level at offsets from 300 ps down to -100 ps after the second of two edges, in steps of 5 to 20 ps. The hold time is the last offset at which qb is still right and at most 10% late. The deck also prints the time from the edge until the precharged node y falls through half the supply, the hand bound on the hold time for a rising d. The two agree within one step at every corner.
 
 .. list-table:: Hold of the TSPC flip-flop against the first move of q1
    :header-rows: 1
@@ -260,43 +260,43 @@ The TSPC flip-flop samples q1 at the same clock edge that makes the sense flip-f
      - 60
      - -40
      - 61.3
-     - 431.5
-     - 371
+     - 432.2
+     - 372
    * - ff_cold
      - 30
      - -20
      - 32.6
-     - 167.1
-     - 137
+     - 168.3
+     - 138
    * - tt
      - 40
      - -40
      - 42.7
-     - 264.8
-     - 225
+     - 266.8
+     - 227
    * - ss_cold
      - 60
      - -60
      - 59.0
-     - 461.5
-     - 401
+     - 463.2
+     - 403
    * - ff_hot
      - 35
      - -20
      - 34.4
-     - 173.8
-     - 139
+     - 174.7
+     - 140
 
-The hold times come from ``make bench-hold CORNER= TEMP= RES= VDD=`` at each corner on the schematic netlist of bbdce9b's sources, and the first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) from the extracted runs above. q1 moves at least 137 ps after the end of the TSPC's hold window, at ff_cold. Both flip-flops take their clock from the slice's own clk wire, so the skew across a row of slices does not enter this margin. The TSPC hold is a schematic figure, and the extracted wiring of its two internal nodes would have to slow it by more than 100 ps to close the margin.
+The hold times come from ``make bench-hold CORNER= TEMP= RES= VDD=`` at each corner on the schematic netlist of the sources of bbdce9b (the TSPC flip-flop has not changed since), and the first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) from the extracted runs above. q1 moves at least 138 ps after the end of the TSPC's hold window, at ff_cold. Both flip-flops take their clock from the slice's own clk wire, so the skew across a row of slices does not enter this margin. The TSPC hold is a schematic figure, and the extracted wiring of its two internal nodes would have to slow it by more than 100 ps to close the margin.
 
 Cost
 ----
 
-One readout run (1006 periods, 50 ps step limit) took 348 s of one core when five ran side by side on this machine. At tt a step limit of 100 ps moved the falling threshold by one sweep step (59.2 against 54.4 ps) and the decision time by 0.3 ps, at about two thirds of the time. We keep 50 ps.
+At tt a 100 ps step limit read both thresholds as a 25 ps limit did, and the decision time 0.7 ps apart. A 50 ps limit read the falling threshold one sweep step (4.8 ps) lower. One run took 238 s at 100 ps, 348 s at 50 ps and 533 s at 25 ps, each with other runs on the machine, so we keep 100 ps. These runs were on the layout of bbdce9b. On the sources of e131112 one run at ss_cold took 218 s of one core (``taskset -c 7``, two other runs on the machine), with the same figures as in the table. The five corners add about 18 core-minutes to the sign-off, about 9 minutes of wall time on 2 cores.
 
 Open
 ----
 
-- readout_window is missed at every corner, with the figures above.
-- The slice's supply current is not measured yet; the current bench comes with the half.
-- The TSPC hold is taken on the schematic; the slice's layout has no cell of the TSPC flip-flop alone.
+- readout_window is missed at every corner, with the figures above. Faster edges at the sampler, from stronger phase buffers, would narrow it more than the slice can.
+- The slice's supply current is not measured yet. The current bench comes with the half.
+- The TSPC hold is taken on the schematic, because the slice's layout has no cell of the TSPC flip-flop alone.

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from terraphase import params
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "designs" / "vco_adc.toml"
@@ -26,3 +28,17 @@ def _merge(base, extra):
 @pytest.fixture
 def design_table():
     return merged()
+
+
+@pytest.fixture(scope="module")
+def design():
+    return params.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def tiled(design):
+    from terraphase.tiler import Tiler
+
+    tiler = Tiler(design)
+    tiler.build()
+    return tiler

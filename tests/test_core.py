@@ -3,21 +3,8 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import DESIGN, merged
+from conftest import merged
 from terraphase import kit, netlist, params
-from terraphase.tiler import Tiler
-
-
-@pytest.fixture(scope="module")
-def design():
-    return params.load(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def tiled(design):
-    tiler = Tiler(design)
-    tiler.build()
-    return tiler
 
 
 # BAD INPUT

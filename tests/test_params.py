@@ -44,6 +44,8 @@ def test_start_up_lead_is_two_stages_up_the_chain_of_input_a():
         ("off_grid_startup.toml", "startup.nmos.w"),
         ("nokit.toml", "design.kit"),
         ("stages_text.toml", "ring.stages"),
+        ("narrow_sampler_input.toml", "readout.input.w"),
+        ("hold_lengths_differ.toml", "readout.hold.pmos.l"),
     ],
 )
 def test_bad_parameter_is_named(case, name):

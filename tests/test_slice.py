@@ -3,41 +3,13 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import DESIGN, merged
 from terraphase import kit, netlist, params
-from terraphase.tiler import Tiler
 from terraphase.tiler.logic import Column, Row, Rows, Side
 
 TRANSISTORS = 40
 
 
-@pytest.fixture(scope="module")
-def design():
-    return params.load(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def tiled(design):
-    tiler = Tiler(design)
-    tiler.build()
-    return tiler
-
-
 # BAD INPUT
-
-@pytest.mark.parametrize(
-    "case, name, words",
-    [
-        ("narrow_sampler_input.toml", "readout.input.w", "under the kit's minimum width"),
-        ("hold_lengths_differ.toml", "readout.hold.pmos.l", "the pair shares one gate"),
-    ],
-)
-def test_bad_readout_device_is_named(case, name, words):
-    with pytest.raises(params.ParameterError) as error:
-        params.build(merged(case))
-    assert error.value.name == name
-    assert words in str(error.value)
-
 
 def test_missing_readout_is_named(design_table):
     del design_table["readout"]["counter"]
@@ -97,33 +69,27 @@ def test_supply_rails_meet_on_metal4(tiled):
 
 
 # ROUTER
+# A left terminal sits beside its own gate pad, so its track must lie on the
+# far side of the gate's track from its device.
 
-def small_rows(tiled, columns, tracks):
+def route_case(tiled, tracks):
     design = tiled.canvas.design
-    cell = tiled.canvas.layout.create_cell("router_case")
-    row = Row(columns)
-    return Rows(tiled.canvas, cell, 6300, [row], tracks, design.readout.latch.nmos.w, design.readout.latch.pmos.w), row
+    nmos, pmos = design.readout.latch.nmos, design.readout.latch.pmos
+    row = Row([
+        Column(Side(nmos, "g", "a", "vss"), Side(pmos, "g", "b", "vdd")),
+        Column(Side(nmos, "a", "vss", "b")),
+    ])
+    cell = tiled.canvas.layout.create_cell(f"route_case_{tracks}")
+    rows = Rows(tiled.canvas, cell, 6300, [row], tracks, nmos.w, pmos.w)
+    rows.route(row, {"g": [3000]})
+    return row
 
 
 def test_left_terminal_takes_a_track_below_its_gate(tiled):
-    nmos = tiled.canvas.design.readout.latch.nmos
-    pmos = tiled.canvas.design.readout.latch.pmos
-    columns = [
-        Column(Side(nmos, "g", "a", "vss"), Side(pmos, "g", "b", "vdd")),
-        Column(Side(nmos, "a", "vss", "b")),
-    ]
-    rows, row = small_rows(tiled, columns, 3)
-    rows.route(row, {"g": [3000]})
+    row = route_case(tiled, 3)
     assert row.tracks["a"] < row.tracks["g"] < row.tracks["b"]
 
 
 def test_row_without_room_is_refused(tiled):
-    nmos = tiled.canvas.design.readout.latch.nmos
-    pmos = tiled.canvas.design.readout.latch.pmos
-    columns = [
-        Column(Side(nmos, "g", "a", "vss"), Side(pmos, "g", "b", "vdd")),
-        Column(Side(nmos, "a", "vss", "b")),
-    ]
-    rows, row = small_rows(tiled, columns, 2)
     with pytest.raises(RuntimeError, match="no track order fits"):
-        rows.route(row, {"g": [3000]})
+        route_case(tiled, 2)
