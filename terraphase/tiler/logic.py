@@ -4,9 +4,11 @@ from terraphase.tiler.canvas import (
     COLUMN_GAP,
     CONTACT,
     CONTACT_CENTRE,
+    EDGE,
     END_STUB,
     GATE_CONTACT_OFFSET,
     GATE_INSET,
+    NWELL_MARGIN,
     NWELL_TAP_ENCLOSURE,
     PAD,
     PSD_ENCLOSURE,
@@ -23,7 +25,6 @@ from terraphase.tiler.canvas import (
 RAILS = {"nmos": "vss", "pmos": "vdd"}
 METAL2_SPACE = 210
 MIN_SPAN = 500
-NWELL_MARGIN = 310
 
 
 @dataclass
@@ -366,7 +367,7 @@ class Rows:
         # vss rail and its substrate ties
         self.box(row, "Metal1", 0, 0, width, RAIL)
         middle = RAIL // 2
-        self.box(row, "Activ", 110, middle - TAP // 2, width - 110, middle + TAP // 2)
+        self.box(row, "Activ", EDGE, middle - TAP // 2, width - EDGE, middle + TAP // 2)
         self.box(row, "pSD", 0, middle - TAP // 2 - TAP_IMPLANT_ENCLOSURE, width, middle + TAP // 2 + TAP_IMPLANT_ENCLOSURE)
         for x in canvas.tap_positions(0, width):
             canvas.square(cell, "Cont", x, self.y(row, middle), CONTACT)

@@ -4,9 +4,10 @@ from terraphase.tiler.logic import Column, Row, Rows, Side
 TRACKS = 6
 RISER_CLEARANCE = 600
 PORTS_UP = ("p", "n")
+PORTS_DOWN = ("y",)
 
-# The inputs share one track beside set, where their opposite swings cancel,
-# and the tail keeps a free track between itself and reset. A first layout
+# Each input lies beside the latch output it faces, p beside reset and n
+# beside set, and the clock and the tail take the outer tracks. A first layout
 # with the tail next to reset put 0.9 fF between them and moved the sampler's
 # threshold by about 250 ps at tt.
 SENSE_TRACKS = {"clkb": 0, "p": 1, "reset": 2, "set": 3, "n": 4, "tail": 5}
@@ -17,7 +18,6 @@ SENSE_TRACKS = {"clkb": 0, "p": 1, "reset": 2, "set": 3, "n": 4, "tail": 5}
 SLOTS = (-1800, -1200, -600, 0, 600, 1200, 1800)
 FIXED_RISERS = {"reset": -1200, "set": 1200, "p": -600, "n": 600, "clk": 0, "clkb": 0}
 SUPPLY_STRAPS = {"vss": -2400, "vdd": 2400}
-PORTS_DOWN = ("y",)
 
 
 def rows(design):
@@ -93,7 +93,7 @@ def middle(stack):
     return (left + right) // 2
 
 
-def risers(stack, width):
+def risers(stack):
     """One Metal3 riser per net that joins rows or leaves the slice, each on a slot clear of the others' spans."""
     wanted = {}
     for index, row in enumerate(stack.rows):
@@ -114,7 +114,8 @@ def risers(stack, width):
         y_low = min(reach(stack, low, net))
         y_high = max(reach(stack, high, net))
         if net in PORTS_UP:
-            # Each input riser runs on past its track through the whole channel, so that p and n cross set and reset alike.
+            # Each input riser runs on past its track through the whole
+            # channel, so that p and n cross set and reset alike.
             y_low = min(stack.y(low, y) for y in stack.track_y)
             y_high = stack.height
         if net in PORTS_DOWN:
@@ -160,7 +161,7 @@ def draw(canvas):
     pmos_width = max(d.w for d in (r.clock.pmos, r.tail, r.input, r.latch.pmos, r.nor.pmos, r.hold.pmos, r.counter.pmos))
     stack = Rows(canvas, cell, width, rows(design), TRACKS, nmos_width, pmos_width)
 
-    placed = risers(stack, width)
+    placed = risers(stack)
     for index, row in enumerate(stack.rows):
         extra = {net: [x] for net, (x, indices, _, _) in placed.items() if index in indices}
         stack.route(row, extra)
@@ -176,8 +177,9 @@ def draw(canvas):
     half = PAD // 2
 
     # supply straps
-    # The rails of each supply join on Metal4 at the outer slots. Metal2 and
-    # Metal3 on each stack run along the rail to reach the minimum area.
+    # The rails of each supply join on a Metal4 strap beyond the outer riser
+    # slots. The Metal2 and Metal3 pads of each stack stand 500 nm tall inside
+    # the rail to reach the minimum area.
     straps = {net: middle(stack) + offset for net, offset in SUPPLY_STRAPS.items()}
     levels = {"vss": set(), "vdd": set()}
     for row in stack.rows:
@@ -192,7 +194,7 @@ def draw(canvas):
             canvas.box(cell, "Metal3", x - half, y - STACK_PAD // 2, x + half, y + STACK_PAD // 2)
         canvas.wire(cell, "Metal4", x, min(levels[net]), x, max(levels[net]))
 
-    # ports and probes
+    # ports
     for net in PORTS_UP:
         canvas.label(cell, "Metal3", net, placed[net][0], stack.height - half)
     for net in PORTS_DOWN:
@@ -201,5 +203,4 @@ def draw(canvas):
     canvas.label(cell, "Metal2", "clk", EDGE + half, stack.y(clock_row, stack.track(clock_row, "clk")))
     canvas.label(cell, "Metal1", "vss", width // 2, RAIL // 2)
     canvas.label(cell, "Metal1", "vdd", width // 2, stack.y(stack.rows[0], stack.row_height - RAIL // 2))
-    canvas.readout_height = stack.height
     return cell
