@@ -1,6 +1,7 @@
 readout slice with its phase pair swept across the clock edge
 * The pair has the smallest swing of the buffered phases and their edge
-* times, from vco_core at its lowest input at ss_cold (doc/readout.rst).
+* times, from vco_core at its lowest input at ss_cold (readout note, section
+* Phase pair of the bench).
 
 * PHASE PAIR
 * p rises in rise and falls in fall, n the other way, so the pair crosses
