@@ -133,7 +133,7 @@ def write(folder, signals):
 
 def test_clean_run_gives_the_hand_figures():
     # The decision passes the 1 ns deadline for |offset - 20 ps| < 40 ps, where
-    # 250 ps (1 + 5 (1 - 40 / 100)) = 1 ns, so the window is -20 to 60 ps by hand;
+    # 250 ps (1 + 5 (1 - 40 / 100)) = 1 ns, which puts the window at -20 to 60 ps;
     # the sweep's flips at -19 ... 59 ps give 40 uncertain edges. Sample ramps
     # over 20 ps centred at 250 + 40 ps, leaving its rail 8 ps before the
     # centre: 282 ps. 1010 edges judge 1007. Both directions are read at 20 ps:
