@@ -292,7 +292,7 @@ The hold times come from ``make bench-hold CORNER= TEMP= RES= VDD=`` at each cor
 Cost
 ----
 
-At tt a 100 ps step limit read both thresholds as a 25 ps limit did, and the decision time 0.7 ps apart. A 50 ps limit read the falling threshold one sweep step (4.8 ps) lower. One run took 238 s at 100 ps, 348 s at 50 ps and 533 s at 25 ps, each with other runs on the machine, so we keep 100 ps. These runs were on the layout of bbdce9b. On the sources of e131112 one run at ss_cold took 218 s of one core (``taskset -c 7``, two other runs on the machine), with the same figures as in the table. The five corners add about 18 core-minutes to the sign-off, about 9 minutes of wall time on 2 cores.
+At tt a 100 ps step limit read both thresholds as a 25 ps limit did, and the decision time 0.7 ps apart. A 50 ps limit read the falling threshold one sweep step (4.8 ps) lower. One run took 238 s at 100 ps, 348 s at 50 ps and 533 s at 25 ps, each with other runs on the machine, so we keep 100 ps. These runs were on the layout of bbdce9b. On the sources of e131112 one run at ss_cold took 218 s of one core (``taskset -c 7``, two other runs on the machine), with the same figures as in the table. In ``.ci/run`` on a clean clone of d3085f9 under ``taskset -c 0,1`` the spec check took 1534 s, against 739 s before the readout bench, and the whole run 1909 s.
 
 Open
 ----

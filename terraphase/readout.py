@@ -134,7 +134,7 @@ def owners(found, edges):
 # DECISIONS
 
 def states(time, phase, edges):
-    """Ideal state at each edge: the phase there is above zero."""
+    """Ideal state at each instant: the phase there is above zero."""
     return np.interp(edges, time, phase) > 0
 
 
