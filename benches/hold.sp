@@ -34,59 +34,42 @@ set num_threads=1
 option reltol=1e-4
 * Results are kept in control variables, because each run starts a new plot.
 
-* d stored low, rising after the edge
-alterparam first=1
-set reference = 0
-set last_good = 1000
-set failed = 0
-foreach offset 300 250 200 180 160 140 120 110 100 90 80 70 60 50 45 40 35 30 25 20 15 10 5 0 -5 -10 -15 -20 -30 -40 -60 -80 -100
-  alterparam delta=$offset
-  reset
-  run
-  meas tran settled find v(qb) at=20n
-  meas tran delay trig v(clk) val=$&half rise=2 targ v(qb) val=$&half cross=last
-  let right = abs(settled - 1 * high) lt half
-  if $reference = 0
-    set reference = "$&delay"
-    meas tran y_fall trig v(clk) val=$&half rise=2 targ v(xhold.y) val=$&half fall=1 td=14n
-    set discharge = "$&y_fall"
-  end
-  if $failed = 0
-    if right and delay le 1.1 * $reference
-      set last_good = $offset
-    else
-      set failed = 1
+* d stored low and rising after the edge, then stored high and falling
+foreach stored 1 0
+  alterparam first=$stored
+  set reference = 0
+  set last_good = 1000
+  set failed = 0
+  foreach offset 300 250 200 180 160 140 120 110 100 90 80 70 60 50 45 40 35 30 25 20 15 10 5 0 -5 -10 -15 -20 -30 -40 -60 -80 -100
+    alterparam delta=$offset
+    reset
+    run
+    meas tran settled find v(qb) at=20n
+    meas tran delay trig v(clk) val=$&half rise=2 targ v(qb) val=$&half cross=last
+    let right = abs(settled - $stored * high) lt half
+    if $reference = 0
+      set reference = "$&delay"
+      if $stored = 1
+        meas tran y_fall trig v(clk) val=$&half rise=2 targ v(xhold.y) val=$&half fall=1 td=14n
+        set discharge = "$&y_fall"
+      end
+    end
+    if $failed = 0
+      if right and delay le 1.1 * $reference
+        set last_good = $offset
+      else
+        set failed = 1
+      end
     end
   end
-end
-set hold_low = $last_good
-set clock_to_q_low = $reference
-
-* d stored high, falling after the edge
-alterparam first=0
-set reference = 0
-set last_good = 1000
-set failed = 0
-foreach offset 300 250 200 180 160 140 120 110 100 90 80 70 60 50 45 40 35 30 25 20 15 10 5 0 -5 -10 -15 -20 -30 -40 -60 -80 -100
-  alterparam delta=$offset
-  reset
-  run
-  meas tran settled find v(qb) at=20n
-  meas tran delay trig v(clk) val=$&half rise=2 targ v(qb) val=$&half cross=last
-  let right = abs(settled - 0 * high) lt half
-  if $reference = 0
-    set reference = "$&delay"
-  end
-  if $failed = 0
-    if right and delay le 1.1 * $reference
-      set last_good = $offset
-    else
-      set failed = 1
-    end
+  if $stored = 1
+    set hold_low = $last_good
+    set clock_to_q_low = $reference
+  else
+    set hold_high = $last_good
+    set clock_to_q_high = $reference
   end
 end
-set hold_high = $last_good
-set clock_to_q_high = $reference
 
 * FIGURES
 let hold_low_ps = $hold_low

@@ -80,7 +80,7 @@ def route_case(tiled, tracks):
         Column(Side(nmos, "a", "vss", "b")),
     ])
     cell = tiled.canvas.layout.create_cell(f"route_case_{tracks}")
-    rows = Rows(tiled.canvas, cell, 6300, [row], tracks, nmos.w, pmos.w)
+    rows = Rows(tiled.canvas, cell, 6300, [row], tracks)
     rows.route(row, {"g": [3000]})
     return row
 

@@ -66,18 +66,20 @@ class Row:
 
 
 class Rows:
-    def __init__(self, canvas, cell, width, rows, track_count, nmos_width, pmos_width):
+    def __init__(self, canvas, cell, width, rows, track_count):
         self.canvas = canvas
         self.cell = cell
         self.width = width
         self.rows = rows
         self.track_count = track_count
-        self.length = max(nm(side.device.l) for row in rows for col in row.columns for _, side in col.sides())
+        sides = [(kind, side) for row in rows for col in row.columns for kind, side in col.sides()]
+        self.length = max(nm(side.device.l) for _, side in sides)
+        widest = {kind: max(nm(side.device.w) for k, side in sides if k == kind) for kind in RAILS}
         self.nmos_bottom = RAIL + ROW_SPACE
-        self.nmos_top = self.nmos_bottom + nm(nmos_width)
+        self.nmos_top = self.nmos_bottom + widest["nmos"]
         self.track_y = [self.nmos_top + TRACK_CLEARANCE + k * TRACK_PITCH for k in range(track_count)]
         self.pmos_bottom = self.track_y[-1] + TRACK_CLEARANCE
-        self.pmos_top = self.pmos_bottom + nm(pmos_width)
+        self.pmos_top = self.pmos_bottom + widest["pmos"]
         self.row_height = self.pmos_top + ROW_SPACE + RAIL
         # Rows share their rails, so each starts one rail short of the last one's top.
         pitch = self.row_height - RAIL

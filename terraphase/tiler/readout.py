@@ -156,10 +156,7 @@ def draw(canvas):
     cell = canvas.layout.create_cell("readout")
     design = canvas.design
     width = canvas.stage_width
-    r = design.readout
-    nmos_width = max(d.w for d in (r.clock.nmos, r.latch.nmos, r.reset, r.nor.nmos, r.hold.nmos, r.counter.nmos))
-    pmos_width = max(d.w for d in (r.clock.pmos, r.tail, r.input, r.latch.pmos, r.nor.pmos, r.hold.pmos, r.counter.pmos))
-    stack = Rows(canvas, cell, width, rows(design), TRACKS, nmos_width, pmos_width)
+    stack = Rows(canvas, cell, width, rows(design), TRACKS)
 
     placed = risers(stack)
     for index, row in enumerate(stack.rows):
