@@ -62,7 +62,7 @@ The slice counts 40 transistors: 21 in the sense flip-flop with its clock invert
 Layout
 ------
 
-The slice is 6.15 um wide, the abutment pitch of ``vco_stage``, and 36.68 um tall, 225.6 um2 in ``signoff run``. It stacks six rows of columns between shared vss and vdd rails, every second row mirrored. A column holds an NMOS and a PMOS device, one of them or none, with a common gate or one gate each. The row tiler (``terraphase/tiler/logic.py``) joins neighbouring terminals of one net in Metal1, straps the others into a channel of six Metal2 tracks and finds a track order that keeps every strap clear of the gate pads. Nets that cross rows ride Metal3 risers on fixed slots, and the rails of each supply meet on a Metal4 strap, vss near the left edge and vdd near the right.
+The slice is 6.15 um wide, the abutment pitch of ``vco_stage``, and 36.68 um tall, 225.6 um2 in the ``signoff run`` of ``.ci/run`` on a clean clone of f194966. It stacks six rows of columns between shared vss and vdd rails, every second row mirrored. A column holds an NMOS and a PMOS device, one of them or none, with a common gate or one gate each. The row tiler (``terraphase/tiler/logic.py``) joins neighbouring terminals of one net in Metal1, straps the others into a channel of six Metal2 tracks and finds a track order that keeps every strap clear of the gate pads. Nets that cross rows ride Metal3 risers on fixed slots, and the rails of each supply meet on a Metal4 strap, vss near the left edge and vdd near the right.
 
 .. list-table:: Rows, from the bottom
    :header-rows: 1
@@ -287,7 +287,7 @@ The TSPC flip-flop samples q1 at the same clock edge that makes the sense flip-f
      - 174.7
      - 140
 
-The hold times come from ``make bench-hold CORNER= TEMP= RES= VDD=`` at each corner on the schematic netlist of the sources of bbdce9b (the TSPC flip-flop has not changed since), and the first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) from the extracted runs above. q1 moves at least 138 ps after the end of the TSPC's hold window, at ff_cold. Both flip-flops take their clock from the slice's own clk wire, so the skew across a row of slices does not enter this margin. The TSPC hold is a schematic figure, and the extracted wiring of its two internal nodes would have to slow it by more than 100 ps to close the margin.
+The hold times come from ``make bench-hold CORNER= TEMP= RES= VDD=`` at each corner on the schematic netlist of the sources of bbdce9b, and again, with the same figures, on those of 3015f6e, and the first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) from the extracted runs above. q1 moves at least 138 ps after the end of the TSPC's hold window, at ff_cold. Both flip-flops take their clock from the slice's own clk wire, so the skew across a row of slices does not enter this margin. The TSPC hold is a schematic figure, and the extracted wiring of its two internal nodes would have to slow it by more than 100 ps to close the margin.
 
 Cost
 ----
