@@ -74,14 +74,14 @@ corner-%: benches/%.sp
 	$(if $(POST),python3 -m terraphase.$(POST) $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
 
 # RING CHARACTERISTIC AND SIZING
-# The tuning deck with a wide input, so that the ring and its buffers run from
-# about 3 to 27 uA, at each process and temperature, on the extracted core.
-# terraphase.sizing then predicts every network and input range from them.
-PAIRS := tt:27 ss:-40 ss:125 ff:-40 ff:125
-WIDE := -e 's/^.param vlow=.*/.param vlow=-0.15 vhigh=1.05/' -e 's/flo=[^ ]* fhi=[^ ]* cycles=[^ ]*/flo=4e6 fhi=30e6 cycles=4/'
+# benches/characteristic.sp runs the ring and its buffers from about 3 to 27 uA
+# at each process and temperature on the extracted core, 27 C included for the
+# trim point. terraphase.sizing then predicts every network, code and input
+# range from them.
+PAIRS := tt:27 ss:-40 ss:125 ff:-40 ff:125 ss:27 ff:27
 characteristic:
 	for pair in $(PAIRS); do \
-	  $(MAKE) -s corner-tuning NAME=characteristic PROCESS=$${pair%%:*} TEMP=$${pair##*:} RES=typ VDD=1.2 POST= EDIT="$(WIDE)" & \
+	  $(MAKE) -s corner-characteristic PROCESS=$${pair%%:*} TEMP=$${pair##*:} RES=typ VDD=1.2 & \
 	done; wait
 
 sizing:

@@ -4,22 +4,33 @@ vco_control pole at vctl, small signal from vin
 .include vco_control.spice
 .temp 27
 
-.param vdd=1.2 vin=1.2
+.param vdd=1.2 vin=0.975
+
+* TRIM CODE
+* code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
+.param code=42
+.func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * BIAS
-* vin at the supply holds vctl at 1.2 V, where the decoupling NMOS is in
-* strong inversion and its gate capacitance is nearest Cox W L.
-Vdd vdd 0 {vdd}
+* The highest input puts vctl highest, where the decoupling NMOS comes
+* nearest Cox W L, and the lowest input puts it lowest.
 Vin vin 0 dc {vin} ac 1
-Xcontrol vin vctl vdd 0 vco_control
+Vtrim0 trim0 0 {vdd*bit(code, 0)}
+Vtrim1 trim1 0 {vdd*bit(code, 1)}
+Vtrim2 trim2 0 {vdd*bit(code, 2)}
+Vtrim3 trim3 0 {vdd*bit(code, 3)}
+Vtrim4 trim4 0 {vdd*bit(code, 4)}
+Vtrim5 trim5 0 {vdd*bit(code, 5)}
+Xcontrol vin vctl trim0 trim1 trim2 trim3 trim4 trim5 0 vco_control
 
 * ONE UNIT SEGMENT
+* control.segment of the parameter set
 Vsegment segment 0 0.1
-Xsegment segment 0 0 rppd w=0.5u l=12u b=0 m=1
+Xsegment segment 0 0 rppd w=0.5u l=1.5u b=0 m=1
 
 .control
 set num_threads=1
-foreach level 1.2 0.6
+foreach level 0.975 0.785
   alterparam vin=$level
   reset
   op

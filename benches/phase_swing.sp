@@ -3,12 +3,23 @@ buffered phase swing and edge time of vco_core at its lowest input
 
 * INPUT
 * vlow is the parameter set's lowest input.
-.param vlow=0.375 from=500n to=900n
+.param vlow=0.785 from=500n to=900n
+
+* TRIM CODE
+* code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
+.param code=42
+.func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vin vin 0 {vlow}
+Vtrim0 trim0 0 {vdd*bit(code, 0)}
+Vtrim1 trim1 0 {vdd*bit(code, 1)}
+Vtrim2 trim2 0 {vdd*bit(code, 2)}
+Vtrim3 trim3 0 {vdd*bit(code, 3)}
+Vtrim4 trim4 0 {vdd*bit(code, 4)}
+Vtrim5 trim5 0 {vdd*bit(code, 5)}
 
-Xcore vin p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 vco_core
+Xcore vin p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 vco_core
 
 * SAMPLER LOAD
 * The same load as the tuning bench puts on every buffered phase.

@@ -1,12 +1,12 @@
 readout slice with its phase pair swept across the clock edge
-* The pair has the smallest swing of the buffered phases and their edge
-* times, from vco_core at its lowest input at ss_cold (readout note, section
-* Phase pair of the bench).
+* The pair has the smallest swing of the trimmed core's buffered phases, at
+* ff_hot, with the slower edges that the first core made at ss_cold (readout
+* note, section Phase pair of the bench).
 
 * PHASE PAIR
 * p rises in rise and falls in fall, n the other way, so the pair crosses
 * cross after each flip starts.
-.param swing=0.578 rise=6.35n fall=3.26n
+.param swing=0.400 rise=6.35n fall=3.26n
 .param cross={rise*fall/(rise+fall)}
 
 * TIMING

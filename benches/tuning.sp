@@ -1,15 +1,28 @@
 tuning curve and start-up of two vco_core instances
 * The two instances stand for the two halves, so that a mismatch sample draws both.
+* reset restores the cards and not the control section's options, so the
+* tolerance is a card.
+.option reltol=1e-4
 
 * FULL SCALE AND TIMING
 * vlow and vhigh are the parameter set's input range (tests compare them).
 * Each plateau lasts settle plus cycles periods of a guess that runs from
 * flo to fhi, both below the slowest corner.
-.param vlow=0.375 vhigh=0.575
-.param flo=13e6 fhi=19e6 cycles=3.6 settle=20n edge=1n ramp=1n startup=300n
+.param vlow=0.785 vhigh=0.975
+.param flo=13e6 fhi=30e6 cycles=3.6 settle=20n edge=1n ramp=1n startup=300n
 .param stopped=0 vhold=0.4 stop=350n tmax=200p
 
-.param step={(vhigh-vlow)/10} fstep={(fhi-flo)/10}
+* TRIM SEARCH
+* target is control.trim.target_mhz. A search run holds the input at
+* mid-scale and measures three periods after lead. It ends when a ring at
+* slowest has just made them, so a slower ring reads as 0 Hz.
+.param target=27e6
+.param code_a=0 code_b=0 search=0 lead=60n slowest=22e6
+.param hunt={lead+4/slowest}
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
+
+.param base={vlow+search*(vhigh-vlow)/2}
+.param step={(1-search)*(vhigh-vlow)/10} fstep={(fhi-flo)/10}
 .param t0={ramp+startup+settle+cycles/flo}
 .param t1={t0+edge+settle+cycles/(flo+1*fstep)}
 .param t2={t1+edge+settle+cycles/(flo+2*fstep)}
@@ -24,24 +37,40 @@ tuning curve and start-up of two vco_core instances
 
 * SUPPLIES AND INPUTS
 * Each instance has sources of its own, so that its currents read apart.
-* stopped=1 holds the supply up from the start for the second start.
+* stopped=1 holds the supply up from the start for the second start, and
+* search=1 flattens the staircase to mid-scale.
 Vdda vdda 0 pwl(0 {vdd*stopped} {ramp} {vdd})
 Vddb vddb 0 pwl(0 {vdd*stopped} {ramp} {vdd})
-Vina vina 0 pwl(0 {vlow*stopped} {ramp} {vlow}
-+ {t0} {vlow} {t0+edge} {vlow+1*step} {t1} {vlow+1*step} {t1+edge} {vlow+2*step}
-+ {t2} {vlow+2*step} {t2+edge} {vlow+3*step} {t3} {vlow+3*step} {t3+edge} {vlow+4*step}
-+ {t4} {vlow+4*step} {t4+edge} {vlow+5*step} {t5} {vlow+5*step} {t5+edge} {vlow+6*step}
-+ {t6} {vlow+6*step} {t6+edge} {vlow+7*step} {t7} {vlow+7*step} {t7+edge} {vlow+8*step}
-+ {t8} {vlow+8*step} {t8+edge} {vlow+9*step} {t9} {vlow+9*step} {t9+edge} {vlow+10*step})
-Vinb vinb 0 pwl(0 {vlow*stopped} {ramp} {vlow}
-+ {t0} {vlow} {t0+edge} {vlow+1*step} {t1} {vlow+1*step} {t1+edge} {vlow+2*step}
-+ {t2} {vlow+2*step} {t2+edge} {vlow+3*step} {t3} {vlow+3*step} {t3+edge} {vlow+4*step}
-+ {t4} {vlow+4*step} {t4+edge} {vlow+5*step} {t5} {vlow+5*step} {t5+edge} {vlow+6*step}
-+ {t6} {vlow+6*step} {t6+edge} {vlow+7*step} {t7} {vlow+7*step} {t7+edge} {vlow+8*step}
-+ {t8} {vlow+8*step} {t8+edge} {vlow+9*step} {t9} {vlow+9*step} {t9+edge} {vlow+10*step})
+Vina vina 0 pwl(0 {base*stopped} {ramp} {base}
++ {t0} {base} {t0+edge} {base+1*step} {t1} {base+1*step} {t1+edge} {base+2*step}
++ {t2} {base+2*step} {t2+edge} {base+3*step} {t3} {base+3*step} {t3+edge} {base+4*step}
++ {t4} {base+4*step} {t4+edge} {base+5*step} {t5} {base+5*step} {t5+edge} {base+6*step}
++ {t6} {base+6*step} {t6+edge} {base+7*step} {t7} {base+7*step} {t7+edge} {base+8*step}
++ {t8} {base+8*step} {t8+edge} {base+9*step} {t9} {base+9*step} {t9+edge} {base+10*step})
+Vinb vinb 0 pwl(0 {base*stopped} {ramp} {base}
++ {t0} {base} {t0+edge} {base+1*step} {t1} {base+1*step} {t1+edge} {base+2*step}
++ {t2} {base+2*step} {t2+edge} {base+3*step} {t3} {base+3*step} {t3+edge} {base+4*step}
++ {t4} {base+4*step} {t4+edge} {base+5*step} {t5} {base+5*step} {t5+edge} {base+6*step}
++ {t6} {base+6*step} {t6+edge} {base+7*step} {t7} {base+7*step} {t7+edge} {base+8*step}
++ {t8} {base+8*step} {t8+edge} {base+9*step} {t9} {base+9*step} {t9+edge} {base+10*step})
 
-Xa vina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 na0 na1 na2 na3 na4 na5 na6 na7 vdda 0 vco_core
-Xb vinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 vddb 0 vco_core
+* TRIM PINS
+* One source per bit of each instance's code, at the supply for a high bit.
+Vta0 ta0 0 {vdd*bit(code_a, 0)}
+Vta1 ta1 0 {vdd*bit(code_a, 1)}
+Vta2 ta2 0 {vdd*bit(code_a, 2)}
+Vta3 ta3 0 {vdd*bit(code_a, 3)}
+Vta4 ta4 0 {vdd*bit(code_a, 4)}
+Vta5 ta5 0 {vdd*bit(code_a, 5)}
+Vtb0 tb0 0 {vdd*bit(code_b, 0)}
+Vtb1 tb1 0 {vdd*bit(code_b, 1)}
+Vtb2 tb2 0 {vdd*bit(code_b, 2)}
+Vtb3 tb3 0 {vdd*bit(code_b, 3)}
+Vtb4 tb4 0 {vdd*bit(code_b, 4)}
+Vtb5 tb5 0 {vdd*bit(code_b, 5)}
+
+Xa vina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 na0 na1 na2 na3 na4 na5 na6 na7 ta0 ta1 ta2 ta3 ta4 ta5 vdda 0 vco_core
+Xb vinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 tb0 tb1 tb2 tb3 tb4 tb5 vddb 0 vco_core
 
 * SAMPLER LOAD
 * About the gate and wire of one sampler input on every buffered phase.
@@ -94,18 +123,112 @@ Cnb7 nb7 0 {load}
 .ic v(xb.ring_p6)={high} v(xb.ring_n6)={high} v(xb.ring_p7)=0 v(xb.ring_n7)=0
 
 * ANALYSIS
-* The staircase runs to t10, the start from the stopped pattern to stop.
-.tran 1n {stopped*stop+(1-stopped)*t10} 0 {tmax} uic
+* A search run lasts hunt, the staircase runs to t10 and the start from the
+* stopped pattern to stop.
+.tran 1n {search*hunt+(1-search)*(stopped*stop+(1-stopped)*t10)} 0 {tmax} uic
 .csparam hold_from={t0-settle}
 .csparam hold_to={t0}
+.csparam corner_vdd={vdd}
+.csparam wait={lead}
+.csparam target={target}
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-option reltol=1e-4
 
-* start from 0 V, then the staircase
+* TRIM SEARCH
+* Each instance keeps the largest code whose ring is not below the target,
+* one bit per run from the highest. The run at weight 0 measures whichever
+* of code and code + 1 the last bit left out, and the nearer of the two is
+* held. Codes live in control variables, because each run starts a new
+* plot. reset brings back the corner's .temp, so temp is set after each.
+set supply = "$&corner_vdd"
+alterparam vdd=1.2
+alterparam search=1
+echo "run code_a f_a code_b f_b" > search.data
+set count = 0
+set top = 0
+set code_a = 0
+set code_b = 0
+set here_a = 0
+set here_b = 0
+set next_a = 0
+set next_b = 0
+foreach weight 32 16 8 4 2 1 0
+  let sum = $top + $weight
+  set top = "$&sum"
+  if $weight gt 0
+    let trial_a = $code_a + $weight
+    let trial_b = $code_b + $weight
+  else
+    let trial_a = $code_a + ($trial_a eq $code_a) * ($code_a lt $top)
+    let trial_b = $code_b + ($trial_b eq $code_b) * ($code_b lt $top)
+  end
+  set trial_a = "$&trial_a"
+  set trial_b = "$&trial_b"
+  alterparam code_a=$trial_a
+  alterparam code_b=$trial_b
+  reset
+  option temp=27
+  run
+
+  * three periods after lead, or 0 Hz
+  let phase_a = v(pa0) - v(na0)
+  let phase_b = v(pb0) - v(nb0)
+  let periods_a = 0
+  let periods_b = 0
+  meas tran periods_a trig phase_a val=0 rise=1 td=$&wait targ phase_a val=0 rise=4 td=$&wait
+  meas tran periods_b trig phase_b val=0 rise=1 td=$&wait targ phase_b val=0 rise=4 td=$&wait
+  let f_a = 0
+  let f_b = 0
+  if periods_a gt 0
+    let f_a = 3 / periods_a
+  end
+  if periods_b gt 0
+    let f_b = 3 / periods_b
+  end
+  let number = $count + 1
+  set count = "$&number"
+  echo "$count $trial_a $&f_a $trial_b $&f_b" >> search.data
+
+  * keep or drop the bit
+  if $weight gt 0
+    if f_a ge target
+      set code_a = $trial_a
+    end
+    if f_b ge target
+      set code_b = $trial_b
+    end
+  end
+  if $trial_a eq $code_a
+    set here_a = "$&f_a"
+  else
+    set next_a = "$&f_a"
+  end
+  if $trial_b eq $code_b
+    set here_b = "$&f_b"
+  else
+    set next_b = "$&f_b"
+  end
+end
+
+* nearer of code and code + 1
+let above_a = $code_a + ($next_a gt 0) * (abs($next_a - target) lt abs($here_a - target))
+let above_b = $code_b + ($next_b gt 0) * (abs($next_b - target) lt abs($here_b - target))
+set held_a = "$&above_a"
+set held_b = "$&above_b"
+echo "trim_a = $held_a"
+echo "trim_b = $held_b"
+echo "code_a code_b" > held.data
+echo "$held_a $held_b" >> held.data
+
+* start from 0 V at the corner, then the staircase
+alterparam vdd=$supply
+alterparam search=0
+alterparam code_a=$held_a
+alterparam code_b=$held_b
+reset
 run
 let phase_a = v(pa0) - v(na0)
 let phase_b = v(pb0) - v(nb0)

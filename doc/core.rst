@@ -15,24 +15,57 @@ VCO core
    * - p0 to p7, n0 to n7
      - out
      - buffered phase pair of each stage, p in phase with the ring's own p
+   * - trim0 to trim4
+     - in
+     - frequency trim code of the half, held static, a high trim[b] shorting bit b of the trim bank
    * - vdd, vss
      - supply
-     - 1.2 V and ground
+     - 1.2 V and ground, vdd reaching no device in the core since R2 returns to vss
 
 Control network
 ---------------
 
-The input drives vctl through R1, and R2 from vdd adds a bias current into vctl. This is the linear VCO of the slides "Ghent University linear VCO circuit" in "Continuous Time Sigma Delta Modulators and VCO ADCs". The ring draws
+The input drives vctl through R1, and R2 returns vctl to vss through the trim bank. This is the linear VCO of the slides "Ghent University linear VCO circuit" in "Continuous Time Sigma Delta Modulators and VCO ADCs", with R2 on the ground side. The ring draws
 
-    I = (vin - vctl) / R1 + (vdd - vctl) / R2
+    I = (vin - vctl) / R1 - vctl / (R2 + Rtrim)
 
-and its frequency follows that current far more closely than it follows vctl. R2 can return to vss instead (``control.r2_return``), which removes the supply term. Both returns build. A build of commit 238182a with ``r2_return = "vss"`` passed drc, lvs and pex in ``signoff run signoff/vco_adc.toml --only drc,lvs,pex``, with a core of 1572.6 um2. The tuning bench decides between the two at all corners.
+and its frequency follows that current far more closely than it follows vctl. Rtrim is the part of the bank that the code leaves in series with R2. Neither term holds vdd, so the supply does not move the current at a given vctl.
 
-The tuning study has since set R1 to 6 segments, R2 to 7 and the input to 0.375 to 0.575 V (tuning note). The figures in this note are for the first sizing below, at the commits that they name.
+The first sizing returned R2 to vdd. The generator now refuses ``control.r2_return = "vdd"``, because the bank's NMOS switches sit at R2's foot and turn on only with their sources near vss. The figures of the first sizing in this note are at the commits that they name.
 
-Both resistors are chains of one rppd unit segment, so their ratio holds over the resistor corners. The segments stand side by side in one row, R1 from the left and R2 from the right, so that both chains end on vctl in the middle of the row. A dummy segment tied to vss closes each end of the row.
+R1, R2 and the bank are chains of one rppd unit segment, so their ratios hold over the resistor corners.
 
 .. list-table:: Control network in the parameter set
+   :header-rows: 1
+
+   * - part
+     - size
+     - typical value
+   * - unit segment
+     - rppd, W 0.5 um, L 2.5 um
+     - 1.41 kOhm
+   * - R1
+     - 7 segments
+     - 9.87 kOhm
+   * - R2
+     - 6 segments, from vctl to bank5
+     - 8.46 kOhm
+   * - trim bank
+     - chains of 1, 2, 4, 8 and 16 segments, code 20 in the decks
+     - 43.7 kOhm at code 0, 15.5 kOhm at code 20
+   * - trim switch
+     - sg13_lv_nmos, W 28 um in 4 fingers, L 0.13 um
+     - 22 to 48 Ohm
+   * - decoupling capacitor
+     - sg13_lv_nmos, W 3 um, L 2 um, gate on vctl
+     - at most 92.5 fF
+   * - full-scale input of one half
+     - 0.8625 V common mode, 0.1125 V either side
+     - 0.75 to 0.975 V
+
+The typical values of the resistors are the kit model's at tt (``benches/control_pole.sp`` below). Those of the switch are from ``benches/trim_switch.sp`` at tt with its source at vss and at 0.35 V.
+
+.. list-table:: First sizing of the control network
    :header-rows: 1
 
    * - part
@@ -54,7 +87,70 @@ Both resistors are chains of one rppd unit segment, so their ratio holds over th
      - 0.6 V common mode, 0.3 V either side
      - 0.3 to 0.9 V
 
-These are starting values, chosen from a sweep of the ring with its buffers against an ideal vctl at tt. That sweep, which is not kept, gave 11.1 MHz at 3.4 uA and 21.0 MHz at 7.5 uA, so a tt range near 14 to 32 MHz needs about 4.5 to 13 uA. The network above gives that current over 0.3 to 0.9 V. The tuning bench sizes the range and the network from the spread it measures.
+The first sizing came from a sweep of the ring with its buffers against an ideal vctl at tt. That sweep, which is not kept, gave 11.1 MHz at 3.4 uA and 21.0 MHz at 7.5 uA, so a tt range near 14 to 32 MHz needed about 4.5 to 13 uA, which that network gave over 0.3 to 0.9 V.
+
+Frequency trim
+~~~~~~~~~~~~~~
+
+The bank sits in series with R2 at its vss end. Bit b is a chain of ``control.trim.weights[b]`` unit segments between the nodes bank{b+1} and bank{b}, where bank0 is vss, with an NMOS switch across it whose gate is the pin trim{b}. A high trim[b] shorts the chain, so the code takes its own value in segments off the bank's 31, and the frequency falls as the code rises. The tuning bench searches the code, and the decks outside the search hold ``control.trim.code``.
+
+.. list-table:: Trim bank in the parameter set
+   :header-rows: 1
+
+   * - bit
+     - segments
+     - between
+     - switch gate
+   * - 0
+     - 1
+     - bank1 and vss
+     - trim0
+   * - 1
+     - 2
+     - bank2 and bank1
+     - trim1
+   * - 2
+     - 4
+     - bank3 and bank2
+     - trim2
+   * - 3
+     - 8
+     - bank4 and bank3
+     - trim3
+   * - 4
+     - 16
+     - bank5 and bank4
+     - trim4
+
+The generator stops with the parameter's name on a weight that is no whole number of segments, a bank that is not binary, a code outside 0 to 2^B - 1, a switch under the kit's minimum or with fingers off the drawing grid, and a target outside 0 < f < fs/2.
+
+A closed switch stays in series with the bank, so its on-resistance must be small against one segment. The frequency also stays monotonic in the code only while a switch stays under one segment. The deck ``benches/trim_switch.sp`` holds one switch with its gate at vdd and its bulk on vss, puts its source at vss and at 0.35 V, about the highest bank node, and measures it with 10 mV across, beside one unit segment. We ran it with ``make bench-trim_switch`` on the schematic of the working tree that adds the bank. At W 4 um the switch read 932 Ohm at ss, 1.08 V and -40 C with its source at 0.35 V, 61% of a segment. Runs of the same deck in four fingers gave 11.6% at W 20 um and 9.2% at W 24 um at that point, and W 28 um keeps some margin.
+
+.. list-table:: One trim switch, W 28 um in 4 fingers, schematic
+   :header-rows: 1
+
+   * - corner
+     - unit segment (Ohm)
+     - switch, source at vss (Ohm)
+     - switch, source at 0.35 V (Ohm)
+     - worst share of a segment
+   * - tt, 1.2 V, 27 C, typ
+     - 1409.5
+     - 21.9
+     - 48.2
+     - 3.4%
+   * - ss, 1.08 V, -40 C, wcs
+     - 1532.0
+     - 25.0
+     - 116.9
+     - 7.6%
+   * - ss, 1.08 V, 125 C, wcs
+     - 1552.1
+     - 32.7
+     - 97.0
+     - 6.3%
+
+The finger count matters too. Seven fingers of 4 um read 133 Ohm at the worst point against 117 Ohm for four of 7 um, so the model gives narrow fingers more resistance per width. The long fingers also let the five switches stack within the core's height (section Layout).
 
 Decoupling capacitor
 ~~~~~~~~~~~~~~~~~~~~
@@ -63,47 +159,49 @@ The NMOS on vctl carries the ring's edge currents. Its pole with R1 must stay ab
 
     Cox = 3.9 x 8.854e-12 F/m / 2.24 nm = 15.4 fF/um2
     C = 15.4 fF/um2 x 3 um x 2 um = 92.5 fF
-    f(R1) = 1 / (2 pi x 57.4 kOhm x 92.5 fF) = 30.0 MHz
+    f(R1) = 1 / (2 pi x 9.87 kOhm x 92.5 fF) = 174 MHz
 
-At wcs and 125 C, R1 grows by about 10% for the sheet and 1.7% for temperature, to about 64 kOhm, and the pole falls to about 27 MHz. Without the ring, the node also sees R2, and the pole of vin to vctl is 1 / (2 pi x 39.0 kOhm x 92.5 fF) = 44.2 MHz. The ring lowers the node resistance further, so in the core the pole lies higher still.
+With the first sizing's R1 of 57.4 kOhm the same bound gave 30.0 MHz.
 
-The deck ``benches/control_pole.sp`` checks this on ``vco_control`` alone. It holds vctl at 1.2 V, where the capacitor is in strong inversion, and finds the -3 dB point of vin to vctl. A second point at vin = 0.6 V leaves vctl at 0.79 V. Beside it a lone unit segment gives the kit model's resistance. We ran it with ``make control-pole`` at five corners on the schematic netlist of commit 0a95ff3.
+The deck ``benches/control_pole.sp`` checks the pole on ``vco_control`` alone. It holds the parameter set's trim code on the trim pins, drives vin at the highest and at the lowest input, and finds the -3 dB point of vin to vctl. Beside it a lone unit segment gives the kit model's resistance. We ran it with ``make bench-control_pole`` at the five corners on the schematic netlist of the working tree that adds the bank, with R1 at 7 segments, R2 at 6 and code 20.
 
-.. list-table:: Pole of vin to vctl on vco_control, without the ring
+.. list-table:: Pole of vin to vctl on vco_control, without the ring, code 20
    :header-rows: 1
 
    * - corner
      - unit segment (kOhm)
-     - pole at vctl 1.2 V (MHz)
-     - pole at vctl 0.79 V (MHz)
-     - with R1 alone, from the pole at 1.2 V (MHz)
+     - vctl / pole at vin 0.975 V (V / MHz)
+     - vctl / pole at vin 0.75 V (V / MHz)
+     - with R1 alone, from the pole at 0.975 V (MHz)
    * - tt, 27 C, typ
-     - 6.23
-     - 46.8
-     - 48.4
-     - 31.8
+     - 1.410
+     - 0.691 / 186.1
+     - 0.532 / 190.3
+     - 131.8
    * - ss, -40 C, wcs
-     - 6.79
-     - 43.9
-     - 45.4
-     - 29.8
+     - 1.532
+     - 0.693 / 172.9
+     - 0.532 / 179.8
+     - 122.4
    * - ss, 125 C, wcs
-     - 6.97
-     - 43.7
-     - 45.4
-     - 29.7
+     - 1.552
+     - 0.692 / 176.6
+     - 0.532 / 180.6
+     - 125.1
    * - ff, -40 C, bcs
-     - 5.58
-     - 50.3
-     - 51.6
-     - 34.1
+     - 1.281
+     - 0.691 / 195.9
+     - 0.532 / 199.8
+     - 138.8
    * - ff, 125 C, bcs
-     - 5.72
-     - 50.2
-     - 51.7
-     - 34.1
+     - 1.293
+     - 0.691 / 198.6
+     - 0.532 / 202.1
+     - 140.6
 
-The last column scales the pole by (R1 || R2) / R1 = 19 / 28, which holds at every corner because both resistors are of one kind. The kit's model gives 6.23 kOhm per segment at tt, 2.3% under the hand figure, so the hand pole with the model's resistors and the 92.5 fF bound is 45.2 MHz. The simulated 46.8 MHz is 3.6% above it, which puts the capacitor at 89 fF in strong inversion. Every entry with R1 alone stays above 20 MHz, the lowest being 29.7 MHz at ss, 125 C and wcs.
+The last column scales the pole by (R1 || (R2 + Rtrim)) / R1 = 17 / 24 at code 20. The pole at tt puts about 122 fF on vctl, against the 92.5 fF bound of the capacitor. In a copy of the netlist with the switches shrunk to W 0.28 um the same deck gave 234 MHz at vin 0.975 V, which with that copy's node resistance of 7.7 kOhm puts 88 fF on vctl. The rest is the switches' capacitance on the bank nodes, which vctl sees through R2. Every entry with R1 alone stays far above 20 MHz, the lowest being 122.4 MHz at ss, -40 C and wcs.
+
+The first sizing's pole, from the deck's earlier form at commit 0a95ff3, which held vctl at 1.2 V with vin at the supply, was 46.8 MHz at tt and 29.7 MHz with R1 alone at ss, 125 C and wcs.
 
 Phase buffers
 -------------
@@ -120,7 +218,15 @@ A ptap ring, 0.3 um of Activ with a contact row under a Metal1 band, encloses th
 Layout
 ------
 
-The control network sits left of the ring in the same row, with the decoupling capacitor between the resistor row and the ring. Its vss rail continues the ring's. vin leaves on Metal2 to the left, vdd on Metal2 downwards, and the buffered phases on Metal3 upwards through the guard ring, where the readout row of the half will meet them.
+The control network sits left of the ring in the same row, and its vss rail continues the ring's. The 48 unit segments of R1, R2 and the bank and the two dummies form an array of three rows. The chain runs from vss up through the bank and R2 to vctl and on through R1 to vin. It folds at the ends of the rows, so that each row is entered from below where the row beneath it ends. Each chain lies whole in one row, bits 0 to 3 in the bottom row, bit 4 in the middle one and R2 with R1 in the top one. The generator takes the split that makes the widest row narrowest for the parameter set that it is given. One dummy segment closes the chain at each end, the first on the rail beside bit 0 and the last at the left end of the top row.
+
+The five switches stand in a column right of the array, bit 0 at the bottom next to the rail. Each is turned by a quarter, so that its fingers run along the rows. Every bank node has a vertical Metal2 lane of its own across the fingers of the switches, and reaches it from its joint on the free Metal3 level nearest the joint. bank1 to bank3 join the chain within eight segments of the column and bank5 at the end of the middle row. bank4 joins it at the left end of the bottom row and runs about 15 um to the column.
+
+The decoupling capacitor lies above the array, also turned, with its gate contact over a pad column of the array. vctl takes a Metal3 level near the joint of R2 and R1, which reaches from that column, where the capacitor drops onto it, across the switch column to a Metal2 stub at the ring's vctl rail. A Metal1 spine on the left takes vss to the capacitor and to the last dummy.
+
+The generator plans these ways out of the array for the parameter set that it is given and stops with a message where it finds none. It also checks the Metal2 and Metal3 of every pair of nets for the kit's spacing before it writes the cell.
+
+vin leaves on Metal3 to the left and the trim pins on Metal4 to the left at the height of their switches, both through the guard ring. vdd leaves on Metal2 downwards, and the buffered phases on Metal3 upwards through the guard ring, where the readout row of the half will meet them.
 
 .. list-table:: Layout figures
    :header-rows: 1
@@ -129,25 +235,93 @@ The control network sits left of the ring in the same row, with the decoupling c
      - bounding box (um)
      - area from the LVS check (um2)
    * - vco_control
-     - 32.18 by 14.26
+     - 24.72 by 15.03
      -
    * - vco_buffer
      - 6.15 by 8.47
      -
    * - vco_core
-     - 88.90 by 17.84
-     - 1586
+     - 81.44 by 17.69
+     - 1440.7
 
-The area is the figure of ``signoff run signoff/vco_adc.toml`` on the layouts of commit 238182a, and the bounding boxes are those of the same layouts. The architecture's area budget gives ring, buffers and control 2500 um2 per half.
+The area is the figure of ``signoff run signoff/vco_adc.toml --only drc,lvs,pex`` on the layouts built from the working tree that adds the bank, with R1 at 7 segments and R2 at 6, in which drc, lvs and pex passed on every cell. The bounding boxes are those of the same layouts. The first sizing's core, at commit 238182a, was 1586 um2. The architecture's area budget gives ring, buffers and control 2500 um2 per half.
 
-The extraction of the core in the same run puts 9.2 fF of wiring on ring_p0 to ring_p6 and 11.3 to 11.4 fF on ring_n0 to ring_n4 and ring_n6. Each riser adds about 4 fF to its node, and p and n gain alike. The closure nets keep the excess of the ring note, with 17.6 fF on ring_p7, 16.6 fF on ring_n7 and 16.7 fF on ring_n5. vctl carries 40.4 fF of wiring.
+The same drc and lvs check passed on builds of seven other parameter sets, made in a copy of the project.
+
+.. list-table:: Other parameter sets through drc and lvs
+   :header-rows: 1
+
+   * - bank bits
+     - R1 (segments)
+     - R2 (segments)
+     - vco_core (um2)
+   * - 1
+     - 1
+     - 1
+     - 1233.7
+   * - 2
+     - 4
+     - 6
+     - 1281.5
+   * - 3
+     - 1
+     - 10
+     - 1345.1
+   * - 3
+     - 7
+     - 6
+     - 1345.1
+   * - 4
+     - 2
+     - 20
+     - 1504.4
+   * - 5
+     - 12
+     - 3
+     - 1440.7
+   * - 6
+     - 9
+     - 15
+     - 1920.6
+
+Six switches no longer fit the core's height, so the core grows taller with a sixth bit.
+
+The extraction of the core in the same run puts 9.0 to 9.2 fF of wiring on ring_p0 to ring_p6 and 11.3 to 11.4 fF on ring_n0 to ring_n4 and ring_n6. Each riser adds about 4 fF to its node, and p and n gain alike. The closure nets keep the excess of the ring note, with 17.6 fF on ring_p7, 16.5 fF on ring_n7 and 16.7 fF on ring_n5. vctl carries 40.6 fF of wiring, the bank nodes 7.7 to 14.8 fF and each trim pin about 3 fF.
 
 First check
 -----------
 
-The deck ``benches/core_check.sp`` ramps vdd and vin from 0 V in 2 ns with every node at 0 V, loads each buffered phase with 10 fF for a sampler input and its wire, and runs 1.2 us at the lowest, middle and highest input. It prints the ring frequency over eight periods of p0 - n0 after the fourth, the mean vctl, the mean currents from vdd and from vin, and the swing of p0. ``make core-check`` runs it on the schematic netlist, and ``VIEW=extracted`` runs it on the netlist of the last sign-off run.
+The deck ``benches/core_check.sp`` ramps vdd and vin from 0 V in 2 ns with every node at 0 V, holds the parameter set's trim code on the trim pins, loads each buffered phase with 10 fF for a sampler input and its wire, and runs 1.2 us at the lowest, middle and highest input. It prints the ring frequency over eight periods of p0 - n0 after the fourth, the mean vctl, the mean current from vin and the swing of p0. ``make core-check`` runs it on the schematic netlist, and ``VIEW=extracted`` runs it on the netlist of the last sign-off run.
 
-We ran it with ``make core-check`` and ``make core-check VIEW=extracted`` at tt, 27 C and typ resistors, on the schematic netlist of commit 238182a and on the netlist that ``signoff run`` extracted from the same commit's layout.
+We ran it with ``make bench-core_check`` at tt, 27 C and typ resistors, on the schematic netlist of the working tree that adds the bank, with R1 at 7 segments, R2 at 6 and code 20.
+
+.. list-table:: vco_core at tt, 27 C, typ, code 20, schematic
+   :header-rows: 1
+
+   * - vin (V)
+     - fVCO (MHz)
+     - vctl (V)
+     - from vin (uA)
+     - swing of p0 (V)
+   * - 0.75
+     - 24.77
+     - 0.466
+     - 28.7
+     - 0.513
+   * - 0.8625
+     - 35.09
+     - 0.507
+     - 36.0
+     - 0.558
+   * - 0.975
+     - 45.04
+     - 0.543
+     - 43.8
+     - 0.598
+
+The current from vin agrees with R1. At vin = 0.8625 V, (0.8625 - 0.507) V / 9.87 kOhm = 36.0 uA, as in the run. Of it, 0.507 V / 24.0 kOhm = 21.1 uA leaves through R2 and the 11 segments that code 20 leaves open, and 14.9 uA feeds the ring. The schematic leaves out the wiring and junction capacitance that slowed the first sizing's extracted core by 22 to 25%, so these frequencies stand above those of the extracted core. The tuning bench sets the code and the range on the extracted core.
+
+The first sizing's runs below, on the schematic netlist of commit 238182a and on the netlist that ``signoff run`` extracted from the same commit's layout, came from the deck's form at that commit. It ran the input at 0.3, 0.6 and 0.9 V and also printed the current from vdd.
 
 .. list-table:: vco_core at tt, 27 C, typ, schematic / extracted
    :header-rows: 1

@@ -39,7 +39,7 @@ Findings of the first review
      - At ff_cold the low rppd corner put fmax at 47 to 48 MHz, over the 45 MHz row.
      - high
      - Five locked corners, the tt range sized from the measured spread, R2 returned to VSS as an option, and the crossings run outside CI.
-     - The tuning bench runs at the five locked corners in CI and at six crossings outside it. fmin runs from 14.9 MHz (ss_cold) and fmax to 41.6 MHz (ff_hot). The sizing study chose R2 to vdd and the input range from the measured rings (tuning note).
+     - The tuning bench runs at the five locked corners in CI and at six crossings outside it, with the frequency trim chosen at 1.2 V and 27 C. fmin runs from 16.0 MHz (ff_cold) and fmax to 38.1 MHz (ff_hot). The swing study returned R2 to vss and sized the trim, the network and the input range from the measured rings (tuning note).
    * - 5
      - CI does not fit 60 minutes on 2 cores.
      - Four sndr runs with everything else came to 65 to 78 minutes.
@@ -57,7 +57,7 @@ Findings of the first review
      - R1 30% low gave 1.17% tuning error, while 20% low or twice too large stayed under 0.75%.
      - medium
      - The patch mis-sizes R1 in the direction and size that the row sees, and the other direction is run once and recorded.
-     - Not caught. The patch draws R1 with two segments instead of six, which gave 0.710% at ff_hot against the 0.75% row, and one segment and twelve segments stayed under the row too (tuning note). The open item ``vco_adc:faults:missized_degeneration`` stands for it.
+     - Not caught. On the trimmed design the patch draws R1 with nine segments instead of thirteen, which gave 0.611% at ff_cold against the 0.75% row, and the sizing model kept every count from 5 to 19 under the row (tuning note). The open item ``vco_adc:faults:missized_degeneration`` stands for it.
    * - 8
      - Losing one phase costs about 2 dB, which the sndr row does not see.
      - Cutting a sampler input removed one phase and cost about 2 dB in the ideal model.
@@ -75,7 +75,7 @@ Findings of the first review
      - At a 20% smaller span the model gave 55.9 dB mean where the formula gave 59.7 dB.
      - medium
      - Every SNDR budget comes from the phase-domain model at the measured span.
-     - The model runs on every corner's measured curves in the row sndr_model. It gives 40.8 to 48.3 dB at the 5.69 MHz tt span of the tuning note (model note).
+     - The model runs on every corner's measured curves in the row sndr_model. It gave 40.8 to 48.3 dB at the first design's 5.69 MHz tt span (model note) and gives 49.0 to 54.2 dB at the trimmed design's 12.8 MHz (tuning note).
 
 Cases of the second review
 --------------------------
@@ -98,4 +98,48 @@ Cases of the second review
      - Three ring periods within 300 ns need at least 10 MHz at the slowest corner and lowest input, which narrows the frequency window and costs SNDR. A slow supply ramp would also let the ring run before the 90% point.
      - Nothing simulated. The 10 MHz floor follows from the row's definition alone.
      - The tuning bench must ramp its supply fast (within a few ns) so that the start is judged from the 90% point, and the frequency window and the number of phases must be sized with the 10 MHz floor at ss_cold.
-     - The tuning bench ramps the supply in 1 ns and measures from its 90% point, and the sizing study kept fmin at 14 MHz or more at every corner. The start at ss_cold takes 225 ns. The cost in span is large (tuning note), and N is still for the phase-domain model in step 3.
+     - The tuning bench ramps the supply in 1 ns and measures from its 90% point. The start at ss_cold was measured at 11, 12 and 13 MHz, and the window's floor became about 18.5 MHz there (finding 15). The start at ss_cold takes 183.6 ns in the ``signoff run`` of the trim. The cost in span is large (tuning note), and N is the next build step.
+
+Findings of the review of the frequency trim and the swing
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 7 22 21
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - 11
+     - The trim widens the window but does not straighten the curve.
+     - The first design's error grew by 0.06 to 0.09 points per MHz of tt span, so a 20 MHz span would read 1.2 to 1.7% against the 0.75% row, and the pair does not cancel a cubic bend.
+     - high
+     - A linearity budget (the whole bend within the row, its odd part within about 0.15% of span at every corner), the error and odd part reported for every candidate and across the codes, and the trim placed so that the curve's shape moves little over its codes.
+     - The tuning bench prints the odd part beside the error for each instance at every corner and sample. In the ``signoff run`` of the trim the error reads 0.086 to 0.564% and the odd part 0.006 to 0.077% at the locked corners. The sizing study reports both per MHz of span and across the codes, and put the bank in R2 after comparing it with R1 alone and with R1 and R2 together (tuning note, sections Frequency trim and Swing study). The tt span is 12.8 MHz against the 20 MHz target, and sndr_model stays open.
+   * - 12
+     - A trim searched at each corner's own supply hides the supply term.
+     - An ss part trimmed to 25 MHz at 1.2 V fell to about 19.7 MHz at 1.08 V and -40 C in the first design.
+     - high
+     - The code is chosen at 1.2 V and 27 C with the corner's process and resistor models and held at the corner's supply and temperature, and R2's return is decided again.
+     - The tuning bench searches each instance's code at 1.2 V and 27 C with the corner's models and holds it for the starts and the staircase, and prints the codes. The search's choice equals the sweep over every code (``benches/trim_sweep.sp``). R2 returns to vss, after the scan found 14.2 MHz of tt span with R2 to vdd against 17.8 MHz with vss. The six crossings ran with their codes held (tuning note).
+   * - 13
+     - N = 16 breaks the current row.
+     - At 12.5 uA a slice and 40 uA of clock, N = 16 puts the pair near 520 uA against 500 uA.
+     - high
+     - N stays at 8, 10 or 12 until the current bench measures a slice, and the current is budgeted at 1.32 V for each N.
+     - Not built yet. Build step 6 (the choice of N) records the current per N, and step 7 brings the current bench. N stays at 8.
+   * - 14
+     - The CI budget left out large terms.
+     - The current bench, the trim searches and the fault copies' rebuild and extraction were not counted, and in-band SNDR cannot judge simulator settings.
+     - high
+     - Every term counted with its critical path, settings judged on signal power and 1 to 25 MHz noise against a 100 ps, reltol 1e-4 run, and an N = 12 half run timed before the sndr bench.
+     - The tuning bench's cost with the search is about 7.4 core-minutes a run (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The N = 12 half run and the settings comparison come with build steps 7 and 8.
+   * - 15
+     - The start-up floor had no margin.
+     - Escape from the stopped pattern slows as the ring slows, and the first try's start from 0 V at 14.2 MHz ran 76 ns past its three periods.
+     - medium
+     - The window takes 13.5 MHz at the slowest corner until the start is measured at ss_cold from both start states with the lowest input near 11, 12 and 13 MHz.
+     - The start at ss_cold from both start states with fmin near 11, 12 and 13 MHz, recorded in the tuning note's section Start-up floor. The start from 0 V is the slow one, and the window's floor became about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold.

@@ -73,7 +73,7 @@ The tests in ``tests/test_spectrum.py`` and ``tests/test_model.py`` hold these c
 Results
 -------
 
-These are the model's figures on the curves of the ``signoff run`` of commit 3db9fb0, whose design the later commits keep, at the 80 mV sine and N = 8. We ran ``python3 -m terraphase.model`` on each run folder's curves.data.
+These are the model's figures on the curves of the ``signoff run`` of commit 3db9fb0, whose design later commits kept until the frequency trim, at the 80 mV sine and N = 8. We ran ``python3 -m terraphase.model`` on each run folder's curves.data.
 
 .. list-table:: Model SNDR, 1st percentile over 300 start phases
    :header-rows: 1
@@ -146,3 +146,8 @@ The sweep took 104 s on one core, on the curves of the same run.
 The model SNDR moves by several dB between neighbouring amplitudes, and 90 mV is a dip for every N. At this swing the quantization error of a 1024-point record is far from white, and its pattern depends on where the sine takes the two rings. The full-form 8192-point record and the mismatch between halves will smooth this, but the 1st percentile over 300 start phases is what the rows judge.
 
 We set the sine amplitude to 80 mV, the peak at tt for N = 8, and kept N at 8. No N up to 24 reaches 55 dB at every corner, and each step in N costs transistors in the sndr bench and CI time. The gap is the frequency swing. The tuning note puts the tt span at 5.69 MHz, a swing of about 2.3 MHz at 80 mV, against the 10 to 13 MHz that the architecture's budget assumed. The design work goes into a ring that bends less, so that the range can widen, before N grows.
+
+The trimmed design
+------------------
+
+The frequency trim and the swing study (tuning note) replaced the first design's network and input range. The full scale is now 0.785 to 0.975 V, so the 80 mV sine spans 84% of the half-range, and the tt span is 12.8 MHz. The ``signoff run`` of the trim change gave a model SNDR at N = 8 of 49.04 dB at tt, 54.21 dB at ss_cold, 51.45 dB at ss_hot, 50.38 dB at ff_cold and 49.56 dB at ff_hot, and 48.99 to 51.85 dB over the five mismatch samples, against the 54 dB rows. We did not run ``make study`` on these curves, so the sine amplitude stays at 80 mV and the choice of N and of the amplitude is the next build step. The model check of ``.ci/run`` read 19.73 dB per decade on the tt curves of that run, inside 19 to 21.

@@ -148,6 +148,37 @@ The bench drives the slice with the smallest swing and the slowest edges of the 
 
 The swing is larger at ss_cold than at tt because vctl sits higher there. As a check, the buffers swing from vss to vctl, and the swings lie within 10% of the mean vctl at both corners. ``benches/readout.sp`` therefore drives p and n with 578 mV trapezoids that rise in 6.35 ns and fall in 3.26 ns (the 10 to 90% times over 0.8), each one rising while the other falls, the same at every corner.
 
+After the trim
+~~~~~~~~~~~~~~
+
+The frequency trim (tuning note) changed the core's network and its input range, and with them vctl at the lowest input. We ran ``benches/phase_swing.sp`` again on the trimmed core with ``make corner-phase_swing`` at ff_cold, ff_hot and ss_cold, each with the code that the tuning bench's search chooses there (55, 55 and 10), on the netlists extracted by ``signoff run signoff/vco_adc.toml --only drc,lvs,pex`` from the working tree of this change.
+
+.. list-table:: Buffered phases at the lowest input, trimmed core
+   :header-rows: 1
+
+   * - figure
+     - ff_hot
+     - ff_cold
+     - ss_cold
+   * - smallest swing of the 16 phases (mV)
+     - 400
+     - 462
+     - 595
+   * - rise of p0, 10 to 90% (ns)
+     - 2.06
+     - 4.54
+     - 4.12
+   * - fall of p0, 10 to 90% (ns)
+     - 1.53
+     - 2.04
+     - 2.16
+   * - fVCO (MHz)
+     - 27.2
+     - 16.0
+     - 18.5
+
+The smallest swing now lies at ff_hot, where vctl sits lowest, and every edge is faster than the first core's at ss_cold. ``benches/readout.sp`` therefore drives 400 mV trapezoids and keeps the 6.35 and 3.26 ns edges, so that the bench holds the smallest swing with edges slower than any the trimmed core makes. The figures of this note below the section Readout bench are from the 578 mV pair, and the ``signoff run`` of the trim gives the new ones in the tuning note's section Results at the locked corners.
+
 Readout bench
 -------------
 

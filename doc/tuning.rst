@@ -1,7 +1,7 @@
-Tuning curve and corner spread
-==============================
+Tuning curve, frequency trim and corner spread
+==============================================
 
-This note holds the measured tuning of ``vco_core``, the start of the datasheet. It covers the tuning bench, the figures at the five locked corners, under mismatch and at the crossings, and the study that sized the control network and the input range from them. Figure definitions follow the architecture's section Specification.
+This note holds the measured tuning of ``vco_core``, the start of the datasheet. It covers the frequency trim and its search, the tuning bench, the figures at the five locked corners, under mismatch and at the crossings, the start-up floor, and the swing study that sized the control network and the input range. Figure definitions follow the architecture's section Specification. The odd part of a curve, which the pair's differencing does not cancel (architecture, section Budgets: Linearity), is defined below with the bench's figures.
 
 Design
 ------
@@ -11,331 +11,435 @@ Design
 
    * - parameter
      - value
+   * - unit segment
+     - rppd, W 0.5 um, L 1.5 um, 902 Ohm at typ (kit model)
    * - R1, from vin
-     - 6 unit segments, 37.4 kOhm at typ (kit model)
+     - 13 segments, 11.7 kOhm at typ
    * - R2, into vctl
-     - 7 unit segments, 43.6 kOhm at typ, returned to vdd
+     - 12 segments, 10.8 kOhm at typ, returned to vss through the trim bank
+   * - trim bank
+     - chains of 1, 2, 4, 8, 16 and 32 segments in series with R2, each shorted by an NMOS switch (W 40 um in 5 fingers) when its trim bit is high
+   * - trim target
+     - 27.0 MHz at mid-scale, 1.2 V and 27 C, window 3%
    * - full-scale input of one half
-     - 0.375 to 0.575 V (0.475 V common mode, 0.1 V either side)
-   * - decoupling capacitor
-     - W 3 um, L 2 um, unchanged from the core note
+     - 0.785 to 0.975 V (0.88 V common mode, 0.095 V either side)
 
-With R1 at six segments the pole of the decoupling capacitor with R1 alone lies at 46.0 MHz at tt and 41.2 MHz at wcs and 125 C, by the hand figure of the core note with the kit model's segment resistance and the 92.5 fF bound. The smaller network shrinks the core to 1345.1 um2 in the ``signoff run`` below.
+The code n takes n segments off the bank's 63, so R2 and the bank together run from 75 segments at code 0 to 12 segments at code 63, and the frequency falls as the code rises. The core note describes the bank's netlist, its switch and its layout.
+
+Frequency trim
+--------------
+
+Placement
+~~~~~~~~~
+
+The trim removes the process and resistor spread of the free-running frequency, so that the window between the start-up floor and 42.5 MHz is spent on the input's swing and on the drift over supply and temperature. We compared three places for it with the sizing model (section Swing study) on the characteristics of the first design's core, each trimmed without steps so that the placement and not the step showed. The figures are the widest tt span that keeps every curve inside the window with every error at most 0.75% and every odd part at most 0.15%, on a coarse grid of R1, R2, input range (at most 1.0 V) and target.
+
+.. list-table:: Placement of the trim, sizing model, trimmed without steps
+   :header-rows: 1
+
+   * - trimmed element
+     - widest tt span (MHz)
+     - spread of the error over the corners (points)
+     - spread of the odd part (points)
+   * - R2 alone
+     - 15.85
+     - 0.54
+     - 0.11
+   * - R1 alone
+     - 15.80
+     - 0.40
+     - 0.14
+   * - R1 and R2 together, in a fixed ratio
+     - 13.47
+     - 0.41
+     - 0.12
+
+R2 alone and R1 alone reach the same span, and scaling both together costs 2.4 MHz, because a fast part's larger resistors shrink its gain. R1 alone moves the gain with the code, and its trim spanned 2 to 1 in R1 on that grid, while R2 alone keeps the tt span within 11.9 to 13.2 MHz over codes 0 to 55 of the design (table Across the codes below). R1 would also need steps of about a third of a kOhm. We put the bank in R2. The shape still moves over the codes, because the R1 to R2 balance moves with R2.
+
+The bank sits at R2's vss end, where the switches' sources are nearest vss, with its lowest bit next to vss. A series bank of whole segments steps most coarsely at the fast end, where R2 is smallest and carries most of the input's current. The first trimmed try, with a 2.5 um segment, R1 at 7 and R2 at 6 segments and five bits, stepped by 6.2 to 7.7% around the code of ff with bcs resistors, so the search could have landed up to 3.9% from its target. We shortened the unit segment to 1.5 um (902 Ohm) and added a sixth bit, which brings the largest step at a corner's trim point to 3.9% and the landing within 2%. The 12 um segment of the first design would have stepped by about 24% in that try.
+
+Bits and step
+~~~~~~~~~~~~~
+
+We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. The model puts the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stay free above the fastest and ten below the slowest for mismatch and for the model's error. The ``signoff run`` below chose 10, 42 and 55 at the locked corners and 41 or 42 in every mismatch sample, and the crossings chose 24 (ss, bcs) and 53 (ff, wcs). Every held code landed within 0.73% of the target.
+
+Search
+~~~~~~
+
+``benches/tuning.sp`` chooses each instance's code before it runs the staircase. It sets the supply to 1.2 V and the temperature to 27 C with ``alterparam vdd=1.2`` and ``option temp=27``, keeps the corner's process and resistor models, and holds the input at mid-scale. Each instance searches its own code in the same runs, so a mismatch sample keeps its devices throughout. The search is a successive approximation from the highest bit. Each run starts the ring from 0 V, waits 60 ns and times three periods, and a ring under 22 MHz makes no three periods in the run and reads 0 Hz. A bit stays set while the ring is not below the target. A seventh run measures whichever of the code and the code plus one the last bit left out, and the nearer of the two is held. The search therefore always takes seven runs of 242 ns, 1.69 us of simulated time against 2.85 us for the two starts and the staircase. Then the deck returns the supply to the corner's value with ``alterparam`` and ``reset``, which also restores the corner's temperature, and runs the starts and the staircase with the code held.
+
+Two ngspice details shape the deck. ``reset`` brings back the deck's ``.temp``, so the search sets ``option temp=27`` after every reset. An ``option`` given in the control section also falls back to its default at ``reset``, so reltol 1e-4 is now a card of the deck. In the first design's deck it was set in the control section, so its start from the stopped pattern, which followed a reset, ran at the default reltol. We did not rerun those starts.
+
+The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. A run in which no search measure found three periods (every code 0 Hz) still reaches the post script, because the bench lists those two measures as ``may_fail``, and the post script fails it on the window.
+
+As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale frequency at 1.2 V and 27 C for all 64 codes on one instance, six periods from 150 ns. SWEEP_CHECK
 
 Tuning bench
 ------------
 
-``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply and input source, with 10 fF on every buffered phase for a sampler input. Every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 19 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal. The deck writes both waveforms into its run folder.
+``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with 10 fF on every buffered phase for a sampler input. After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 30 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal.
 
-The post script ``python3 -m terraphase.tuning`` reads them and prints, for each instance:
+The post script ``python3 -m terraphase.tuning`` prints, for each instance:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - how it is taken
+   * - trim_code, trim_mhz, trim_offset_pct
+     - the held code, its frequency in the search, and its signed distance from the target in percent
    * - fmin_mhz, fmid_mhz, fmax_mhz
      - frequency at the lowest, middle and highest plateau
    * - error_pct
      - largest distance of the 11 points from their least-squares line, in percent of fmax - fmin
+   * - odd_pct
+     - the odd part of the curve about its middle point, (f(u) - f(-u)) / 2, and its largest distance from its own least-squares line through the middle, in percent of fmax - fmin
    * - start_ns
      - the worse of the two starts, from the supply at 90% to the end of the third full period
    * - curves.data
      - both tuning curves, for the phase-domain model
 
-A plateau's frequency is the mean over the most whole periods that either the rising or the falling zero crossings of p0 - n0 give after 20 ns of settling, and fewer than three whole periods fail the run. A full period is one whose differential swing reaches half the settled swing. A missing file, a garbled line, a missing column, a plateau count other than 11, a falling curve and a ring that never makes three full periods all fail the run. The tests in ``tests/test_tuning.py`` cover each of these, a quadratic curve against its hand error and the worse of two starts in both orders.
+The rest of the analysis is unchanged from the first design. A missing or garbled file, a plateau count other than 11, a falling curve, a ring that never makes three full periods, a search of the wrong length, a code out of range, a held code that is not the nearest and a held code outside the window all fail the run. ``tests/test_tuning.py`` covers each of these, with cases just inside and just past the window, the nearest code with its neighbours in both orders, and the odd part of a pure quadratic (none), a pure cubic (against its hand value) and a curve with both.
 
-Simulator settings
-~~~~~~~~~~~~~~~~~~
-
-The time step is held at 200 ps. We chose it from the run folder of ``signoff sim signoff/vco_adc.toml tuning --corner tt --samples 0`` on the first try of the design (R1 and R2 at 6 and 7 segments, input 0.35 to 0.55 V), run there at 500 ps and then rerun outside signoff with the step limit of its deck changed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - step limit
-     - fmin (MHz)
-     - fmax (MHz)
-     - error (%)
-     - one run, two instances (s)
-   * - 100 ps
-     - 23.848
-     - 29.571
-     - 0.400
-     - 250
-   * - 200 ps
-     - 23.850
-     - 29.573
-     - 0.402
-     - 143
-   * - 500 ps
-     - 23.852
-     - 29.580
-     - 0.352
-     - 123
-
-The frequencies agree to 0.03% at all three, but the error moves by 0.05 points at 500 ps, so we keep 200 ps. In that ``signoff run``, one run took 119 to 163 s of one core, 136 s on average, about 2.3 core-minutes against a target of 1. The two instances, which the mismatch rows need, double the cost, and the plateaus are as long as the slowest corner needs at every corner. In probes of the core alone, not kept, reltol from 1e-3 to 1e-5 left the frequency at a 1 ns step limit unchanged and 0.6% high, and a 5 ns limit with trtol at 1 stopped the ring. The step limit, not the truncation error control, sets the accuracy here.
+The time step stays at 200 ps, as chosen for the first design. In the ``signoff run`` below the spec check's 20 runs (ten of this bench, ten of the readout bench) took 1056 s on the 8 cores. Runs of the deck on the 6-bit try, two side by side on the shared machine, took 435 s at tt and 449 s at ss_cold, about 7.4 core-minutes, of which the search took 2.7. That is over three times the 2.3 core-minutes of the first design's deck, from the search and from the longer staircase of a slower slowest corner.
 
 Results at the locked corners
 -----------------------------
 
-These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of commit 3db9fb0, under ``taskset -c 0,1``, at the 200 ps step limit. Its spec check took 706 s of wall time for the ten runs. ``.ci/run`` on a clean clone of the same commit gave the same figures. Both instances gave the same figures at each corner, as they should without mismatch.
+These are the figures of ``signoff run signoff/vco_adc.toml`` on the working tree of this change (the commit that adds the trim), at the 200 ps step limit. Both instances gave the same figures at each corner, as they should without mismatch.
 
-.. list-table:: Tuning of the extracted vco_core
+.. list-table:: Tuning of the extracted, trimmed vco_core
    :header-rows: 1
 
    * - corner
+     - code
+     - search (MHz)
      - fmin (MHz)
      - fmid (MHz)
      - fmax (MHz)
      - error (%)
+     - odd part (%)
      - start (ns)
    * - tt
-     - 24.58
-     - 27.46
-     - 30.27
-     - 0.402
-     - 139.0
+     - 42
+     - 26.97
+     - 20.49
+     - 26.97
+     - 33.29
+     - 0.388
+     - 0.029
+     - 162.4
    * - ss_cold
-     - 14.90
-     - 17.82
-     - 20.69
-     - 0.296
-     - 225.1
+     - 10
+     - 26.98
+     - 18.50
+     - 25.36
+     - 32.03
+     - 0.437
+     - 0.026
+     - 183.6
    * - ss_hot
-     - 20.15
-     - 22.55
-     - 24.88
-     - 0.395
-     - 181.7
+     - 10
+     - 26.98
+     - 25.09
+     - 30.45
+     - 35.61
+     - 0.564
+     - 0.006
+     - 147.9
    * - ff_cold
-     - 32.78
-     - 36.10
-     - 39.32
-     - 0.412
-     - 103.2
+     - 55
+     - 26.83
+     - 16.02
+     - 23.28
+     - 30.54
+     - 0.086
+     - 0.077
+     - 201.8
    * - ff_hot
-     - 36.57
-     - 39.14
-     - 41.64
-     - 0.451
-     - 98.2
+     - 55
+     - 26.83
+     - 27.21
+     - 32.71
+     - 38.08
+     - 0.400
+     - 0.016
+     - 128.3
    * - row
+     -
+     - within 3% of 27
      - at least 5
      - 22.5 to 27.5 at tt (stretch)
      - at most 45
      - at most 0.75
+     - budget 0.15
      - at most 300
 
 .. list-table:: Five mismatch samples at tt, instance a / instance b
    :header-rows: 1
 
    * - sample
+     - code
      - fmin (MHz)
      - fmax (MHz)
      - error (%)
      - start (ns)
    * - 1
-     - 24.53 / 24.54
-     - 30.21 / 30.22
-     - 0.399 / 0.401
-     - 141.1 / 138.9
+     - 42 / 42
+     - 20.53 / 20.44
+     - 33.34 / 33.15
+     - 0.394 / 0.394
+     - 160.0 / 164.4
    * - 2
-     - 24.63 / 24.45
-     - 30.30 / 30.12
-     - 0.399 / 0.399
-     - 149.4 / 155.1
+     - 41 / 41
+     - 20.70 / 20.71
+     - 33.46 / 33.49
+     - 0.405 / 0.404
+     - 172.1 / 165.2
    * - 3
-     - 24.61 / 24.67
-     - 30.28 / 30.35
-     - 0.400 / 0.402
-     - 147.1 / 148.4
+     - 42 / 42
+     - 20.54 / 20.42
+     - 33.31 / 33.15
+     - 0.394 / 0.384
+     - 182.0 / 172.1
    * - 4
-     - 24.53 / 24.58
-     - 30.21 / 30.27
-     - 0.399 / 0.403
-     - 138.1 / 147.9
+     - 42 / 42
+     - 20.55 / 20.42
+     - 33.32 / 33.18
+     - 0.390 / 0.388
+     - 164.9 / 170.8
    * - 5
-     - 24.57 / 24.37
-     - 30.23 / 30.08
-     - 0.398 / 0.400
-     - 156.8 / 149.7
+     - 42 / 42
+     - 20.36 / 20.39
+     - 33.09 / 33.11
+     - 0.389 / 0.392
+     - 189.6 / 173.2
 
-Every row of the bench is met. The binding figures are the start at ss_cold (75 ns from the row), fmax at ff_hot (3.4 MHz from it) and the error at ff_hot (0.30 points from it). Mismatch moves fmin and fmax by under 1% and the error by under 0.005 points. A run of the same samples at the 500 ps step limit had shown errors up to 0.56%, which was the step limit and not mismatch.
+Every tuning row is met. The tt span is 12.80 MHz. The binding figures are the error at ss_hot (0.19 points from the row), the start at ff_cold (98 ns from it) and fmax at ff_hot (6.9 MHz from it). The trim takes the spread of the free-running frequency at 1.2 V and 27 C down to the landing of 0.73% at most, and what remains at the locked corners is the drift over supply and temperature, fmid from 23.28 MHz (ff_cold) to 32.71 MHz (ff_hot). Mismatch moves the code by one at most, fmin and fmax by under 1% and the error by under 0.02 points.
 
-The worse start is the one from the stopped pattern at tt, ss_cold and ff_cold, and the one from 0 V at ss_hot and ff_hot. At ss_cold the two take 203.4 and 225.0 ns. Three periods at fmin take 201 ns there, so the ring leaves the stopped pattern and reaches half its swing in about 24 ns.
+The model SNDR at N = 8 is 49.0 to 54.2 dB at the locked corners and 49.0 to 51.9 dB over the mismatch samples, under the 54 dB rows, which stay open for the choice of N.
+
+Start-up floor
+--------------
+
+The architecture's window budget took 13.5 MHz as the floor at the slowest corner until the start was measured (review finding 15). We ran the tuning deck at ss_cold with the lowest input moved down to place fmin near 11, 12 and 13 MHz, with ``make corner-tuning NAME=floor_13 PROCESS=ss TEMP=-40 RES=wcs VDD=1.08`` and sed edits of the lowest input, the plateau guess, the start-up allowance (600 ns, so that the first plateau holds three periods) and the search's input, which stays at the design's 0.88 V so that the code is the design's. The runs used the netlists of the ``signoff run`` above. Both instances gave the same figures.
+
+FLOOR_TABLE
+
+Both starts are measured from the supply at 90% to the end of the third full period, a full period being one whose swing reaches half the settled swing. From 0 V every node of the ring first settles near half of vctl, where every inverter sits at its switching point, and at the cold corners the ring grows out of that point slowly. We read this from the node voltages of one run at ss_cold on the 6-bit try with R1 at 11 segments and the input from 0.75 V. The first period after that escape grows from small, and its swing can land near half the settled swing, so whether it counts as full moves the start by a whole period. On that try, with fmin 16.2 MHz at ss_cold, one run read 245 ns and the next 306.5 ns, the first period's swing reading 0.501 and 0.499 of the settled swing.
+
+We therefore sized the window so that the start stays under the row with margin for a period that does not count. A short deck of one extracted core of the design from 0 V put the ring's rising zero crossings at 15, 76, 131, 185, 239 and 293 ns at ss_cold (18.5 MHz), where the bench read 183.6 ns, and at 6, 62, 124, 186, 249 and 311 ns at ff_cold (16.0 MHz), where the bench read 201.8 ns. One period that did not count would leave 239 and 249 ns, under the row. Two would leave 293 ns at ss_cold and 311 ns at ff_cold, the latter over it. The window's floor is therefore about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold, not the 13.5 MHz of the budget. The lever is a start-up device that frees the ring from its symmetric point faster at the cold corners, which we did not try.
+
+Swing study
+-----------
+
+Method
+~~~~~~
+
+The figures of this section come from ``make characteristic`` and ``make sizing`` on the netlists that the ``signoff run`` above extracted, except where they name the first design's core. ``benches/characteristic.sp`` runs the extracted core with code 0, which leaves every switch open, over a wide input at tt and at ss and ff at -40, 27 and 125 C, and records on each plateau the ring's current, vctl and frequency. The ring's current is the input's less what R2 and the bank take to vss, vctl over 75 segments of a lone unit segment in the same deck. Measured this way at tt on the schematic, vctl against the ring current agreed within 5 mV with the first design's extracted run, where R2 returned to vdd and the input's current was the ring's.
+
+``terraphase.sizing`` interpolates those characteristics and solves the network at every corner and crossing with the kit model's segment resistance. For each candidate it chooses the code at the corner's trim point (its process and resistors at 27 C and 1.2 V) nearest the target at mid-scale, holds it, and computes the curve at the corner's own temperature and supply. It reports the tt span, each corner's code, step, fmin and fmax, error and odd part, the odd part per MHz of span, and the model SNDR at N = 8 with both halves on that corner's curve. The scan covers R1 of 8 to 16 segments, inputs from 0.5 V on a 25 mV grid with ranges of 0.15 to 0.3 V and at most 1.0 V at the top, and targets of 25 to 27 MHz. A candidate must keep fmin at least 13.5 MHz and fmax at most 42.5 MHz at every corner and crossing, every error at most 0.75% (or 0.65%), every odd part at most 0.15%, every code within 3% of the target and every step under 6%, and for the start-up floor fmin at least 18.5 MHz at ss_cold and 15.5 MHz at ff_cold.
+
+The model and the bench agree closely. For the design the model put the codes at 42, 10 and 55 (tt, ss_cold, ff_cold), as the bench chose, fmin and fmax within 0.1 MHz of the bench at all three, the error within 0.003 points and the odd part within 0.002 points. For the fault below, R1 at 9 segments, it put the error at ff_cold at 0.625% against the bench's 0.611%. This is the second calculation behind the bench's tuning figures.
+
+R2's return
+~~~~~~~~~~~
+
+With R2 to vdd the code chosen at 1.2 V does not follow the supply, and the supply term is back in the drift. On the 2.5 um-segment try of the network, with the same five-bit bank and the characteristics of that core, the scan found at most 14.2 MHz of tt span with R2 to vdd (R1 8, R2 6 segments, 0.35 to 0.55 V, error 0.730%), against 17.8 MHz with R2 to vss, both before the start-up floor. We return R2 to vss, as the architecture's first look proposed. It costs a higher input, 0.785 to 0.975 V, which still leaves 0.1 V to the 1.08 V supply of the slow corners, and the input now carries the ring's current and R2's together.
+
+Candidates
+~~~~~~~~~~
+
+.. list-table:: Widest tt span per limit, R2 to vss, six-bit bank, sizing model
+   :header-rows: 1
+
+   * - limits
+     - network and input
+     - tt span (MHz)
+     - fmin / fmax (MHz)
+     - worst error (%)
+     - worst odd part (%)
+   * - error 0.75%, odd 0.15%, floor 13.5 MHz
+     - R1 13, 0.750 to 1.000 V, 27 MHz
+     - 16.87
+     - 14.30 / 40.19
+     - 0.747
+     - 0.137
+   * - error 0.65%, odd 0.15%, floor 13.5 MHz
+     - R1 11, 0.750 to 0.975 V, 27 MHz
+     - 16.48
+     - 14.20 / 40.20
+     - 0.612
+     - 0.149
+   * - error 0.75%, odd 0.15%, start-up floor
+     - R1 14, 0.800 to 1.000 V, 27 MHz
+     - 12.88
+     - 16.07 / 38.01
+     - 0.613
+     - 0.082
+   * - design, start-up floor
+     - R1 13, 0.785 to 0.975 V, 27 MHz
+     - 12.80
+     - 15.93 / 38.02
+     - 0.567
+     - 0.077
+
+Before the start-up floor was measured, the odd part at ff_cold and the error at ss_hot bound the span near 16.5 MHz, and the window did not. The start-up floor now binds and takes about 3.7 MHz of it. We chose the design row over the 12.88 MHz one, because it keeps the input at or under 0.975 V and the error 0.18 points from the row.
+
+.. list-table:: The design at every locked corner, sizing model
+   :header-rows: 1
+
+   * - corner
+     - code
+     - step (%)
+     - fmin / fmid / fmax (MHz)
+     - error (%)
+     - odd part (%)
+     - odd part per MHz of span
+     - model SNDR, N = 8 (dB)
+   * - tt
+     - 42
+     - 1.6
+     - 20.46 / 26.94 / 33.26
+     - 0.387
+     - 0.031
+     - 0.0024
+     - 52.1
+   * - ss_cold
+     - 10
+     - 0.4
+     - 18.49 / 25.35 / 32.03
+     - 0.439
+     - 0.026
+     - 0.0019
+     - 54.2
+   * - ss_hot
+     - 10
+     - 0.4
+     - 25.09 / 30.45 / 35.61
+     - 0.567
+     - 0.006
+     - 0.0006
+     - 51.7
+   * - ff_cold
+     - 55
+     - 3.9
+     - 15.93 / 23.19 / 30.44
+     - 0.088
+     - 0.077
+     - 0.0053
+     - 50.2
+   * - ff_hot
+     - 55
+     - 3.9
+     - 27.15 / 32.65 / 38.02
+     - 0.398
+     - 0.014
+     - 0.0012
+     - 52.1
+
+Across the crossings the model puts the codes at 24 (ss with bcs) and 53 (ff with wcs), the error at most 0.498% and the odd part at most 0.053%. The error per MHz of tt span is 0.044 points at the worst corner, against 0.06 to 0.09 for the first design, and the odd part stays under 0.08%, half the linearity budget.
+
+.. list-table:: Across the codes at tt, sizing model
+   :header-rows: 1
+
+   * - code
+     - fmid (MHz)
+     - tt span (MHz)
+     - error (%)
+     - odd part (%)
+   * - 0
+     - 34.89
+     - 13.15
+     - 0.622
+     - 0.001
+   * - 10
+     - 33.89
+     - 13.12
+     - 0.602
+     - 0.002
+   * - 24
+     - 31.87
+     - 13.06
+     - 0.558
+     - 0.011
+   * - 42
+     - 26.94
+     - 12.80
+     - 0.387
+     - 0.031
+   * - 55
+     - 18.76
+     - 11.86
+     - 0.363
+     - 0.097
+   * - 58
+     - 15.53
+     - 11.20
+     - 0.853
+     - 0.132
+
+Over the codes that the corners choose the tt ring's span stays within 11.9 to 13.2 MHz, while its shape moves, the error falling and the odd part rising as the code slows the ring. A fast part runs at the code of a slow tt ring, which is why the odd part is largest at ff_cold.
+
+The ring's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture names a longer channel or more phases as the levers on the ring's own bend. We built two variants of the first design's ring outside the repository, extracted them with ``signoff run --only drc,lvs,pex`` and ran the first design's wide characteristic at the seven process and temperature pairs, with the first design's network.
+
+- L 1.0 um with every main and start-up width halved, and the auxiliary inverters at L 2.0 um to keep their strength ratio. At a given current the ring ran at less than half the frequency, 3.4 MHz at 1.9 uA at tt, and no plateau up to 20 uA held three periods of the run's 10 MHz guess, so the window would need two to three times the ring's current. We did not study it further.
+- L 0.35 um at the same widths. The ring ran faster per current, 28.5 MHz at 12.5 uA at tt against 23.3 MHz at 11.9 uA, but drifted more over temperature. Under the limits of the time (no start-up floor yet, error 0.7%, odd part 0.15%) the best candidate put fmax at 49.5 MHz at ff_hot, over the row.
+
+We kept the ring as it is. More phases at the same frequency are the next issue's choice of N.
+
+Where the study stops
+~~~~~~~~~~~~~~~~~~~~~
+
+The study reaches a tt span of 12.8 MHz in the design, against the target of 20 MHz. Without the start-up floor the network reached 16.5 to 16.9 MHz, where the odd part at ff_cold and the error at ss_hot stopped it. With the floor measured, the slow escape of the cold ring from 0 V sets the lowest input, and the span follows. Neither the network, the bank's place, nor the two channel lengths we tried moved the ring's bend enough to win that back. A start-up device that frees the cold ring faster would return up to about 3.7 MHz, and more phases at the same frequency may straighten the ring. The model SNDR of the design at N = 8 is 49.0 to 54.2 dB at the locked corners in the ``signoff run``.
 
 Crossings
 ---------
 
-The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. We ran ``make corner-tuning`` at six of them, on the netlists that the ``signoff run`` above extracted. Each is one run of the same deck and post script.
+The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. We ran ``make corner-tuning NAME=crossing`` at six of them, on the netlists of the ``signoff run`` above, each with its code searched at 1.2 V and 27 C with its own process and resistor models and held. Each is one run of the same deck and post script, and both instances gave the same figures.
 
-.. list-table:: Tuning at the crossings, outside CI
-   :header-rows: 1
-
-   * - process, temperature, resistors, supply
-     - fmin (MHz)
-     - fmid (MHz)
-     - fmax (MHz)
-     - error (%)
-     - start (ns)
-   * - ff, 125 C, bcs, 1.08 V
-     - 31.01
-     - 33.76
-     - 36.42
-     - 0.481
-     - 115.5
-   * - ss, -40 C, wcs, 1.32 V
-     - 20.86
-     - 23.66
-     - 26.41
-     - 0.333
-     - 163.8
-   * - ss, -40 C, bcs, 1.08 V
-     - 16.80
-     - 20.14
-     - 23.40
-     - 0.310
-     - 199.9
-   * - ss, 125 C, bcs, 1.08 V
-     - 22.19
-     - 24.87
-     - 27.48
-     - 0.398
-     - 164.8
-   * - ff, -40 C, wcs, 1.32 V
-     - 29.05
-     - 31.99
-     - 34.85
-     - 0.395
-     - 116.5
-   * - ff, 125 C, wcs, 1.32 V
-     - 33.17
-     - 35.48
-     - 37.74
-     - 0.439
-     - 108.5
-
-No crossing misses a row, and none is slower than ss_cold or faster than ff_hot. The ff crossing at 125 C and the low supply has the largest error of all runs, 0.481%. It stays 0.27 points under the row, so we did not lock it as a corner.
-
-The sizing study predicted the same figures from the ring characteristics alone. For ff at 125 C, bcs and 1.08 V it gave 31.01, 33.76 and 36.42 MHz with 0.479% error, and for tt 24.58, 27.46 and 30.27 MHz with 0.399% error, within 0.01 MHz and 0.003 points of the bench. This is the second calculation behind the bench's figures.
-
-Sizing study
-------------
-
-The figures of this section come from ``make characteristic`` and ``make sizing`` on the netlists that the ``signoff run`` of 3db9fb0's sources extracted.
-
-The corner spread and the bend of the curve both come from the ring. At one ring current, 12 uA, the frequency spans 21.5 to 26.0 MHz over the five process and temperature pairs, about 9% either side of its middle, while vctl spans 0.39 V at ff and 125 C to 0.56 V at ss and -40 C. The input reaches the ring through R1 and R2, so that vctl spread becomes a current spread through R1 || R2. The ring's frequency also rises less than its current (about 2.4 MHz per uA at 3 uA and 1.6 at 27 uA), because the swing grows with vctl. A small R1 drives the ring more by voltage, where its frequency bends upwards with vctl. A large R1 drives it more by current, where it bends downwards. The network chooses between the two bends, and the input range then trades span against error.
-
-``make characteristic`` runs the tuning deck with a wide input, -0.15 to 1.05 V, at the five process and temperature pairs on the extracted core, and records the ring current, vctl and frequency on each plateau. ``make sizing`` (``terraphase.sizing``) interpolates those characteristics, solves the network at every corner and crossing with the kit model's segment resistance, and scans R1, R2 and the input range on a 25 mV grid between 0.2 and 0.9 V. It keeps only designs with fmin at least 14 MHz and fmax at most 42.5 MHz at every corner and crossing. The 14 MHz leaves the startup row room for the ring to start before its three periods, and 42.5 MHz keeps 2.5 MHz from the fvco_max row.
-
-.. list-table:: Widest tt span that the scan finds, with fmin and fmax in the window at every corner and crossing
-   :header-rows: 1
-
-   * - R2 return
-     - worst error allowed (%)
-     - input range at least (V)
-     - tt span (MHz)
-     - worst error (%)
-     - R1 / R2 (segments)
-     - input (V)
-   * - vdd
-     - 0.5
-     - 0.2
-     - 5.73
-     - 0.495
-     - 6 / 8
-     - 0.475 to 0.675
-   * - vdd
-     - 0.5
-     - 0.1
-     - 7.49
-     - 0.467
-     - 2 / none
-     - 0.625 to 0.725
-   * - vdd
-     - 0.6
-     - 0.2
-     - 6.94
-     - 0.592
-     - 5 / 10
-     - 0.500 to 0.700
-   * - vdd
-     - 0.75
-     - 0.2
-     - 8.74
-     - 0.750
-     - 4 / 25
-     - 0.650 to 0.850
-   * - vss
-     - 0.5
-     - 0.2
-     - none
-     -
-     -
-     -
-   * - vss
-     - 0.6
-     - 0.15
-     - 8.20
-     - 0.598
-     - 3 / 21
-     - 0.750 to 0.900
-   * - vss
-     - 0.75
-     - 0.1
-     - 9.64
-     - 0.732
-     - 3 / 40
-     - 0.725 to 0.900
-
-The error grows about in step with the span, by 0.06 to 0.09 points per MHz of tt span, whatever the network. No network on the grid reaches the 13 to 26 MHz swing that the architecture's SNDR budget assumed (section Budgets) while the curve stays inside the row. A tt span near 6 MHz at 0.5% is what the ring allows.
-
-
-Decision
-~~~~~~~~
-
-R2 returns to vdd. With vss, the input must sit above vctl by R1 times the whole ring current and the current that R2 draws, so no design on the grid with an R2 to vss starts its input below 0.6 V, and none with an input range of 0.2 V fits the window. An input that high leaves a driver on the 1.08 V supply of the slow corners little headroom. With vss the input source also carries the whole ring current, up to about 25 uA, where with vdd it carries a few uA either way. The supply term that vdd adds to the spread costs no span here, because the error and not the window limits the range.
-
-We kept R1 at 6 segments and R2 at 7, with an input of 0.375 to 0.575 V. The study puts the worst error at 0.479% (ff at 125 C and 1.08 V, a crossing), the slowest fmin at 14.89 MHz (ss_cold) and the fastest fmax at 41.64 MHz (ff_hot). The 0.2 V range is the widest that keeps the error near 0.5% at every corner and crossing. We moved the range 25 mV above the 0.35 to 0.55 V of the first try to lift fmin at ss_cold from 14.2 to 14.9 MHz, because the first try's start from 0 V took 287 ns there, against the 300 ns row, in a ``signoff run`` of that first try (not committed) at the 500 ps step limit. That also puts fmid at tt at 27.46 MHz, just inside the 22.5 to 27.5 MHz of the fvco_mid stretch row.
-
-The tt span of 5.69 MHz is far under the architecture's assumption. With N = 8 the ideal pair's SNDR then falls well short of the 54 dB rows. Scaling the architecture's 55.6 dB at a 10 MHz swing (section Budgets) to a 2.85 MHz swing gives about 45 dB, an estimate and not a model run. The phase-domain model finds no N up to 24 that closes the gap at every corner (model note), so the ring must bend less. The SNDR rows stay open.
+CROSSINGS_TABLE
 
 Planted fault
 -------------
 
-The fault missized_degeneration (``tests/faults/missized_degeneration.patch``) draws R1 with two unit segments instead of six. Its [[fault]] entry expects the row tuning_error to fail. It is not caught, and the open item ``vco_adc:faults:missized_degeneration`` stands for it.
+The fault missized_degeneration (``tests/faults/missized_degeneration.patch``) draws R1 with nine unit segments instead of thirteen. We chose the count from the sizing model. With each code searched again, R1 from 5 to 19 segments never took the error over 0.75% at the locked corners, and nine gave the largest, 0.625% at ff_cold. With fewer segments fmax at ff_hot passes 42.5 MHz first, and the ff code reaches the top of the bank at nine. Its [[fault]] entry expects the row tuning_error to fail.
 
-We looked for an R1 that the row would catch, by running the tuning bench on copies of the design with R1 changed and nothing else.
-
-.. list-table:: tuning_error with R1 mis-sized, extracted core
+.. list-table:: tuning_error with R1 at nine segments, the fault check of the ``signoff run`` above
    :header-rows: 1
 
-   * - R1 (segments)
-     - run
+   * - corner
+     - code
+     - fmin / fmax (MHz)
      - error (%)
-     - other rows
-   * - 6 (design)
-     - ``signoff run``, five corners
-     - 0.296 to 0.451
-     - all met
-   * - 1
-     - the fault check of ``signoff run``, with the patch then at one segment
-     - 0.350 (tt), 0.419 (ss_hot), 0.380 (ff_cold), 0.646 (ff_hot)
-     - fmax 45.4 and 49.2 MHz at ff_cold and ff_hot. At ss_cold the ring made no three full periods after the supply in one of the two starts, so that run gave no value
-   * - 2 (the patch)
-     - the fault check of ``signoff run`` on 3db9fb0, and ``signoff sim`` at ss_cold
-     - 0.472 (tt), 0.372 (ss_hot), 0.624 (ff_cold), 0.710 (ff_hot)
-     - fmax 45.6 MHz at ff_hot. At ss_cold the ring took 749 ns to start from 0 V and made no three full periods in the 350 ns from the stopped pattern, so that run gave no value
-   * - 3
-     - ``signoff sim`` at ff_hot
-     - 0.644
-     - all met
-   * - 12 (the other direction)
-     - ``signoff sim``, five corners
-     - 0.209 to 0.267
-     - all met, tt span 3.0 MHz
+     - start (ns)
+   * - tt
+     - 57
+     - 19.48 / 34.36
+     - 0.118
+     - 169.0
+   * - ss_cold
+     - 46
+     - 16.79 / 33.06
+     - 0.159
+     - 262.0
+   * - ss_hot
+     - 46
+     - 24.96 / 37.25
+     - 0.402
+     - 148.6
+   * - ff_cold
+     - 63
+     - 14.58 / 31.12
+     - 0.611
+     - 221.0
+   * - ff_hot
+     - 63
+     - 27.57 / 39.82
+     - 0.226
+     - 126.3
 
-A smaller R1 bends the curve more, up to 0.710% at ff_hot with two segments, and then less again with one, where the ring runs mostly from its control voltage. No count reaches the row. A larger R1 straightens the curve and shrinks the span, so the other direction is not caught either. The study's model had put R1 at one segment at 0.78% (ss_hot), which the bench did not bear out. We have not traced that difference. The model takes ring characteristics measured behind the design's R1 and R2, and one segment makes vctl's source about six times stiffer, which the model does not see.
-
-The fault therefore stays a listed miss. A wrong R1 shows first in fmax at the fast corners and in the start at ss_cold, which the rows fvco_max and startup hold, but the specification names tuning_error for this fault.
+It is not caught, and the open item ``vco_adc:faults:missized_degeneration`` stands for it. The trim takes out most of what a wrong R1 does, because it re-centres each part, and what is left is the change of the R1 to R2 balance. The other direction, a larger R1, straightens the curve in the model (0.41 to 0.58% at R1 14 to 16) and shrinks the span, and we did not run it on the bench this time.

@@ -4,7 +4,7 @@ from terraphase import ring
 
 
 def device(name, drain, gate, source, bulk, dev):
-    return f"X{name} {drain} {gate} {source} {bulk} {dev.model} w={dev.w:g}u l={dev.l:g}u ng=1 m=1"
+    return f"X{name} {drain} {gate} {source} {bulk} {dev.model} w={dev.w:g}u l={dev.l:g}u ng={dev.ng} m=1"
 
 
 def resistor(name, a, b, segment):
@@ -65,17 +65,35 @@ def vco_buffer(design):
     return subckt("vco_buffer", BUFFER_PORTS, lines)
 
 
+def trim_pins(design):
+    return [f"trim{b}" for b in range(design.control.trim.bits)]
+
+
 def control_ports(design):
-    return ["vin", "vctl", "vdd", "vss"] if design.control.r2_return == "vdd" else ["vin", "vctl", "vss"]
+    return ["vin", "vctl", *trim_pins(design), "vss"]
+
+
+def chain(name, top, bottom, count, segment):
+    nodes = [top] + [f"{name.lower()}_{k}" for k in range(1, count)] + [bottom]
+    return [resistor(f"{name}_{k}", nodes[k], nodes[k + 1], segment) for k in range(count)]
 
 
 def vco_control(design):
     control = design.control
-    lines = []
-    for name, start, count in (("R1", "vin", control.r1_segments), ("R2", control.r2_return, control.r2_segments)):
-        nodes = [start] + [f"{name.lower()}_{k}" for k in range(1, count)] + ["vctl"]
-        lines.append(f"* {name}")
-        lines += [resistor(f"{name}_{k}", nodes[k], nodes[k + 1], control.segment) for k in range(count)]
+    trim = control.trim
+    # Bank nodes run from bank0 at vss up to R2's foot; bit b's chain and
+    # switch lie between bank b+1 and bank b.
+    bank = ["vss"] + [f"bank{b}" for b in range(1, trim.bits + 1)]
+    lines = [
+        "* R1",
+        *chain("R1", "vin", "vctl", control.r1_segments, control.segment),
+        "* R2",
+        *chain("R2", bank[-1], "vctl", control.r2_segments, control.segment),
+        "* TRIM BANK",
+    ]
+    for b, weight in enumerate(trim.weights):
+        lines += chain(f"RT{b}", bank[b + 1], bank[b], weight, control.segment)
+        lines.append(device(f"MS{b}", bank[b + 1], f"trim{b}", bank[b], "vss", trim.switch))
     lines += [
         "* DUMMY SEGMENTS",
         resistor("RD0", "vss", "vss", control.segment),
@@ -88,7 +106,7 @@ def vco_control(design):
 
 def core_ports(design):
     count = range(design.stages)
-    return ["vin"] + [f"p{k}" for k in count] + [f"n{k}" for k in count] + ["vdd", "vss"]
+    return ["vin"] + [f"p{k}" for k in count] + [f"n{k}" for k in count] + trim_pins(design) + ["vdd", "vss"]
 
 
 def vco_core(design):

@@ -7,6 +7,7 @@ from terraphase import kit
 
 
 SUPPLY = 1.2
+FS_MHZ = 100.0
 
 
 class ParameterError(ValueError):
@@ -20,6 +21,7 @@ class Device:
     kind: str
     w: float
     l: float
+    ng: int = 1
 
     @property
     def model(self):
@@ -39,12 +41,30 @@ class Segment:
 
 
 @dataclass(frozen=True)
+class Trim:
+    weights: tuple
+    switch: Device
+    target_mhz: float
+    window_pct: float
+    code: int
+
+    @property
+    def bits(self):
+        return len(self.weights)
+
+    @property
+    def codes(self):
+        return 2 ** self.bits
+
+
+@dataclass(frozen=True)
 class Control:
     segment: Segment
     r1_segments: int
     r2_segments: int
     r2_return: str
     decap: Device
+    trim: Trim
 
 
 @dataclass(frozen=True)
@@ -178,6 +198,13 @@ def _segments(table, dotted):
     return int(value)
 
 
+def _number(table, dotted, what):
+    value = _lookup(table, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(dotted, f"expected {what}, found {value!r}")
+    return float(value)
+
+
 def _volts(table, dotted, low, high):
     value = _lookup(table, dotted)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -204,7 +231,24 @@ def _device(table, dotted, kind):
         raise ParameterError(f"{dotted}.w", f"{w} um is under the kit's minimum width {kit.MIN_W[kind]} um")
     if l < kit.MIN_L[kind]:
         raise ParameterError(f"{dotted}.l", f"{l} um is under the kit's minimum length {kit.MIN_L[kind]} um")
-    return Device(kind, w, l)
+    return Device(kind, w, l, _fingers(table, dotted, kind, w))
+
+
+def _fingers(table, dotted, kind, w):
+    # One finger unless the set gives ng. The PCell draws a finger that is off
+    # the drawing grid without contacts, so each finger must be on it too.
+    if "ng" not in _lookup(table, dotted):
+        return 1
+    ng = _integer(table, f"{dotted}.ng")
+    if ng < 1:
+        raise ParameterError(f"{dotted}.ng", f"{ng} fingers, a device needs at least one")
+    finger = w / ng
+    if finger < kit.MIN_W[kind]:
+        raise ParameterError(f"{dotted}.ng", f"{ng} fingers of {finger:g} um are under the kit's minimum width {kit.MIN_W[kind]} um")
+    nanometres = w * 1000 / ng
+    if abs(nanometres - round(nanometres / kit.GRID_NM) * kit.GRID_NM) > 1e-6:
+        raise ParameterError(f"{dotted}.ng", f"{ng} fingers of {finger:g} um are off the {kit.GRID_NM} nm drawing grid")
+    return ng
 
 
 def _clearance(table, dotted):
@@ -226,13 +270,40 @@ def _control(table):
     r2_return = _text(table, "control.r2_return")
     if r2_return not in ("vdd", "vss"):
         raise ParameterError("control.r2_return", f"'{r2_return}' is neither vdd nor vss")
+    if r2_return != "vss":
+        raise ParameterError("control.r2_return", "the trim bank's NMOS switches sit at R2's return, which must be vss for them to turn on")
     return Control(
         segment=Segment(w, l),
         r1_segments=_segments(table, "control.r1.segments"),
         r2_segments=_segments(table, "control.r2.segments"),
         r2_return=r2_return,
         decap=_device(table, "control.decap", "nmos"),
+        trim=_trim(table),
     )
+
+
+def _trim(table):
+    listed = _lookup(table, "control.trim.weights")
+    if not isinstance(listed, list) or not listed:
+        raise ParameterError("control.trim.weights", f"expected a list of segment counts, found {listed!r}")
+    weights = []
+    for k, value in enumerate(listed):
+        name = f"control.trim.weights[{k}]"
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != int(value) or value < 1:
+            raise ParameterError(name, f"{value!r} is no whole number of unit segments")
+        if weights and value != 2 * weights[-1]:
+            raise ParameterError(name, f"{int(value)} segments is not twice bit {k - 1}'s {weights[-1]}, the bank is binary")
+        weights.append(int(value))
+    target = _number(table, "control.trim.target_mhz", "a frequency in MHz")
+    if not 0 < target < FS_MHZ / 2:
+        raise ParameterError("control.trim.target_mhz", f"{target} MHz is outside 0 < fVCO < fs/2 = {FS_MHZ / 2} MHz")
+    window = _number(table, "control.trim.window_pct", "a percentage")
+    if not 0 < window < 100:
+        raise ParameterError("control.trim.window_pct", f"{window} % is no window around the target")
+    code = _integer(table, "control.trim.code")
+    if not 0 <= code < 2 ** len(weights):
+        raise ParameterError("control.trim.code", f"{code} is outside the {len(weights)}-bit codes 0 to {2 ** len(weights) - 1}")
+    return Trim(tuple(weights), _device(table, "control.trim.switch", "nmos"), target, window, code)
 
 
 def _input(table):

@@ -5,53 +5,110 @@ from pathlib import Path
 
 import numpy as np
 
-from terraphase import network, params, tuning
+from terraphase import model, network, params, tuning
 
-# One rppd unit segment (W 0.5 um, L 12 um) in the kit's model, from the
+# One rppd unit segment (W 0.5 um, L 1.5 um) in the kit's model, from the
 # segment line of benches/control_pole.sp, by resistor corner and temperature.
+SEGMENT = (0.5, 1.5)
 SEGMENT_OHMS = {
-    ("typ", 27): 6233.8,
-    ("wcs", -40): 6787.7,
-    ("wcs", 125): 6967.5,
-    ("bcs", -40): 5580.7,
-    ("bcs", 125): 5723.8,
+    ("typ", -40): 903.3,
+    ("typ", 27): 901.7,
+    ("typ", 125): 904.3,
+    ("wcs", -40): 978.8,
+    ("wcs", 27): 977.9,
+    ("wcs", 125): 982.0,
+    ("bcs", -40): 827.9,
+    ("bcs", 27): 825.5,
+    ("bcs", 125): 826.6,
 }
 
-# Rings are measured per process and temperature; a corner adds its resistors and supply.
-RINGS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
+# Rings are measured per process and temperature, at 27 C too for the trim
+# point; a corner adds its resistors and supply.
+RINGS = {
+    "tt": ("tt", 27),
+    "ss_cold": ("ss", -40),
+    "ss_hot": ("ss", 125),
+    "ff_cold": ("ff", -40),
+    "ff_hot": ("ff", 125),
+    "ss_27": ("ss", 27),
+    "ff_27": ("ff", 27),
+}
+
+# The code is chosen here, with the corner's process and resistors.
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
 
 
 @dataclass(frozen=True)
 class Corner:
-    ring: str
+    process: str
     resistors: str
     temp: int
     vdd: float
 
     @property
+    def ring(self):
+        for name, (process, temp) in RINGS.items():
+            if (process, temp) == (self.process, self.temp):
+                return name
+        raise network.NetworkError(f"no ring is measured at {self.process} and {self.temp} C")
+
+    @property
     def segment(self):
         return SEGMENT_OHMS[(self.resistors, self.temp)]
+
+    @property
+    def trim_point(self):
+        return Corner(self.process, self.resistors, TRIM_TEMP, TRIM_VDD)
 
 
 CORNERS = {
     "tt": Corner("tt", "typ", 27, 1.2),
-    "ss_cold": Corner("ss_cold", "wcs", -40, 1.08),
-    "ss_hot": Corner("ss_hot", "wcs", 125, 1.08),
-    "ff_cold": Corner("ff_cold", "bcs", -40, 1.32),
-    "ff_hot": Corner("ff_hot", "bcs", 125, 1.32),
-    "ff_hot_low_supply": Corner("ff_hot", "bcs", 125, 1.08),
-    "ss_cold_high_supply": Corner("ss_cold", "wcs", -40, 1.32),
-    "ss_cold_low_resistors": Corner("ss_cold", "bcs", -40, 1.08),
-    "ss_hot_low_resistors": Corner("ss_hot", "bcs", 125, 1.08),
-    "ff_cold_high_resistors": Corner("ff_cold", "wcs", -40, 1.32),
-    "ff_hot_high_resistors": Corner("ff_hot", "wcs", 125, 1.32),
+    "ss_cold": Corner("ss", "wcs", -40, 1.08),
+    "ss_hot": Corner("ss", "wcs", 125, 1.08),
+    "ff_cold": Corner("ff", "bcs", -40, 1.32),
+    "ff_hot": Corner("ff", "bcs", 125, 1.32),
+    "ff_hot_low_supply": Corner("ff", "bcs", 125, 1.08),
+    "ss_cold_high_supply": Corner("ss", "wcs", -40, 1.32),
+    "ss_cold_low_resistors": Corner("ss", "bcs", -40, 1.08),
+    "ss_hot_low_resistors": Corner("ss", "bcs", 125, 1.08),
+    "ff_cold_high_resistors": Corner("ff", "wcs", -40, 1.32),
+    "ff_hot_high_resistors": Corner("ff", "wcs", 125, 1.32),
 }
+LOCKED = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # WINDOW
-# fmin at 14 MHz leaves the start-up row about 85 ns for the ring to start
-# before its three periods; fmax at 42.5 MHz keeps 2.5 MHz from the row.
-FMIN = 14.0
+# fmin at 13.5 MHz is the start-up floor of the architecture's window budget;
+# the bench's start from 0 V raised it at the cold corners (tuning note,
+# section Start-up floor). fmax at 42.5 MHz keeps 2.5 MHz from the row. The
+# odd part's 0.15% of span is the linearity budget.
+FMIN = 13.5
+START_FLOORS = {"ss_cold": 18.5, "ff_cold": 15.5}
 FMAX = 42.5
+ERROR = 0.75
+ODD = 0.15
+
+# The search must land within the window at every trim point, and a step of
+# twice the window lets it land there wherever the target falls.
+WINDOW = 3.0
+
+
+@dataclass(frozen=True)
+class Network:
+    """R1 from vin, R2 in segments above a binary bank whose high bits short their chains."""
+
+    r1: int
+    r2: int
+    weights: tuple
+    r2_return: str = "vss"
+
+    @property
+    def codes(self):
+        return 2 ** len(self.weights)
+
+    def r2_segments(self, code):
+        shorted = sum(weight for b, weight in enumerate(self.weights) if code >> b & 1)
+        return self.r2 + sum(self.weights) - shorted
 
 
 def smooth(x, y, at):
@@ -67,33 +124,73 @@ def smooth(x, y, at):
             + (-2 * u ** 3 + 3 * u ** 2) * y[k + 1] + (u ** 3 - u ** 2) * h[k] * m[k + 1])
 
 
+@dataclass
+class Trimmed:
+    code: int
+    trimmed_mhz: float
+    curve: np.ndarray
+    step_pct: float = 0.0
+
+    @property
+    def span(self):
+        return self.curve[-1] - self.curve[0]
+
+
 class Study:
     def __init__(self, rings, points=2000):
         self.dense = {}
+        self.inputs = {}
+        self.middles = {}
         for name, ring in rings.items():
             current = np.linspace(ring.current[0], ring.current[-1], points)
             self.dense[name] = (current, smooth(ring.current, ring.vctl, current), smooth(ring.current, ring.frequency, current))
 
-    def curves(self, r1_segments, r2_segments, r2_return, inputs):
-        """Tuning curves in MHz for rows of input points, per corner; NaN where the ring was not measured."""
-        inputs = np.atleast_2d(inputs)
-        result = {}
-        for name, corner in CORNERS.items():
-            if corner.ring not in self.dense:
-                continue
-            current, vctl, frequency = self.dense[corner.ring]
+    def frequencies(self, corner, r1_segments, r2_segments, r2_return, inputs):
+        """Frequency in MHz at each input; NaN where the ring was not measured."""
+        key = (corner, r1_segments, r2_segments, r2_return)
+        if key not in self.inputs:
+            current, vctl, _ = self.dense[corner.ring]
             vreturn = corner.vdd if r2_return == "vdd" else 0.0
             r1, r2 = r1_segments * corner.segment, r2_segments * corner.segment
             vin = vctl + r1 * (current - (vreturn - vctl) / r2)
             if np.any(np.diff(vin) <= 0):
-                raise network.NetworkError(f"the input does not rise with the ring current at {name}")
-            f = np.interp(inputs, vin, frequency, left=np.nan, right=np.nan) / 1e6
-            result[name] = f
+                raise network.NetworkError(f"the input does not rise with the ring current at {corner.process}, {corner.temp} C")
+            self.inputs[key] = vin
+        return np.interp(inputs, self.inputs[key], self.dense[corner.ring][2], left=np.nan, right=np.nan) / 1e6
+
+    def code(self, corner, net, middle, target):
+        """The code whose trim-point frequency at mid-scale lies nearest the target, and that frequency."""
+        point = corner.trim_point
+        key = (point, net, middle)
+        if key not in self.middles:
+            self.middles[key] = np.array([self.frequencies(point, net.r1, net.r2_segments(code), net.r2_return, [middle])[0] for code in range(net.codes)])
+        found = self.middles[key]
+        if not np.any(np.isfinite(found)):
+            raise network.NetworkError(f"no code puts the ring inside its measured range at {point.process}, {point.resistors}")
+        code = int(np.nanargmin(np.abs(found - target)))
+        return code, found[code]
+
+    def step(self, corner, net, middle, code):
+        """The larger frequency step to a neighbouring code at the trim point, in percent."""
+        point = corner.trim_point
+        found = self.middles[(point, net, middle)]
+        neighbours = [found[k] for k in (code - 1, code + 1) if 0 <= k < net.codes]
+        return 100 * max(abs(f - found[code]) for f in neighbours) / found[code]
+
+    def trimmed(self, net, low, high, target, corners=CORNERS):
+        """Each corner's curve with the code chosen at its trim point and held."""
+        inputs = np.linspace(low, high, tuning.STEPS)
+        result = {}
+        for name, corner in corners.items():
+            code, frequency = self.code(corner, net, (low + high) / 2, target)
+            curve = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, inputs)
+            result[name] = Trimmed(code, frequency, curve, self.step(corner, net, (low + high) / 2, code))
         return result
 
 
 def line_errors(curves):
     """Line error in percent of span for each row of an array of 11-point curves."""
+    curves = np.atleast_2d(curves)
     steps = curves.shape[1]
     u = np.linspace(0, 1, steps)
     basis = np.vstack([np.ones(steps), u]).T
@@ -103,25 +200,80 @@ def line_errors(curves):
         return 100 * np.max(np.abs(residual), axis=1) / np.where(span > 0, span, np.nan)
 
 
-def scan(study, r2_return, r1_range, r2_range, grid):
-    """Every network and input range on the grid that keeps fmin and fmax in the window at every corner."""
-    pairs = np.array([(low, high) for low in grid for high in grid if high - low > 1e-9])
-    inputs = pairs[:, :1] + (pairs[:, 1:] - pairs[:, :1]) * np.linspace(0, 1, tuning.STEPS)
+def odd_errors(curves):
+    """The odd part's distance from its own line through the middle, in percent of span, per row."""
+    curves = np.atleast_2d(curves)
+    u = np.linspace(-1, 1, curves.shape[1])
+    odd = (curves - curves[:, ::-1]) / 2
+    slope = odd @ u / (u @ u)
+    span = curves[:, -1] - curves[:, 0]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return 100 * np.max(np.abs(odd - slope[:, None] * u), axis=1) / np.where(span > 0, span, np.nan)
+
+
+@dataclass
+class Candidate:
+    net: Network
+    low: float
+    high: float
+    target: float
+    corners: dict
+
+    @property
+    def span(self):
+        return self.corners["tt"].span
+
+    def worst(self, figure):
+        curves = np.array([trimmed.curve for trimmed in self.corners.values()])
+        if figure == "fmin":
+            return np.min(curves[:, 0])
+        if figure == "fmax":
+            return np.max(curves[:, -1])
+        return np.max((line_errors if figure == "error" else odd_errors)(curves))
+
+    def fits(self, fmin=FMIN, fmax=FMAX, error=ERROR, odd=ODD, window=WINDOW, floors=None):
+        curves = np.array([trimmed.curve for trimmed in self.corners.values()])
+        if not np.all(np.isfinite(curves)):
+            return False
+        for name, floor in (floors or {}).items():
+            if self.corners[name].curve[0] < floor:
+                return False
+        for trimmed in self.corners.values():
+            if abs(trimmed.trimmed_mhz - self.target) > window / 100 * self.target or trimmed.step_pct > 2 * window:
+                return False
+        return bool(self.worst("fmin") >= fmin and self.worst("fmax") <= fmax and self.worst("error") <= error and self.worst("odd") <= odd)
+
+
+def scan(study, weights, r1_range, r2_range, grid, widths, targets, r2_return="vss"):
+    """Every network, input range and target on the grid whose curves lie inside the measured rings."""
     found = []
     for r1 in r1_range:
         for r2 in r2_range:
-            curves = study.curves(r1, r2, r2_return, inputs)
-            fmin = np.min([c[:, 0] for c in curves.values()], axis=0)
-            fmax = np.max([c[:, -1] for c in curves.values()], axis=0)
-            error = np.max([line_errors(c) for c in curves.values()], axis=0)
-            keep = np.isfinite(fmin) & np.isfinite(fmax) & np.isfinite(error) & (fmin >= FMIN) & (fmax <= FMAX)
-            typical = curves["tt"]
-            for k in np.nonzero(keep)[0]:
-                found.append((error[k], typical[k, -1] - typical[k, 0], r1, r2, pairs[k, 0], pairs[k, 1]))
+            net = Network(r1, r2, tuple(weights), r2_return)
+            for target in targets:
+                for low in grid:
+                    for width in widths:
+                        try:
+                            corners = study.trimmed(net, low, low + width, target)
+                        except network.NetworkError:
+                            continue
+                        candidate = Candidate(net, low, low + width, target, corners)
+                        if all(np.all(np.isfinite(trimmed.curve)) for trimmed in corners.values()):
+                            found.append(candidate)
     return found
 
 
-def read_rings(folders):
+def model_sndr(candidate, stages, amplitude, corners=LOCKED):
+    """Model SNDR at each corner, both halves on that corner's trimmed curve."""
+    result = {}
+    for name in corners:
+        trimmed = candidate.corners[name]
+        curve = model.Curve(np.linspace(candidate.low, candidate.high, tuning.STEPS), trimmed.curve * 1e6)
+        result[name] = model.model_sndr(curve, curve, amplitude, (candidate.low + candidate.high) / 2, stages)
+    return result
+
+
+def read_rings(folders, r2_ohms=None):
     rings = {}
     for name, folder in folders.items():
         table = tuning.read_waveform(Path(folder) / "tuning.data")
@@ -130,38 +282,69 @@ def read_rings(folders):
     return rings
 
 
+def describe(candidate):
+    net = candidate.net
+    lines = [f"R1 {net.r1} R2 {net.r2} segments, bank {list(net.weights)}, R2 to {net.r2_return}, "
+             f"input {candidate.low:.3f} to {candidate.high:.3f} V, target {candidate.target:g} MHz: "
+             f"tt span {candidate.span:.2f} MHz, fmin {candidate.worst('fmin'):.2f}, fmax {candidate.worst('fmax'):.2f}, "
+             f"error {candidate.worst('error'):.3f} %, odd {candidate.worst('odd'):.3f} %"]
+    for name, trimmed in candidate.corners.items():
+        curve = trimmed.curve
+        lines.append(f"  {name}: code {trimmed.code} at {trimmed.trimmed_mhz:.2f} MHz, step {trimmed.step_pct:.1f} %, fmin {curve[0]:.2f} fmid {curve[tuning.STEPS // 2]:.2f} "
+                     f"fmax {curve[-1]:.2f} MHz, error {line_errors(curve)[0]:.3f} %, odd {odd_errors(curve)[0]:.3f} %, "
+                     f"odd per MHz {odd_errors(curve)[0] / trimmed.span:.4f}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="terraphase.sizing")
     parser.add_argument("runs", help="folder holding one characteristic run per process and temperature")
     parser.add_argument("--design", default="designs/vco_adc.toml")
+    parser.add_argument("--stages", type=int, default=8, help="phases of the model SNDR")
     args = parser.parse_args(argv)
     folders = {name: Path(args.runs) / f"characteristic_{process}_{temp}_typ_1.2" for name, (process, temp) in RINGS.items()}
     try:
+        design = params.load(args.design)
+        if (design.control.segment.w, design.control.segment.l) != SEGMENT:
+            raise params.ParameterError("control.segment", f"the study holds the resistance of a {SEGMENT[0]} by {SEGMENT[1]} um segment only")
         rings = read_rings(folders)
-    except (tuning.TuningError, network.NetworkError) as error:
+    except (tuning.TuningError, network.NetworkError, params.ParameterError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     for name, ring in rings.items():
         print(f"ring {name}: " + ", ".join(f"{i * 1e6:.2f} uA {v:.4f} V {f / 1e6:.2f} MHz" for i, v, f in zip(ring.current, ring.vctl, ring.frequency)))
     study = Study(rings)
-    design = params.load(args.design)
     control = design.control
+    weights = control.trim.weights
+    net = Network(control.r1_segments, control.r2_segments, weights, control.r2_return)
+    chosen = Candidate(net, design.input.lowest, design.input.highest, control.trim.target_mhz,
+                       study.trimmed(net, design.input.lowest, design.input.highest, control.trim.target_mhz))
+    print("DESIGN")
+    print(describe(chosen))
+    print("  model SNDR at N = %d: " % args.stages + ", ".join(
+        f"{name} {value:.1f} dB" for name, value in model_sndr(chosen, args.stages, design.input.sine_amplitude).items()))
+
+    print("ACROSS THE CODES AT TT")
     inputs = np.linspace(design.input.lowest, design.input.highest, tuning.STEPS)
-    for name, curve in study.curves(control.r1_segments, control.r2_segments, control.r2_return, inputs).items():
-        curve = curve[0]
-        error = line_errors(curve[None, :])[0]
-        print(f"design {name}: fmin {curve[0]:.2f} fmid {curve[tuning.STEPS // 2]:.2f} fmax {curve[-1]:.2f} MHz, error {error:.3f} %")
-    grid = np.round(np.arange(0.2, 0.9001, 0.025), 3)
-    for r2_return in ("vdd", "vss"):
-        found = scan(study, r2_return, range(1, 16), list(range(2, 41)) + [100, 100000], grid)
-        for limit in (0.5, 0.55, 0.6, 0.65, 0.75):
-            for least_range in (0.1, 0.15, 0.2):
-                fitting = [row for row in found if row[0] <= limit and row[5] - row[4] >= least_range - 1e-9]
-                if not fitting:
-                    print(f"{r2_return} error {limit} range {least_range}: none")
-                    continue
-                error, span, r1, r2, low, high = max(fitting, key=lambda row: row[1])
-                print(f"{r2_return} error {limit} range {least_range}: span {span:.2f} MHz at error {error:.3f}, R1 {r1} R2 {r2} segments, {low:.3f} to {high:.3f} V")
+    for code in range(net.codes):
+        curve = study.frequencies(CORNERS["tt"], net.r1, net.r2_segments(code), net.r2_return, inputs)
+        if np.all(np.isfinite(curve)):
+            print(f"  code {code}: fmid {curve[tuning.STEPS // 2]:.2f} MHz, span {curve[-1] - curve[0]:.2f} MHz, "
+                  f"error {line_errors(curve)[0]:.3f} %, odd {odd_errors(curve)[0]:.3f} %")
+
+    print("SCAN")
+    grid = np.round(np.arange(0.5, 0.9001, 0.025), 3)
+    widths = np.round(np.arange(0.15, 0.3001, 0.025), 3)
+    found = scan(study, weights, range(8, 17), [12], grid, widths, [25.0, 26.0, 27.0])
+    for limit in (0.75, 0.65):
+        for floors in ({}, START_FLOORS):
+            fitting = [c for c in found if c.high <= 1.0 + 1e-9 and c.fits(error=limit, floors=floors)]
+            title = f"error {limit} %, odd {ODD} %, floor {FMIN} MHz" + "".join(f", {name} at least {floor} MHz" for name, floor in floors.items()) + ", input at most 1.0 V"
+            if not fitting:
+                print(f"{title}: none")
+                continue
+            best = max(fitting, key=lambda c: c.span)
+            print(f"{title}: {describe(best).splitlines()[0]}")
     return 0
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from terraphase import params
+
 INSTANCES = ("a", "b")
 STEPS = 11
 MIN_PERIODS = 3
@@ -13,6 +15,7 @@ SETTLE = 20e-9
 SUPPLY_POINT = 0.9
 FULL_SWING = 0.5
 LEVEL_TOLERANCE = 1e-6
+SEARCH_COLUMNS = ("run", "code_a", "f_a", "code_b", "f_b")
 
 
 class TuningError(ValueError):
@@ -38,6 +41,20 @@ class Curve:
 
     def error_pct(self):
         return line_error(self.inputs, self.frequencies)
+
+    def odd_pct(self):
+        return odd_error(self.inputs, self.frequencies)
+
+
+@dataclass
+class Search:
+    codes: np.ndarray
+    frequencies: np.ndarray
+    held: int
+
+    @property
+    def held_frequency(self):
+        return self.frequencies[self.codes == self.held][-1]
 
 
 # READING
@@ -168,6 +185,23 @@ def line_error(inputs, frequencies):
     return 100 * np.max(np.abs(frequencies - (slope * inputs + offset))) / span
 
 
+def odd_error(inputs, frequencies):
+    """Largest distance of the curve's odd part about its middle point from its
+    least-squares line through the origin, in percent of fmax - fmin."""
+    inputs = np.asarray(inputs, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(inputs) % 2 != 1:
+        raise TuningError(f"{len(inputs)} points have no middle point")
+    span = frequencies[-1] - frequencies[0]
+    if not span > 0:
+        raise TuningError(f"the curve does not rise from the lowest to the highest input ({frequencies[0]:.4g} to {frequencies[-1]:.4g})")
+    middle = len(inputs) // 2
+    offsets = (inputs[middle:] - inputs[middle::-1]) / 2
+    odd = (frequencies[middle:] - frequencies[middle::-1]) / 2
+    slope = np.dot(offsets, odd) / np.dot(offsets, offsets)
+    return 100 * np.max(np.abs(odd - slope * offsets)) / span
+
+
 def curve(time, level, phase, after):
     """The tuning curve, one point per input plateau, skipping the start-up."""
     stretches = plateaus(time, level)
@@ -184,13 +218,74 @@ def curve(time, level, phase, after):
     return Curve(inputs, frequencies)
 
 
+# TRIM SEARCH
+
+def read_search(folder, trim):
+    """The codes and frequencies of each instance's search runs, with the code that the deck held."""
+    folder = Path(folder)
+    runs = folder / "search.data"
+    table = read_table(runs)
+    for name in SEARCH_COLUMNS:
+        column(table, name, runs)
+    count = len(table["run"])
+    if count != trim.bits + 1:
+        raise TuningError(f"{runs}: {count} search runs, a search of {trim.bits} bits makes {trim.bits + 1}")
+    if not np.array_equal(table["run"], np.arange(1, count + 1)):
+        raise TuningError(f"{runs}: the runs are not numbered 1 to {count}")
+    held = read_table(folder / "held.data")
+    searches = {}
+    for name in INSTANCES:
+        codes = trim_codes(table[f"code_{name}"], trim, runs)
+        frequencies = table[f"f_{name}"]
+        if not np.all(np.isfinite(frequencies) & (frequencies >= 0)):
+            raise TuningError(f"{runs}: f_{name} holds a value that is no frequency")
+        kept = trim_codes(column(held, f"code_{name}", folder / "held.data"), trim, folder / "held.data")
+        if len(kept) != 1:
+            raise TuningError(f"{folder / 'held.data'}: {len(kept)} rows, one held code per instance is written")
+        searches[name] = Search(codes, frequencies, int(kept[0]))
+    return searches
+
+
+def trim_codes(values, trim, path):
+    for value in values:
+        if not np.isfinite(value) or value != np.round(value) or not 0 <= value < trim.codes:
+            raise TuningError(
+                f"{path}: code {value:g} is not one of the codes 0 to {trim.codes - 1} of control.trim.weights {list(trim.weights)}"
+            )
+    return values.astype(int)
+
+
+def trim_offset(name, search, trim):
+    """The held code's distance from the target in percent, after checking that
+    no measured code came nearer and that it lies in the window."""
+    target = trim.target_mhz * 1e6
+    if search.held not in search.codes:
+        raise TuningError(f"instance {name}: the held code {search.held} was not measured in the search")
+    gaps = np.abs(search.frequencies - target)
+    nearest = np.argmin(gaps)
+    held = search.held_frequency
+    if abs(held - target) > gaps[nearest] * (1 + 1e-9):
+        raise TuningError(
+            f"instance {name}: the held code {search.held} runs at {held / 1e6:.4f} MHz, code {search.codes[nearest]} "
+            f"at {search.frequencies[nearest] / 1e6:.4f} MHz is nearer the target of {trim.target_mhz} MHz"
+        )
+    offset = 100 * (held - target) / target
+    if abs(offset) > trim.window_pct:
+        raise TuningError(
+            f"instance {name}: code {search.held} runs at {held / 1e6:.4f} MHz, {offset:+.2f}% from the target of "
+            f"{trim.target_mhz} MHz, outside control.trim.window_pct of {trim.window_pct}%"
+        )
+    return offset
+
+
 def settled_swing(time, phase, start, end):
     inside = (time >= start) & (time <= end)
     return np.ptp(phase[inside])
 
 
-def analyse(folder):
+def analyse(folder, trim):
     folder = Path(folder)
+    searches = read_search(folder, trim)
     staircase = folder / "tuning.data"
     stopped = folder / "stopped.data"
     table = read_waveform(staircase)
@@ -214,11 +309,17 @@ def analyse(folder):
         start = max(from_zero, from_stopped)
         result = curve(time, level, phase, supply_time(time, supply) + from_zero + SETTLE)
         curves[name] = result
+        search = searches[name]
+        offset = trim_offset(name, search, trim)
         figures += [
+            ("trim_code", search.held),
+            ("trim_mhz", search.held_frequency / 1e6),
+            ("trim_offset_pct", offset),
             ("fmin_mhz", result.fmin / 1e6),
             ("fmax_mhz", result.fmax / 1e6),
             ("fmid_mhz", result.fmid / 1e6),
             ("error_pct", result.error_pct()),
+            ("odd_pct", result.odd_pct()),
             ("start_ns", start * 1e9),
         ]
     return figures, curves
@@ -236,10 +337,12 @@ def write_curves(path, curves):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="terraphase.tuning")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--design", default="designs/vco_adc.toml")
     args = parser.parse_args(argv)
     try:
-        figures, curves = analyse(args.folder)
-    except TuningError as error:
+        design = params.load(args.design)
+        figures, curves = analyse(args.folder, design.control.trim)
+    except (TuningError, params.ParameterError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
     write_curves(Path(args.folder) / "curves.data", curves)

@@ -1,10 +1,17 @@
+import shutil
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from conftest import CASES
-from terraphase import tuning
+from conftest import CASES, DESIGN, ROOT
+from terraphase import netlist, params, tuning
 
 STEP = 0.2e-9
+
+# The search cases in tests/cases are written for this trim, so that they
+# stand apart from the parameter set's values.
+TRIM = SimpleNamespace(weights=(1, 2, 4, 8, 16), bits=5, codes=32, target_mhz=27.0, window_pct=3.0)
 
 
 # SYNTHETIC WAVEFORMS
@@ -64,6 +71,54 @@ def test_falling_curve_is_refused():
     x, f = quadratic(0.0)
     with pytest.raises(tuning.TuningError, match="does not rise"):
         tuning.line_error(x, f[::-1])
+
+
+# ODD PART
+
+def cubic(a1, a2, a3, points=11):
+    x = np.linspace(-1, 1, points)
+    return x, 20e6 + a1 * x + a2 * x ** 2 + a3 * x ** 3
+
+
+def test_cubic_term_gives_the_hand_odd_part():
+    # On 11 points sum(x^4) / sum(x^2) = 3.1328 / 4.4 = 0.712, so x^3 leaves
+    # 1 - 0.712 = 0.288 of a3 at the ends. The span is 2 (a1 + a3) = 21 MHz.
+    x, f = cubic(10e6, 0.0, 0.5e6)
+    assert tuning.odd_error(x, f) == pytest.approx(100 * 0.288 * 0.5e6 / 21e6, rel=1e-9)
+
+
+def test_quadratic_term_has_no_odd_part():
+    # The mean of x^2 is 0.4, so x^2 leaves 0.6 of a2 at the ends of its line.
+    x, f = cubic(10e6, 0.4e6, 0.0)
+    assert tuning.line_error(x, f) == pytest.approx(100 * 0.6 * 0.4e6 / 20e6, rel=1e-9)
+    assert tuning.odd_error(x, f) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quadratic_term_leaves_the_odd_part_of_a_cubic():
+    x, f = cubic(10e6, 0.4e6, 0.5e6)
+    assert tuning.odd_error(x, f) == pytest.approx(100 * 0.288 * 0.5e6 / 21e6, rel=1e-9)
+    assert tuning.line_error(x, f) > tuning.odd_error(x, f)
+
+
+@pytest.mark.parametrize("inner, outer, expected", [
+    # Pairs at x = 0.4 and x = 1 moved apart by inner and outer (MHz). The line
+    # through the origin takes s = 2 (0.4 inner + outer) / 4.4.
+    # s = 0.0272727: 0.1 - 0.4 s = 0.0890909 at x = 0.4, span 20.04 MHz
+    (0.1e6, 0.02e6, 100 * 0.0890909 / 20.04),
+    # s = 0.0490909: 0.1 - s = 0.0509091 at x = 1, span 20.2 MHz
+    (0.02e6, 0.1e6, 100 * 0.0509091 / 20.2),
+])
+def test_the_largest_odd_residue_is_taken_wherever_it_lies(inner, outer, expected):
+    x, f = cubic(10e6, 0.0, 0.0)
+    f[[7, 10]] += [inner, outer]
+    f[[3, 0]] -= [inner, outer]
+    assert tuning.odd_error(x, f) == pytest.approx(expected, rel=1e-5)
+
+
+def test_odd_part_needs_a_middle_point():
+    x, f = cubic(10e6, 0.0, 0.0, points=10)
+    with pytest.raises(tuning.TuningError, match="no middle point"):
+        tuning.odd_error(x, f)
 
 
 # FREQUENCY AND PERIODS
@@ -156,7 +211,7 @@ def test_the_worse_start_is_taken(tmp_path, zero, stopped):
     # The ring runs at 12 MHz from the first rising crossing after its delay;
     # the supply reaches 90% at 0.9 ns in the first run and is up from 0 in the second.
     write_run(tmp_path, delay_zero=zero, delay_stopped=stopped)
-    figures, curves = tuning.analyse(tmp_path)
+    figures, curves = tuning.analyse(tmp_path, TRIM)
     period = 1 / 12e6
     from_zero = (np.ceil(zero / period) + 3) * period - 0.9e-9
     from_stopped = (np.ceil(stopped / period) + 3) * period
@@ -173,7 +228,20 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, delay_zero=0.0, delay_stopped=0.0):
+def write_search(folder, trim, held=2):
+    """One search run per code 0 to bits, the held code on the target and the others 1% a code from it."""
+    codes = np.arange(trim.bits + 1)
+    frequencies = trim.target_mhz * 1e6 * (1 + 0.01 * (held - codes))
+    write_table(folder / "search.data", {"run": codes + 1, "code_a": codes, "f_a": frequencies, "code_b": codes, "f_b": frequencies})
+    write_held(folder, held, held)
+
+
+def write_held(folder, code_a, code_b):
+    (folder / "held.data").write_text(f"code_a code_b\n{code_a} {code_b}\n")
+
+
+def write_run(folder, delay_zero=0.0, delay_stopped=0.0, trim=TRIM):
+    write_search(folder, trim)
     frequencies = np.linspace(12e6, 30e6, 11)
     time, supply, level, phase = staircase(frequencies, delay=delay_zero, startup=600e-9)
     write_table(folder / "tuning.data", {"time": time, "vdd": supply, "vin": level, "phase_a": phase, "phase_b": phase})
@@ -183,20 +251,31 @@ def write_run(folder, delay_zero=0.0, delay_stopped=0.0):
 
 
 def test_command_prints_figures_and_writes_curves(tmp_path, capsys):
-    write_run(tmp_path)
-    assert tuning.main([str(tmp_path)]) == 0
+    design = params.load(DESIGN)
+    write_run(tmp_path, trim=design.control.trim)
+    assert tuning.main([str(tmp_path), "--design", str(DESIGN)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    names = [line.split(" = ")[0] for line in printed]
-    assert names.count("fmin_mhz") == 2 and names.count("start_ns") == 2
+    figures = [line.split(" = ") for line in printed]
+    names = [name for name, value in figures]
+    for name in ("trim_code", "trim_mhz", "trim_offset_pct", "fmin_mhz", "error_pct", "odd_pct", "start_ns"):
+        assert names.count(name) == 2
+    assert [float(value) for name, value in figures if name == "trim_mhz"] == pytest.approx([design.control.trim.target_mhz] * 2)
     curves = (tmp_path / "curves.data").read_text().splitlines()
     assert curves[0] == "vin f_a_mhz f_b_mhz" and len(curves) == 12
 
 
-def test_missing_file_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["stopped.data", "search.data", "held.data"])
+def test_missing_file_fails(tmp_path, capsys, name):
+    write_run(tmp_path, trim=params.load(DESIGN).control.trim)
+    (tmp_path / name).unlink()
+    assert tuning.main([str(tmp_path), "--design", str(DESIGN)]) == 1
+    assert f"{name}: cannot read" in capsys.readouterr().err
+
+
+def test_missing_design_fails(tmp_path, capsys):
     write_run(tmp_path)
-    (tmp_path / "stopped.data").unlink()
-    assert tuning.main([str(tmp_path)]) == 1
-    assert "cannot read" in capsys.readouterr().err
+    assert tuning.main([str(tmp_path), "--design", str(tmp_path / "none.toml")]) == 1
+    assert "cannot read the parameter file" in capsys.readouterr().err
 
 
 def test_garbled_line_fails(tmp_path):
@@ -209,16 +288,108 @@ def test_missing_column_fails(tmp_path):
     text = (tmp_path / "tuning.data").read_text().replace("phase_b", "phase_c", 1)
     (tmp_path / "tuning.data").write_text(text)
     with pytest.raises(tuning.TuningError, match="no column phase_b"):
-        tuning.analyse(tmp_path)
+        tuning.analyse(tmp_path, TRIM)
+
+
+# TRIM SEARCH
+
+def search_case(folder, case, code_a, code_b):
+    shutil.copy(CASES / case, folder / "search.data")
+    write_held(folder, code_a, code_b)
+    searches = tuning.read_search(folder, TRIM)
+    return [tuning.trim_offset(name, searches[name], TRIM) for name in tuning.INSTANCES]
+
+
+@pytest.mark.parametrize("case, code_a, offset", [
+    ("search_inside_high.data", 20, 2.99),
+    ("search_inside_low.data", 21, -2.99),
+])
+def test_search_just_inside_the_window_holds(tmp_path, case, code_a, offset):
+    offsets = search_case(tmp_path, case, code_a, 20)
+    assert offsets == pytest.approx([offset, 100 * (27.2 - 27) / 27], abs=1e-4)
+
+
+@pytest.mark.parametrize("case, code_a, offset", [
+    ("search_past_high.data", 20, r"\+3\.01%"),
+    ("search_past_low.data", 21, r"-3\.01%"),
+])
+def test_search_just_past_the_window_fails(tmp_path, case, code_a, offset):
+    with pytest.raises(tuning.TuningError, match=rf"instance a: .*{offset} .*control\.trim\.window_pct"):
+        search_case(tmp_path, case, code_a, 20)
+
+
+def test_nearer_code_is_held_whichever_side_it_lies(tmp_path):
+    # Instance a: code 20 is 0.3 MHz and 21 0.5 MHz from the target; instance b the other way.
+    offsets = search_case(tmp_path, "search_nearest.data", 20, 21)
+    assert offsets == pytest.approx([100 * 0.3 / 27, -100 * 0.3 / 27], rel=1e-6)
+
+
+@pytest.mark.parametrize("code_a, code_b, wrong", [(21, 21, "a: the held code 21"), (20, 20, "b: the held code 20")])
+def test_farther_code_fails(tmp_path, code_a, code_b, wrong):
+    with pytest.raises(tuning.TuningError, match=f"{wrong} .* is nearer the target"):
+        search_case(tmp_path, "search_nearest.data", code_a, code_b)
+
+
+def test_held_code_that_was_never_measured_fails(tmp_path):
+    with pytest.raises(tuning.TuningError, match="held code 19 was not measured"):
+        search_case(tmp_path, "search_nearest.data", 19, 21)
+
+
+def test_code_out_of_range_fails(tmp_path):
+    with pytest.raises(tuning.TuningError, match=r"search.data: code 32 .* 0 to 31 of control\.trim\.weights"):
+        search_case(tmp_path, "search_code_range.data", 20, 20)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 20.5])
+def test_held_code_out_of_range_fails(tmp_path, code):
+    with pytest.raises(tuning.TuningError, match=r"held.data: code .* control\.trim\.weights"):
+        search_case(tmp_path, "search_nearest.data", code, 21)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("code_a code_b\n2x 21\n", r"held.data:2:"),
+    ("code_a code_b\n20 21\n20 21\n", "2 rows, one held code per instance"),
+    ("code_a\n20\n", "no column code_b"),
+])
+def test_garbled_held_codes_fail(tmp_path, text, message):
+    shutil.copy(CASES / "search_nearest.data", tmp_path / "search.data")
+    (tmp_path / "held.data").write_text(text)
+    with pytest.raises(tuning.TuningError, match=message):
+        tuning.read_search(tmp_path, TRIM)
+
+
+def test_search_with_a_run_short_fails(tmp_path):
+    with pytest.raises(tuning.TuningError, match="5 search runs, a search of 5 bits makes 6"):
+        search_case(tmp_path, "search_short.data", 20, 21)
+
+
+def test_garbled_search_fails(tmp_path):
+    with pytest.raises(tuning.TuningError, match=r"search.data:4:"):
+        search_case(tmp_path, "garbled_search.data", 20, 20)
+
+
+def test_missing_search_fails(tmp_path):
+    write_held(tmp_path, 20, 20)
+    with pytest.raises(tuning.TuningError, match="search.data: cannot read"):
+        tuning.read_search(tmp_path, TRIM)
+
+
+def test_search_without_a_frequency_column_fails(tmp_path):
+    text = (CASES / "search_nearest.data").read_text().replace("f_b", "frequency_b", 1)
+    (tmp_path / "search.data").write_text(text)
+    write_held(tmp_path, 20, 21)
+    with pytest.raises(tuning.TuningError, match="no column f_b"):
+        tuning.read_search(tmp_path, TRIM)
 
 
 # DECK
 
-def deck_parameters():
-    from conftest import ROOT
+DECK = ROOT / "benches" / "tuning.sp"
 
+
+def deck_parameters():
     values = {}
-    for line in (ROOT / "benches" / "tuning.sp").read_text().splitlines():
+    for line in DECK.read_text().splitlines():
         if line.startswith(".param "):
             for item in line.split()[1:]:
                 name, _, value = item.partition("=")
@@ -227,9 +398,6 @@ def deck_parameters():
 
 
 def test_deck_spans_the_full_scale_of_the_parameter_set():
-    from conftest import DESIGN
-    from terraphase import params
-
     design = params.load(DESIGN)
     values = deck_parameters()
     assert float(values["vlow"]) == pytest.approx(design.input.lowest)
@@ -239,3 +407,65 @@ def test_deck_spans_the_full_scale_of_the_parameter_set():
 def test_deck_settles_at_least_as_long_as_the_analysis_skips():
     settle = deck_parameters()["settle"]
     assert settle.endswith("n") and float(settle[:-1]) * 1e-9 >= tuning.SETTLE
+
+
+def test_deck_searches_for_the_target_of_the_parameter_set():
+    trim = params.load(DESIGN).control.trim
+    values = deck_parameters()
+    assert float(values["target"]) == pytest.approx(trim.target_mhz * 1e6)
+
+
+def test_deck_measures_every_code_inside_the_window():
+    # A search run reads a ring under slowest as 0 Hz.
+    trim = params.load(DESIGN).control.trim
+    slowest = float(deck_parameters()["slowest"])
+    assert slowest < trim.target_mhz * 1e6 * (1 - trim.window_pct / 100)
+
+
+def test_deck_searches_every_bit_of_the_parameter_set():
+    trim = params.load(DESIGN).control.trim
+    loops = [line.split()[2:] for line in DECK.read_text().splitlines() if line.startswith("foreach weight ")]
+    assert loops == [[str(weight) for weight in reversed(trim.weights)] + ["0"]]
+
+
+def test_deck_wires_each_trim_pin_of_vco_core():
+    design = params.load(DESIGN)
+    lines = DECK.read_text().splitlines()
+    ports = netlist.core_ports(design)
+    for name in tuning.INSTANCES:
+        instance = next(line.split() for line in lines if line.startswith(f"X{name} "))
+        assert instance[-1] == "vco_core" and len(instance) - 2 == len(ports)
+        pins = dict(zip(ports, instance[1:-1]))
+        for bit in range(design.control.trim.bits):
+            source = next(line.split(None, 3) for line in lines if line.startswith(f"Vt{name}{bit} "))
+            assert source[1:3] == [pins[f"trim{bit}"], "0"]
+            assert source[3] == f"{{vdd*bit(code_{name}, {bit})}}"
+
+
+# SECOND CALCULATION
+
+SWEEP = ROOT / "benches" / "trim_sweep.sp"
+
+
+def test_sweep_runs_the_search_conditions_of_the_parameter_set():
+    design = params.load(DESIGN)
+    values = {}
+    for line in SWEEP.read_text().splitlines():
+        if line.startswith(".param "):
+            values.update(item.split("=", 1) for item in line.split()[1:])
+    assert float(values["vmid"]) == pytest.approx(design.input.common_mode)
+    assert float(values["target"]) == pytest.approx(design.control.trim.target_mhz * 1e6)
+
+
+def test_sweep_covers_every_code_and_trim_pin():
+    design = params.load(DESIGN)
+    lines = SWEEP.read_text().splitlines()
+    loops = [line.split()[2:] for line in lines if line.startswith("foreach level ")]
+    assert loops == [[str(code) for code in range(design.control.trim.codes)]]
+    instance = next(line.split() for line in lines if line.startswith("Xcore "))
+    ports = netlist.core_ports(design)
+    assert instance[-1] == "vco_core" and len(instance) - 2 == len(ports)
+    pins = dict(zip(ports, instance[1:-1]))
+    for bit in range(design.control.trim.bits):
+        source = next(line.split(None, 3) for line in lines if line.startswith(f"Vt{bit} "))
+        assert source[1:] == [pins[f"trim{bit}"], "0", f"{{vdd*bit(code, {bit})}}"]

@@ -27,7 +27,7 @@ def layout_ports(path, cell):
     return names
 
 
-@pytest.fixture(scope="module", params=[(), ("ring7_straight.toml",), ("r2_to_vss.toml",)], ids=["ring8", "ring7", "r2_to_vss"])
+@pytest.fixture(scope="module", params=[(), ("ring7_straight.toml",), ("trim_three_bits.toml",)], ids=["ring8", "ring7", "trim3"])
 def built(request, tmp_path_factory):
     design = params.build(merged(*request.param))
     folder = tmp_path_factory.mktemp("views")

@@ -106,9 +106,9 @@ class Canvas:
         self.lead_level = self.tracks[0] - TRACK_PITCH
 
     def device(self, dev):
-        key = (dev.kind, dev.w, dev.l)
+        key = (dev.kind, dev.w, dev.l, dev.ng)
         if key not in self.devices:
-            parameters = {"model": dev.model, "w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": "1"}
+            parameters = {"model": dev.model, "w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": str(dev.ng)}
             cell = self.layout.create_cell(dev.kind, kit.LIBRARY, parameters)
             inset = cell.bbox_per_layer(self.layers["GatPoly"]).left - cell.bbox_per_layer(self.layers["Activ"]).left
             if inset != GATE_INSET:

@@ -46,16 +46,15 @@ def draw(canvas, control, ring, buffer):
     canvas.box(cell, "Metal1", first, mirror, first + design.stages * width, inner.top)
 
     # ports leave through the guard ring
+    # vdd stays a port for the half that holds the core, though nothing inside uses it.
     vin_y = canvas.control_pins["vin"]
-    canvas.wire(cell, "Metal2", outer.left, vin_y, 0, vin_y)
-    canvas.label(cell, "Metal2", "vin", outer.left + half, vin_y)
-    if design.control.r2_return == "vdd":
-        vdd_x = canvas.control_pins["vdd"]
-        canvas.wire(cell, "Metal2", vdd_x, outer.bottom, vdd_x, 0)
-    else:
-        # R2 returns to vss, and vdd stays a port for the half that holds the core.
-        vdd_x = outer.left + 2 * PAD
-        canvas.wire(cell, "Metal2", vdd_x, outer.bottom, vdd_x, outer.bottom + 2 * PAD)
+    canvas.wire(cell, "Metal3", outer.left, vin_y, 0, vin_y)
+    canvas.label(cell, "Metal3", "vin", outer.left + half, vin_y)
+    for b, y in enumerate(canvas.control_pins["trim"]):
+        canvas.wire(cell, "Metal4", outer.left, y, 0, y)
+        canvas.label(cell, "Metal4", f"trim{b}", outer.left + half, y)
+    vdd_x = outer.left + 2 * PAD
+    canvas.wire(cell, "Metal2", vdd_x, outer.bottom, vdd_x, outer.bottom + 2 * PAD)
     canvas.label(cell, "Metal2", "vdd", vdd_x, outer.bottom + half)
     for k in range(design.stages):
         for side, x in canvas.buffer_outputs.items():

@@ -1,0 +1,3 @@
+[control.trim.switch]
+w = 0.14
+ng = 1

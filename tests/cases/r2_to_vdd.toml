@@ -1,0 +1,2 @@
+[control]
+r2_return = "vdd"

@@ -1,2 +1,0 @@
-[control]
-r2_return = "vss"

@@ -1,0 +1,2 @@
+[control.trim.switch]
+l = 0.12

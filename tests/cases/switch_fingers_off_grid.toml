@@ -1,0 +1,3 @@
+[control.trim.switch]
+w = 28.0
+ng = 3

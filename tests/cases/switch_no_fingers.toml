@@ -1,0 +1,2 @@
+[control.trim.switch]
+ng = 0

@@ -1,0 +1,2 @@
+[control.trim]
+target_mhz = 50.0

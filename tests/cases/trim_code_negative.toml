@@ -1,0 +1,2 @@
+[control.trim]
+code = -1

@@ -1,0 +1,2 @@
+[control.trim]
+weights = [1, 2.5, 4, 8, 16]

@@ -1,0 +1,3 @@
+[control.trim]
+weights = [1, 2, 4]
+code = 5

@@ -9,13 +9,13 @@ terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the 
 | vco_stage | two main inverters and two cross-coupled auxiliary inverters, supplied from vctl and vss |
 | vco_ring | eight stages abutted in a row, the crossed closure and the start-up device |
 | vco_buffer | the two phase buffers of one stage, in the vctl domain |
-| vco_control | R1 and R2 as chains of rppd unit segments, and the NMOS decoupling capacitor on vctl |
+| vco_control | R1, R2 and the binary trim bank as chains of rppd unit segments, the bank's NMOS switches and the NMOS decoupling capacitor on vctl |
 | vco_core | one half's VCO: control network, ring and phase buffers inside a ptap guard ring |
 | readout | one phase's readout: a StrongARM sense flip-flop, a TSPC flip-flop for the previous sample and their XOR, at the stage pitch |
 
 The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
 
-The sign-off runs two benches so far. `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`) runs two extracted cores at the five corners and five mismatch samples. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. `readout` (`benches/readout.sp` with `terraphase.readout`) sweeps a phase pair across the clock edge of one extracted slice for 1000 periods at the five corners, for the rows readout_errors and readout_window. doc/tuning.rst gives the tuning figures and the study that sized the control network, doc/model.rst the model, its checks and the study of N and the sine amplitude, and doc/readout.rst the slice, its bench and the hold of its second flip-flop.
+The sign-off runs two benches so far. `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`) runs two extracted cores at the five corners and five mismatch samples. Each core first searches its trim code at 1.2 V and 27 C, then holds it at the corner's own supply and temperature for the starts and the input staircase. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. `readout` (`benches/readout.sp` with `terraphase.readout`) sweeps a phase pair across the clock edge of one extracted slice for 1000 periods at the five corners, for the rows readout_errors and readout_window. doc/tuning.rst gives the trim, the tuning figures, the start-up floor and the swing study that sized the control network, doc/model.rst the model, its checks and the study of N and the sine amplitude, and doc/readout.rst the slice, its bench and the hold of its second flip-flop.
 
 ## Set-up
 
@@ -37,7 +37,7 @@ The tests:
 |---|---|
 | terraphase/ | parameter reader, netlister, tiler, the tuning and readout analyses, the spectrum analysis, the phase-domain model and the studies |
 | designs/vco_adc.toml | the parameter set |
-| benches/ | ngspice decks: tuning.sp and readout.sp, which the sign-off runs, and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it |
+| benches/ | ngspice decks: tuning.sp and readout.sp, which the sign-off runs, and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it, among them characteristic.sp for `make characteristic` and trim_sweep.sp, which measures every trim code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes |
