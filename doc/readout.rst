@@ -177,7 +177,49 @@ The frequency trim (tuning note) changed the core's network and its input range,
      - 16.0
      - 18.5
 
-The smallest swing now lies at ff_hot, where vctl sits lowest, and every edge is faster than the first core's at ss_cold. ``benches/readout.sp`` therefore drives 400 mV trapezoids and keeps the 6.35 and 3.26 ns edges, so that the bench holds the smallest swing with edges slower than any the trimmed core makes. The figures of this note below the section Readout bench are from the 578 mV pair, and the ``signoff run`` of the trim gives the new ones in the tuning note's section Results at the locked corners.
+The smallest swing now lies at ff_hot, where vctl sits lowest, and every edge is faster than the first core's at ss_cold. ``benches/readout.sp`` therefore drives 400 mV trapezoids and keeps the 6.35 and 3.26 ns edges, so that the bench holds the smallest swing with edges slower than any the trimmed core makes. The figures of this note below the section Readout bench are from the 578 mV pair. The ``signoff run`` of the trim change gave these with the 400 mV pair.
+
+.. list-table:: Readout bench with the 400 mV pair, signoff run of the trim change
+   :header-rows: 1
+
+   * - corner
+     - bit_errors
+     - window (ps)
+     - thresholds, rise / fall (ps)
+     - decision (ps)
+     - edges over 1 ns
+   * - tt
+     - 0
+     - 93.6
+     - 119.2 / 25.6
+     - 257.5
+     - 1
+   * - ss_cold
+     - 0
+     - 300
+     - 172.0 / 136.0
+     - 397.0
+     - 109
+   * - ss_hot
+     - 0
+     - 180
+     - 176.8 / 107.2
+     - 399.4
+     - 49
+   * - ff_cold
+     - 0
+     - 127.2
+     - 100.0 / -27.2
+     - 175.4
+     - 0
+   * - ff_hot
+     - 0
+     - 175.2
+     - 124.0 / -51.2
+     - 197.3
+     - 0
+
+readout_errors stays met at every corner. The smaller pair slows the latch's decision, so more edges near the threshold pass the 1 ns deadline at the ss corners and the window widens, to 300 ps at ss_cold against 189.6 ps with the 578 mV pair. The stretch row readout_window stays missed at every corner. We did not run the supply crossings (``make readout-crossings``) with the 400 mV pair.
 
 Readout bench
 -------------

@@ -61,7 +61,7 @@ The bank sits at R2's vss end, where the switches' sources are nearest vss, with
 Bits and step
 ~~~~~~~~~~~~~
 
-We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. The model puts the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stay free above the fastest and ten below the slowest for mismatch and for the model's error. The ``signoff run`` below chose 10, 42 and 55 at the locked corners and 41 or 42 in every mismatch sample, and the crossings chose 24 (ss, bcs) and 53 (ff, wcs). Every held code landed within 0.73% of the target.
+We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. The model puts the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stay free above the fastest and ten below the slowest for mismatch and for the model's error. The ``signoff run`` below chose 10, 42 and 55 at the locked corners and 41 or 42 in every mismatch sample, and the crossings chose 24 (ss, bcs) and 53 (ff, wcs). Every held code landed within 0.73% of the target (sample 5 at tt, -0.729%).
 
 Search
 ~~~~~~
@@ -72,7 +72,7 @@ Two ngspice details shape the deck. ``reset`` brings back the deck's ``.temp``, 
 
 The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. A run in which no search measure found three periods (every code 0 Hz) still reaches the post script, because the bench lists those two measures as ``may_fail``, and the post script fails it on the window.
 
-As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale frequency at 1.2 V and 27 C for all 64 codes on one instance, six periods from 150 ns. SWEEP_CHECK
+As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale frequency at 1.2 V and 27 C for all 64 codes on one instance, six periods from 150 ns. We ran it with ``make corner-trim_sweep NAME=sweep PROCESS=tt TEMP=27 RES=typ VDD=1.2 POST=`` on the netlists of the ``signoff run`` below. Its nearest code is 42 at 26.969 MHz, with 41 at 27.367 MHz and 43 at 26.556 MHz. The search of the ``signoff run`` at tt measured codes 32, 48, 40, 44, 42 and 41 at the sweep's frequencies within 0.2 kHz and held 42. On the 6-bit try with R1 at 11 segments the same comparison, run outside the Makefile on that try's netlists, agreed at tt (code 48) and at ss with wcs resistors (code 26). One sweep takes about 32 minutes of one core.
 
 Tuning bench
 ------------
@@ -224,9 +224,38 @@ Start-up floor
 
 The architecture's window budget took 13.5 MHz as the floor at the slowest corner until the start was measured (review finding 15). We ran the tuning deck at ss_cold with the lowest input moved down to place fmin near 11, 12 and 13 MHz, with ``make corner-tuning NAME=floor_13 PROCESS=ss TEMP=-40 RES=wcs VDD=1.08`` and sed edits of the lowest input, the plateau guess, the start-up allowance (600 ns, so that the first plateau holds three periods) and the search's input, which stays at the design's 0.88 V so that the code is the design's. The runs used the netlists of the ``signoff run`` above. Both instances gave the same figures.
 
-FLOOR_TABLE
+.. list-table:: Start at ss_cold, code 10, extracted core
+   :header-rows: 1
 
-Both starts are measured from the supply at 90% to the end of the third full period, a full period being one whose swing reaches half the settled swing. From 0 V every node of the ring first settles near half of vctl, where every inverter sits at its switching point, and at the cold corners the ring grows out of that point slowly. We read this from the node voltages of one run at ss_cold on the 6-bit try with R1 at 11 segments and the input from 0.75 V. The first period after that escape grows from small, and its swing can land near half the settled swing, so whether it counts as full moves the start by a whole period. On that try, with fmin 16.2 MHz at ss_cold, one run read 245 ns and the next 306.5 ns, the first period's swing reading 0.501 and 0.499 of the settled swing.
+   * - lowest input (V)
+     - fmin (MHz)
+     - three periods (ns)
+     - start from 0 V (ns)
+     - start from the stopped pattern (ns)
+   * - 0.680
+     - 10.89
+     - 275.6
+     - 453.3
+     - 300.5
+   * - 0.694
+     - 11.89
+     - 252.4
+     - 387.7
+     - 276.1
+   * - 0.708
+     - 12.89
+     - 232.7
+     - 335.5
+     - 255.5
+   * - 0.785 (design, ``signoff run``)
+     - 18.50
+     - 162.2
+     - 183.6
+     - 181.4
+
+The start from the stopped pattern leaves that pattern in 23 to 25 ns at all three frequencies, as the first design's did. The start from 0 V is the slow one. It spends 103 ns at 12.9 MHz and 178 ns at 10.9 MHz before its three full periods, so every one of the three misses the row, and 13.5 MHz would too. Interpolated between 12.9 and 18.5 MHz, the start from 0 V reaches 300 ns near 14 MHz.
+
+Both starts are measured from the supply at 90% to the end of the third full period, a full period being one whose swing reaches half the settled swing. From 0 V every node of the ring first settles near half of vctl, where every inverter sits at its switching point, and at the cold corners the ring grows out of that point slowly. We read this from the node voltages of one run at ss_cold on the 6-bit try with R1 at 11 segments and the input from 0.75 V. The first period after that escape grows from small, and its swing can land near half the settled swing, so whether it counts as full moves the start by a whole period. The bench read 245.1 ns at ss_cold on the 2.5 um-segment try (fmin 16.3 MHz) and 306.5 ns on the 6-bit try (fmin 16.2 MHz), with the ring's zero crossings within 0.4 ns of each other in the two runs. The first period's swing read 0.501 and 0.499 of the settled swing.
 
 We therefore sized the window so that the start stays under the row with margin for a period that does not count. A short deck of one extracted core of the design from 0 V put the ring's rising zero crossings at 15, 76, 131, 185, 239 and 293 ns at ss_cold (18.5 MHz), where the bench read 183.6 ns, and at 6, 62, 124, 186, 249 and 311 ns at ff_cold (16.0 MHz), where the bench read 201.8 ns. One period that did not count would leave 239 and 249 ns, under the row. Two would leave 293 ns at ss_cold and 311 ns at ff_cold, the latter over it. The window's floor is therefore about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold, not the 13.5 MHz of the budget. The lever is a start-up device that frees the ring from its symmetric point faster at the cold corners, which we did not try.
 
@@ -401,7 +430,67 @@ Crossings
 
 The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. We ran ``make corner-tuning NAME=crossing`` at six of them, on the netlists of the ``signoff run`` above, each with its code searched at 1.2 V and 27 C with its own process and resistor models and held. Each is one run of the same deck and post script, and both instances gave the same figures.
 
-CROSSINGS_TABLE
+.. list-table:: Tuning at the crossings, outside CI, code held
+   :header-rows: 1
+
+   * - process, temperature, resistors, supply
+     - code
+     - fmin (MHz)
+     - fmid (MHz)
+     - fmax (MHz)
+     - error (%)
+     - odd part (%)
+     - start (ns)
+   * - ff, 125 C, bcs, 1.08 V
+     - 55
+     - 27.23
+     - 32.73
+     - 38.10
+     - 0.402
+     - 0.016
+     - 128.4
+   * - ss, -40 C, wcs, 1.32 V
+     - 10
+     - 18.49
+     - 25.36
+     - 32.03
+     - 0.438
+     - 0.026
+     - 183.6
+   * - ss, -40 C, bcs, 1.08 V
+     - 24
+     - 17.71
+     - 25.17
+     - 32.49
+     - 0.327
+     - 0.043
+     - 269.7
+   * - ss, 125 C, bcs, 1.08 V
+     - 24
+     - 25.08
+     - 30.85
+     - 36.43
+     - 0.498
+     - 0.013
+     - 148.0
+   * - ff, -40 C, wcs, 1.32 V
+     - 53
+     - 16.77
+     - 23.57
+     - 30.29
+     - 0.227
+     - 0.056
+     - 193.5
+   * - ff, 125 C, wcs, 1.32 V
+     - 53
+     - 27.03
+     - 32.21
+     - 37.23
+     - 0.476
+     - 0.011
+     - 129.1
+
+No crossing misses a row. The ss crossing at -40 C with bcs resistors starts slowest, 269.7 ns, 30 ns from the row, because its code (24) leaves its ring at 17.7 MHz at the lowest input, under ss_cold's 18.5 MHz. The ss crossing at 125 C with bcs resistors has the largest error, 0.498%, as the sizing model put it. The supply crossings (ff at 125 C and 1.08 V, ss at -40 C and 1.32 V) read within 0.03 MHz of ff_hot and ss_cold, because with R2 returned to vss and the code held nothing in the core but the switches' gates sees the supply. That is what the return to vss was for. We therefore lock none as a corner.
 
 Planted fault
 -------------

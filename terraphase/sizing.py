@@ -273,7 +273,7 @@ def model_sndr(candidate, stages, amplitude, corners=LOCKED):
     return result
 
 
-def read_rings(folders, r2_ohms=None):
+def read_rings(folders):
     rings = {}
     for name, folder in folders.items():
         table = tuning.read_waveform(Path(folder) / "tuning.data")

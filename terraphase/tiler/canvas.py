@@ -41,6 +41,16 @@ def nm(um):
     return int(round(um * 1000))
 
 
+def wire_box(x0, y0, x1, y1, width):
+    # Square ends, so that two wires meeting at a corner leave no notch.
+    half = width // 2
+    if y0 == y1:
+        return min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half
+    if x0 == x1:
+        return x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half
+    raise ValueError("wires run straight")
+
+
 @dataclass
 class Column:
     """One gate through both device rows, placed with its gate's left edge at x."""
@@ -159,14 +169,7 @@ class Canvas:
         cell.insert(db.CellInstArray(child.cell_index(), trans))
 
     def wire(self, cell, layer, x0, y0, x1, y1, width=PAD):
-        # Square ends, so that two wires meeting at a corner leave no notch.
-        half = width // 2
-        if y0 == y1:
-            self.box(cell, layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-        elif x0 == x1:
-            self.box(cell, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-        else:
-            raise ValueError("wires run straight")
+        self.box(cell, layer, *wire_box(x0, y0, x1, y1, width))
 
     def label(self, cell, layer, text, x, y):
         self.square(cell, f"{layer}.pin", x, y, 200)

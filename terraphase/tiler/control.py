@@ -3,7 +3,7 @@ from itertools import combinations
 
 import klayout.db as db
 
-from terraphase.tiler.canvas import CONTACT, EDGE, PAD, RAIL, STACK_PAD, STRAP, nm
+from terraphase.tiler.canvas import CONTACT, EDGE, PAD, RAIL, STACK_PAD, STRAP, nm, wire_box
 
 # RESISTOR ARRAY
 # rppd PCell: poly from y = 0 to l, Metal1 end pads centred 280 nm beyond it,
@@ -72,13 +72,7 @@ class Routes:
             region.insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def wire(self, net, layer, x0, y0, x1, y1, width=PAD):
-        half = width // 2
-        if y0 == y1:
-            self.box(net, layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-        elif x0 == x1:
-            self.box(net, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-        else:
-            raise ValueError("wires run straight")
+        self.box(net, layer, *wire_box(x0, y0, x1, y1, width))
 
     def pad(self, net, layer, x, y):
         self.box(net, layer, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
