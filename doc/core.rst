@@ -128,7 +128,7 @@ The bank sits in series with R2 at its vss end. Bit b is a chain of ``control.tr
 
 The generator stops with the parameter's name on a weight that is no whole number of segments, a bank that is not binary, a code outside 0 to 2^B - 1, a switch under the kit's minimum or with fingers off the drawing grid, and a target outside 0 < f < fs/2.
 
-A closed switch stays in series with the bank, so its on-resistance must be small against one segment. The frequency also stays monotonic in the code only while a switch stays under one segment. The deck ``benches/trim_switch.sp`` holds one switch with its gate at vdd and its bulk on vss, puts its source at vss and at 0.35 V, about the highest bank node, and measures it with 10 mV across, beside one unit segment. We ran it with ``make bench-trim_switch`` at three corners on the schematic of the working tree of the trim change, with the final switch and segment.
+A closed switch stays in series with the bank, so its on-resistance must be small against one segment. The frequency also stays monotonic in the code only while a switch stays under one segment. The deck ``benches/trim_switch.sp`` holds one switch with its gate at vdd and its bulk on vss, puts its source at vss and at 0.35 V, about the highest bank node, and measures it with 10 mV across, beside one unit segment. We ran it with ``make bench-trim_switch`` at three corners with the switch and segment sizes of commit c7b5a12.
 
 .. list-table:: One trim switch, W 40 um in 5 fingers, beside the 1.5 um segment, schematic
    :header-rows: 1
@@ -154,7 +154,7 @@ A closed switch stays in series with the bank, so its on-resistance must be smal
      - 66.4
      - 6.76%
 
-Earlier runs of the same deck on that working tree sized the switch for the 2.5 um segment. At W 4 um the switch read 932 Ohm at ss, 1.08 V and -40 C with its source at 0.35 V, 61% of that segment. Runs in four fingers gave 11.6% at W 20 um and 9.2% at W 24 um at that point, and W 28 um kept some margin (table below). When the segment shrank to 1.5 um, the 28 um switch's 116.9 Ohm at that point would have been 11.9% of the new segment's 978.8 Ohm. We widened the switch to W 40 um in 5 fingers, so that the worst share stays under 10%.
+Earlier runs of the same deck during the trim change, on its intermediate network, sized the switch for the 2.5 um segment. At W 4 um the switch read 932 Ohm at ss, 1.08 V and -40 C with its source at 0.35 V, 61% of that segment. Runs in four fingers gave 11.6% at W 20 um and 9.2% at W 24 um at that point, and W 28 um kept some margin (table below). When the segment shrank to 1.5 um, the 28 um switch's 116.9 Ohm at that point would have been 11.9% of the new segment's 978.8 Ohm. We widened the switch to W 40 um in 5 fingers, so that the worst share stays under 10%.
 
 .. list-table:: One trim switch, W 28 um in 4 fingers, beside the 2.5 um segment, schematic, earlier runs
    :header-rows: 1
@@ -193,7 +193,7 @@ The NMOS on vctl carries the ring's edge currents. Its pole with R1 must stay ab
 
 With the first sizing's R1 of 57.4 kOhm the same bound gave 30.0 MHz.
 
-The deck ``benches/control_pole.sp`` checks the pole on ``vco_control`` alone. It holds the parameter set's trim code on the trim pins, drives vin at the highest and at the lowest input, and finds the -3 dB point of vin to vctl. Beside it a lone unit segment gives the kit model's resistance. We ran it with ``make bench-control_pole`` at the five corners on the schematic netlist of the working tree of the trim change, with R1 at 13 segments, R2 at 12 and code 42. The supply was 1.2 V at tt, 1.08 V at ss and 1.32 V at ff.
+The deck ``benches/control_pole.sp`` checks the pole on ``vco_control`` alone. It holds the parameter set's trim code on the trim pins, drives vin at the highest and at the lowest input, and finds the -3 dB point of vin to vctl. Beside it a lone unit segment gives the kit model's resistance. We ran it with ``make bench-control_pole`` at the five corners on the schematic netlist of commit c7b5a12, with R1 at 13 segments, R2 at 12 and code 42. The supply was 1.2 V at tt, 1.08 V at ss and 1.32 V at ff.
 
 .. list-table:: Pole of vin to vctl on vco_control, without the ring, code 42
    :header-rows: 1
@@ -276,7 +276,7 @@ The ring and the buffer row take the lower 15.6 um of the core beside the contro
      - 96.84 by 23.10
      - 2237
 
-The area is the figure of ``signoff run signoff/vco_adc.toml --only drc,lvs,pex`` on the layouts built from the working tree of the trim change, with R1 at 13 segments, R2 at 12 and six bits, in which drc, lvs and pex passed on every cell. The bounding boxes are those of the same layouts, read with the klayout Python module. The first sizing's core, at commit 238182a, was 1586 um2.
+The area is the figure of ``signoff run signoff/vco_adc.toml --only drc,lvs,pex`` on the layouts built from commit c7b5a12, with R1 at 13 segments, R2 at 12 and six bits, in which drc, lvs and pex passed on every cell. The bounding boxes are those of the same layouts, read with the klayout Python module. The first sizing's core, at commit 238182a, was 1586 um2.
 
 The core grew from the 1440.7 um2 of the five-bit bank on the 2.5 um segment to 2237 um2. The six switches of W 40 um stack in a column that is taller than the ring with its buffers, and the 88 segments fold into rows of 32, which widen the control network to 40.12 um. The architecture's area budget gives ring, buffers and control 2500 um2 per half, so the core leaves 263 um2 of it.
 
@@ -327,7 +327,7 @@ First check
 
 The deck ``benches/core_check.sp`` ramps vdd and vin from 0 V in 2 ns with every node at 0 V, holds the parameter set's trim code on the trim pins, loads each buffered phase with 10 fF for a sampler input and its wire, and runs 1.2 us at the lowest, middle and highest input. It prints the ring frequency over eight periods of p0 - n0 after the fourth, the mean vctl, the mean current from vin and the swing of p0. ``make core-check`` runs it on the schematic netlist, and ``VIEW=extracted`` runs it on the netlist of the last sign-off run.
 
-We ran it with ``make bench-core_check`` at tt, 27 C and typ resistors, on the schematic netlist of the working tree of the trim change, with R1 at 13 segments, R2 at 12 and code 42.
+We ran it with ``make bench-core_check`` at tt, 27 C and typ resistors, on the schematic netlist of commit c7b5a12, with R1 at 13 segments, R2 at 12 and code 42.
 
 .. list-table:: vco_core at tt, 27 C, typ, code 42, schematic
    :header-rows: 1

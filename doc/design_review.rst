@@ -98,7 +98,7 @@ Cases of the second review
      - Three ring periods within 300 ns need at least 10 MHz at the slowest corner and lowest input, which narrows the frequency window and costs SNDR. A slow supply ramp would also let the ring run before the 90% point.
      - Nothing simulated. The 10 MHz floor follows from the row's definition alone.
      - The tuning bench must ramp its supply fast (within a few ns) so that the start is judged from the 90% point, and the frequency window and the number of phases must be sized with the 10 MHz floor at ss_cold.
-     - The tuning bench ramps the supply in 1 ns and measures from its 90% point. The start at ss_cold was measured at 11, 12 and 13 MHz, and the window's floor became about 18.5 MHz there (finding 15). The start at ss_cold takes 183.6 ns in the ``signoff run`` of the trim. The cost in span is large (tuning note), and N is the next build step.
+     - The tuning bench ramps the supply in 1 ns and measures from its 90% point. The start at ss_cold was measured at 11, 12 and 13 MHz, and the window's floor became about 18.5 MHz there (finding 15). The start at ss_cold takes 183.6 ns in the ``signoff run`` on the sources of commit c7b5a12. The cost in span is large (tuning note), and N is the next build step.
 
 Findings of the review of the frequency trim and the swing
 ----------------------------------------------------------
@@ -118,7 +118,7 @@ Findings of the review of the frequency trim and the swing
      - The first design's error grew by 0.06 to 0.09 points per MHz of tt span, so a 20 MHz span would read 1.2 to 1.7% against the 0.75% row, and the pair does not cancel a cubic bend.
      - high
      - A linearity budget (the whole bend within the row, its odd part within about 0.15% of span at every corner), the error and odd part reported for every candidate and across the codes, and the trim placed so that the curve's shape moves little over its codes.
-     - The tuning bench prints the odd part beside the error for each instance at every corner and sample. In the ``signoff run`` of the trim the error reads 0.086 to 0.564% and the odd part 0.006 to 0.077% at the locked corners. The sizing study reports both per MHz of span and across the codes, and put the bank in R2 after comparing it with R1 alone and with R1 and R2 together (tuning note, sections Frequency trim and Swing study). The tt span is 12.8 MHz against the 20 MHz target, and sndr_model stays open.
+     - The tuning bench prints the odd part beside the error for each instance at every corner and sample. In the ``signoff run`` on the sources of commit c7b5a12 the error reads 0.086 to 0.564% and the odd part 0.006 to 0.077% at the locked corners. The sizing study reports both per MHz of span and across the codes, and put the bank in R2 after comparing it with R1 alone and with R1 and R2 together (tuning note, sections Frequency trim and Swing study). The tt span is 12.8 MHz against the 20 MHz target, and sndr_model stays open.
    * - 12
      - A trim searched at each corner's own supply hides the supply term.
      - An ss part trimmed to 25 MHz at 1.2 V fell to about 19.7 MHz at 1.08 V and -40 C in the first design.

@@ -150,4 +150,4 @@ We set the sine amplitude to 80 mV, the peak at tt for N = 8, and kept N at 8. N
 The trimmed design
 ------------------
 
-The frequency trim and the swing study (tuning note) replaced the first design's network and input range. The full scale is now 0.785 to 0.975 V, so the 80 mV sine spans 84% of the half-range, and the tt span is 12.8 MHz. The ``signoff run`` of the trim change gave a model SNDR at N = 8 of 49.04 dB at tt, 54.21 dB at ss_cold, 51.45 dB at ss_hot, 50.38 dB at ff_cold and 49.56 dB at ff_hot, and 48.99 to 51.85 dB over the five mismatch samples, against the 54 dB rows. We did not run ``make study`` on these curves, so the sine amplitude stays at 80 mV and the choice of N and of the amplitude is the next build step. The model check of ``.ci/run`` read 19.73 dB per decade on the tt curves of that run, inside 19 to 21.
+The frequency trim and the swing study (tuning note) replaced the first design's network and input range. The full scale is now 0.785 to 0.975 V, so the 80 mV sine spans 84% of the half-range, and the tt span is 12.8 MHz. The ``signoff run`` on the sources of commit c7b5a12 gave a model SNDR at N = 8 of 49.04 dB at tt, 54.21 dB at ss_cold, 51.45 dB at ss_hot, 50.38 dB at ff_cold and 49.56 dB at ff_hot, and 48.99 to 51.85 dB over the five mismatch samples, against the 54 dB rows. We did not run ``make study`` on these curves, so the sine amplitude stays at 80 mV and the choice of N and of the amplitude is the next build step. The model check of ``.ci/run`` read 19.73 dB per decade on the tt curves of that run, inside 19 to 21.

@@ -151,7 +151,7 @@ The swing is larger at ss_cold than at tt because vctl sits higher there. As a c
 After the trim
 ~~~~~~~~~~~~~~
 
-The frequency trim (tuning note) changed the core's network and its input range, and with them vctl at the lowest input. We ran ``benches/phase_swing.sp`` again on the trimmed core with ``make corner-phase_swing`` at ff_cold, ff_hot and ss_cold, each with the code that the tuning bench's search chooses there (55, 55 and 10), on the netlists extracted by ``signoff run signoff/vco_adc.toml --only drc,lvs,pex`` from the working tree of this change.
+The frequency trim (tuning note) changed the core's network and its input range, and with them vctl at the lowest input. We ran ``benches/phase_swing.sp`` again on the trimmed core with ``make corner-phase_swing`` at ff_cold, ff_hot and ss_cold, each with the code that the tuning bench's search chooses there (55, 55 and 10), on the netlists extracted by ``signoff run signoff/vco_adc.toml --only drc,lvs,pex`` from the sources of commit c7b5a12.
 
 .. list-table:: Buffered phases at the lowest input, trimmed core
    :header-rows: 1
@@ -177,9 +177,9 @@ The frequency trim (tuning note) changed the core's network and its input range,
      - 16.0
      - 18.5
 
-The smallest swing now lies at ff_hot, where vctl sits lowest, and every edge is faster than the first core's at ss_cold. ``benches/readout.sp`` therefore drives 400 mV trapezoids and keeps the 6.35 and 3.26 ns edges, so that the bench holds the smallest swing with edges slower than any the trimmed core makes. The figures of this note below the section Readout bench are from the 578 mV pair. The ``signoff run`` of the trim change gave these with the 400 mV pair.
+The smallest swing now lies at ff_hot, where vctl sits lowest, and every edge is faster than the first core's at ss_cold. ``benches/readout.sp`` therefore drives 400 mV trapezoids and keeps the 6.35 and 3.26 ns edges, so that the bench holds the smallest swing with edges slower than any the trimmed core makes. The figures of this note below the section Readout bench are from the 578 mV pair. The ``signoff run`` on the sources of commit c7b5a12 gave these with the 400 mV pair.
 
-.. list-table:: Readout bench with the 400 mV pair, signoff run of the trim change
+.. list-table:: Readout bench with the 400 mV pair, signoff run on the sources of commit c7b5a12
    :header-rows: 1
 
    * - corner

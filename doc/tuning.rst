@@ -106,7 +106,7 @@ The time step stays at 200 ps, as chosen for the first design. In the ``signoff 
 Results at the locked corners
 -----------------------------
 
-These are the figures of ``signoff run signoff/vco_adc.toml`` on the working tree of this change (the commit that adds the trim), at the 200 ps step limit. Both instances gave the same figures at each corner, as they should without mismatch.
+These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of commit c7b5a12, at the 200 ps step limit. Both instances gave the same figures at each corner, as they should without mismatch.
 
 .. list-table:: Tuning of the extracted, trimmed vco_core
    :header-rows: 1
