@@ -136,7 +136,7 @@ Findings of the review of the frequency trim and the swing
      - The current bench, the trim searches and the fault copies' rebuild and extraction were not counted, and in-band SNDR cannot judge simulator settings.
      - high
      - Every term counted with its critical path, settings judged on signal power and 1 to 25 MHz noise against a 100 ps, reltol 1e-4 run, and an N = 12 half run timed before the sndr bench.
-     - The tuning bench's cost with the search is about 7.4 core-minutes a run (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The N = 12 half run and the settings comparison come with build steps 7 and 8.
+     - The tuning bench's cost with the search is about 6.8 core-minutes a run, against 2.3 before (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The N = 12 half run and the settings comparison come with build steps 7 and 8.
    * - 15
      - The start-up floor had no margin.
      - Escape from the stopped pattern slows as the ring slows, and the first try's start from 0 V at 14.2 MHz ran 76 ns past its three periods.
