@@ -4,7 +4,7 @@ vco_core at the lowest, middle and highest input, schematic netlist
 .include vco_core.spice
 .temp 27
 
-.param vdd=1.2 vin=0.8625
+.param vdd=1.2 vin=0.88
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.

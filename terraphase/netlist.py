@@ -69,6 +69,11 @@ def trim_pins(design):
     return [f"trim{b}" for b in range(design.control.trim.bits)]
 
 
+def bank_nodes(design):
+    """From vss up to R2's foot; bit b's chain and switch lie between nodes b+1 and b."""
+    return ["vss"] + [f"bank{b}" for b in range(1, design.control.trim.bits + 1)]
+
+
 def control_ports(design):
     return ["vin", "vctl", *trim_pins(design), "vss"]
 
@@ -81,9 +86,7 @@ def chain(name, top, bottom, count, segment):
 def vco_control(design):
     control = design.control
     trim = control.trim
-    # Bank nodes run from bank0 at vss up to R2's foot; bit b's chain and
-    # switch lie between bank b+1 and bank b.
-    bank = ["vss"] + [f"bank{b}" for b in range(1, trim.bits + 1)]
+    bank = bank_nodes(design)
     lines = [
         "* R1",
         *chain("R1", "vin", "vctl", control.r1_segments, control.segment),

@@ -17,6 +17,15 @@ def merged(*overrides):
     return table
 
 
+def deck_parameters(text):
+    """Every .param of a deck's text, name to value as written."""
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".param "):
+            values.update(item.split("=", 1) for item in line.split()[1:])
+    return values
+
+
 def _merge(base, extra):
     for key, value in extra.items():
         if isinstance(value, dict) and isinstance(base.get(key), dict):

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, deck_parameters as parameters
 from terraphase import netlist, params
 
 BENCHES = ROOT / "benches"
@@ -12,14 +12,6 @@ HELD = ["core_check.sp", "control_pole.sp", "phase_swing.sp"]
 
 def deck(name):
     return (BENCHES / name).read_text()
-
-
-def parameters(text):
-    values = {}
-    for line in text.splitlines():
-        if line.startswith(".param "):
-            values.update(token.split("=", 1) for token in line.split()[1:])
-    return values
 
 
 def microns(value):

@@ -99,7 +99,7 @@ def chain_nodes(text, name):
     return [lines[0][1]] + [end for _, _, end in lines]
 
 
-@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["bank5", "bank3"])
+@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["design", "bank3"])
 def test_bank_chains_hold_their_weights_between_the_bank_nodes(case):
     design = params.build(merged(*case))
     text = netlist.text(design, "vco_control")
@@ -110,7 +110,7 @@ def test_bank_chains_hold_their_weights_between_the_bank_nodes(case):
         assert (nodes[0], nodes[-1]) == (bank[b + 1], bank[b])
 
 
-@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["bank5", "bank3"])
+@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["design", "bank3"])
 def test_one_switch_per_bit_across_its_chain(case):
     design = params.build(merged(*case))
     text = netlist.text(design, "vco_control")
@@ -124,7 +124,7 @@ def test_one_switch_per_bit_across_its_chain(case):
         assert (model, w, l, int(ng)) == (switch.model, f"{switch.w:g}u", f"{switch.l:g}u", switch.ng)
 
 
-@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["bank5", "bank3"])
+@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["design", "bank3"])
 def test_r2_ends_on_the_top_bank_node(case):
     design = params.build(merged(*case))
     nodes = chain_nodes(netlist.text(design, "vco_control"), "R2")
@@ -156,7 +156,7 @@ def test_control_array_holds_every_segment_and_two_dummies(design, tiled):
     assert names.count("nmos") == design.control.trim.bits + 1
 
 
-@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["bank5", "bank3"])
+@pytest.mark.parametrize("case", [(), ("trim_three_bits.toml",)], ids=["design", "bank3"])
 def test_array_keeps_each_chain_in_one_row_with_dummies_at_its_ends(case):
     from terraphase.tiler import control
 
@@ -173,7 +173,8 @@ def test_array_keeps_each_chain_in_one_row_with_dummies_at_its_ends(case):
         assert abs(here.slot - there.slot) == (1 if here.row == there.row else 0)
 
 
-# DRC and LVS passed on these sets outside the tests (doc/core.rst, Layout).
+# DRC and LVS passed on these sets with the 2.5 um segment of an earlier try,
+# outside the tests (core note, section Layout).
 @pytest.mark.parametrize("bits, r1, r2", [(1, 1, 1), (3, 1, 10), (4, 2, 20), (6, 9, 15)])
 def test_control_follows_other_banks_and_chains(design_table, bits, r1, r2):
     from terraphase.tiler import Tiler

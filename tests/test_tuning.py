@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from conftest import CASES, DESIGN, ROOT
+from conftest import CASES, DESIGN, ROOT, deck_parameters as parameters
 from terraphase import netlist, params, tuning
 
 STEP = 0.2e-9
@@ -388,13 +388,7 @@ DECK = ROOT / "benches" / "tuning.sp"
 
 
 def deck_parameters():
-    values = {}
-    for line in DECK.read_text().splitlines():
-        if line.startswith(".param "):
-            for item in line.split()[1:]:
-                name, _, value = item.partition("=")
-                values[name] = value
-    return values
+    return parameters(DECK.read_text())
 
 
 def test_deck_spans_the_full_scale_of_the_parameter_set():
@@ -449,10 +443,7 @@ SWEEP = ROOT / "benches" / "trim_sweep.sp"
 
 def test_sweep_runs_the_search_conditions_of_the_parameter_set():
     design = params.load(DESIGN)
-    values = {}
-    for line in SWEEP.read_text().splitlines():
-        if line.startswith(".param "):
-            values.update(item.split("=", 1) for item in line.split()[1:])
+    values = parameters(SWEEP.read_text())
     assert float(values["vmid"]) == pytest.approx(design.input.common_mode)
     assert float(values["target"]) == pytest.approx(design.control.trim.target_mhz * 1e6)
 

@@ -3,6 +3,7 @@ from itertools import combinations
 
 import klayout.db as db
 
+from terraphase import netlist
 from terraphase.tiler.canvas import CONTACT, EDGE, PAD, RAIL, STACK_PAD, STRAP, nm, wire_box
 
 # RESISTOR ARRAY
@@ -101,7 +102,7 @@ def pieces(design):
     """The chain from vss to vin with a dummy segment at each end."""
     control = design.control
     weights = control.trim.weights
-    nodes = [bank_name(n) for n in range(len(weights) + 1)] + ["vctl", "vin"]
+    nodes = netlist.bank_nodes(design) + ["vctl", "vin"]
     chains = [Piece(f"RT{b}", weight) for b, weight in enumerate(weights)]
     chains += [Piece("R2", control.r2_segments), Piece("R1", control.r1_segments)]
     for piece, node in zip(chains, nodes[1:]):
@@ -165,6 +166,8 @@ def draw(canvas):
     control = design.control
     trim = control.trim
     routes = Routes(canvas, cell)
+    bank = netlist.bank_nodes(design)
+    pins = netlist.trim_pins(design)
     unit = canvas.resistor(control.segment)
     w, l = nm(control.segment.w), nm(control.segment.l)
     pitch = w + SEGMENT_SPACE
@@ -256,7 +259,7 @@ def draw(canvas):
         cell.insert(db.CellInstArray(switch.cell_index(), db.Trans(db.Trans.R90, column + geometry.finger, bottom)))
         for k, strip in enumerate(geometry.strips):
             n = b + k % 2
-            routes.via1(bank_name(n), lanes[n], bottom + strip)
+            routes.via1(bank[n], lanes[n], bottom + strip)
             reach[n].append(bottom + strip)
 
         # gate bar and the riser to the trim wire
@@ -265,7 +268,7 @@ def draw(canvas):
         high = max(bottom + geometry.gates[-1][1], middle + CONTACT // 2 + 70)
         canvas.box(cell, "GatPoly", column + geometry.finger + BAR_INSET, low, column + geometry.finger + BAR_INSET + BAR, high)
         canvas.square(cell, "Cont", gate_x, middle, CONTACT)
-        net = f"trim{b}"
+        net = pins[b]
         routes.via1(net, gate_x, middle)
         routes.via2(net, gate_x, middle)
         canvas.via3(cell, gate_x, middle)
@@ -316,7 +319,7 @@ def draw(canvas):
     routes.wire("vctl", "Metal2", x_stub, bus, width, bus)
 
     for n in range(trim.bits, 0, -1):
-        net = bank_name(n)
+        net = bank[n]
         x, y, level = plan.route(net, points[net], (lanes[n],), levels)
         draw_route(routes, net, x, y, level, lanes[n])
         routes.via2(net, lanes[n], level)
@@ -326,7 +329,7 @@ def draw(canvas):
     reach[0].append(RAIL // 2)
     routes.via1("vss", lanes[0], RAIL // 2)
     for n, ys in reach.items():
-        routes.wire(bank_name(n), "Metal2", lanes[n], min(ys), lanes[n], max(ys))
+        routes.wire(bank[n], "Metal2", lanes[n], min(ys), lanes[n], max(ys))
     routes.check()
 
     canvas.vss_rail(cell, 0, width)
@@ -404,10 +407,6 @@ class Plan:
         if drop is not None:
             self.vertical(net, drop[0], level, drop[1])
         return x, y, level
-
-
-def bank_name(n):
-    return "vss" if n == 0 else f"bank{n}"
 
 
 @dataclass

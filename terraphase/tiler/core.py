@@ -1,3 +1,4 @@
+from terraphase import netlist
 from terraphase.tiler import guard
 from terraphase.tiler.canvas import EDGE, LONG_WIRE, PAD, TAP_OFFSET
 
@@ -50,9 +51,9 @@ def draw(canvas, control, ring, buffer):
     vin_y = canvas.control_pins["vin"]
     canvas.wire(cell, "Metal3", outer.left, vin_y, 0, vin_y)
     canvas.label(cell, "Metal3", "vin", outer.left + half, vin_y)
-    for b, y in enumerate(canvas.control_pins["trim"]):
+    for pin, y in zip(netlist.trim_pins(design), canvas.control_pins["trim"]):
         canvas.wire(cell, "Metal4", outer.left, y, 0, y)
-        canvas.label(cell, "Metal4", f"trim{b}", outer.left + half, y)
+        canvas.label(cell, "Metal4", pin, outer.left + half, y)
     vdd_x = outer.left + 2 * PAD
     canvas.wire(cell, "Metal2", vdd_x, outer.bottom, vdd_x, outer.bottom + 2 * PAD)
     canvas.label(cell, "Metal2", "vdd", vdd_x, outer.bottom + half)
