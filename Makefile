@@ -6,12 +6,12 @@ CORNER ?= tt
 TEMP ?= 27
 RES ?= typ
 SOURCES := $(wildcard terraphase/*.py terraphase/*/*.py) $(DESIGN)
-CELLS := vco_stage vco_ring vco_buffer vco_control vco_core readout
+CELLS := vco_stage vco_ring vco_buffer vco_control vco_core readout vco_half vco_adc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing study readout-crossings clean
+.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
 
 all: netlist gds
 
@@ -58,7 +58,7 @@ PROCESS ?= tt
 VDD ?= 1.2
 MODELS := $(KIT_NGSPICE)/models
 EDIT ?= -e ''
-POST ?= $(filter tuning,$*)
+POST ?= $(filter tuning current,$*)
 CORNER_RUN = build/benches/$(or $(NAME),$*)_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
 corner-%: benches/%.sp
 	test -n "$(wildcard build/signoff/vco_adc/netlists/*.spice)"
@@ -105,9 +105,112 @@ readout-crossings:
 	signoff sim signoff/vco_adc.toml readout --corner ff_hot --at vdd=1.08 --out build/signoff/readout_ff_hot_low
 	signoff sim signoff/vco_adc.toml readout --corner ss_cold --at vdd=1.32 --out build/signoff/readout_ss_cold_high
 
+# CURRENT AT THE CROSSINGS
+# The current bench at the four crossings of the corners, on the extracted
+# netlists of the last signoff run, with the code of the parameter set held.
+CURRENT_CROSSINGS := ff:125:bcs:1.08 ss:-40:wcs:1.32 ss:-40:bcs:1.08 ff:125:wcs:1.32
+current-crossings:
+	for crossing in $(CURRENT_CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':' ' '); \
+	  $(MAKE) -s corner-current NAME=current_crossing PROCESS=$$1 TEMP=$$2 RES=$$3 VDD=$$4 & \
+	done; wait
+
+# CLOCK SKEW
+# The half extracted with wire resistance in a copy of the sources, and the
+# skew of the sampler clocks across its readout row at the readout's slowest
+# and fastest corner, run in that copy.
+SKEW_VIEWS = build/views/clock_skew
+SKEW_CORNERS := ss:125:wcs:1.08 ff:-40:bcs:1.32
+clock-skew:
+	mkdir -p $(SKEW_VIEWS)
+	cp -R $(filter-out build .git,$(wildcard * .[!.]*)) $(SKEW_VIEWS)/
+	printf '\n[[cell]]\nname = "vco_half"\nparasitics = "rc"\n' >> $(SKEW_VIEWS)/signoff/vco_adc.toml
+	$(MAKE) -C $(SKEW_VIEWS) all
+	cd $(SKEW_VIEWS) && signoff run signoff/vco_adc.toml --only drc,lvs,pex
+	for corner in $(SKEW_CORNERS); do \
+	  set -- $$(echo $$corner | tr ':' ' '); \
+	  $(MAKE) -s -C $(SKEW_VIEWS) corner-clock_skew PROCESS=$$1 TEMP=$$2 RES=$$3 VDD=$$4 & \
+	done; wait
+
+# PICTURE OF THE PAIR
+# Written into doc/ for the half note, from the layout that make draws.
+picture: build/gds/vco_adc.gds
+	$(PYTHON) -m terraphase.picture build/gds/vco_adc.gds doc/half.png --width 800
+
 ring-start: bench-ring_start
 core-check: bench-core_check
 control-pole: bench-control_pole
 
 clean:
 	rm -rf build
+
+# COST OF A HALF
+# Extracted views of another parameter set, drawn and extracted in a copy of
+# the sources: make views DESIGN=designs/vco_adc_n12.toml
+# Start one at a time. Two tilers started in the same second can crash in
+# the kit's PCell loader, which shares a temporary file.
+.PHONY: views half-cost
+VIEWS = build/views/$(notdir $(basename $(DESIGN)))
+views:
+	mkdir -p $(VIEWS)
+	cp -R $(filter-out build .git,$(wildcard * .[!.]*)) $(VIEWS)/
+	$(MAKE) -C $(VIEWS) all DESIGN=$(DESIGN)
+	cd $(VIEWS) && signoff run signoff/vco_adc.toml --only drc,lvs,pex
+
+# The cost of a microsecond of those views, from benches/half_cost.sp:
+# make half-cost DESIGN=designs/vco_adc_n12.toml RELTOL=1e-3 TMAX=500p CLOCK=held CELL=vco_core
+# EXTRACTED points at the netlists of another extraction, and EDIT and NAME
+# work as for the corner decks.
+RELTOL ?= 1e-4
+TMAX ?= 100p
+CLOCK ?= running
+CELL ?= vco_half
+EXTRACTED ?= $(VIEWS)/build/signoff/vco_adc/netlists
+COST_RUN = build/benches/$(or $(NAME),half_cost_$(notdir $(basename $(DESIGN)))_$(CELL)_$(CLOCK)_$(RELTOL)_$(TMAX)_$(PROCESS))
+
+# instance and loads
+# Every counter bit y[k] of a half, or every phase p[k] and n[k] of a lone
+# core, carries the deck's load. vss goes to ground.
+COST_DUT = $$1 == ".subckt" && $$2 == "$(CELL)" { \
+  line = "Xdut"; \
+  for (k = 3; k <= NF; k++) { \
+    line = line " " ($$k == "vss" ? "0" : $$k); \
+    if ($$k ~ /^(y|p|n)[0-9]+$$/) loads = loads "C" $$k " " $$k " 0 {load}\n"; \
+  } \
+  printf "%s %s\n%s", line, $$2, loads; \
+}
+
+# settings
+COST_EDIT = -e 's/mos_tt/mos_$(PROCESS)/' -e 's/res_typ/res_$(RES)/' \
+  -e 's/^.temp 27/.temp $(TEMP)/' -e 's/^.param vdd=1.2/.param vdd=$(VDD)/' \
+  -e 's/^.option reltol=1e-4/.option reltol=$(RELTOL)/' -e 's/^.param tmax=100p/.param tmax=$(TMAX)/' \
+  $(if $(filter held,$(CLOCK)),-e 's/^Vclk clk 0 .*/Vclk clk 0 0/') \
+  $(if $(filter vco_core,$(CELL)),-e 's/^.param load=5f/.param load=2.5f/' -e 's/xdut\.\([pn]0\)/\1/g')
+
+# figures
+# ngspice's analysis time follows the wall clock, which other jobs stretch, so
+# the CPU seconds come from time(1). The start run's files are start.*.
+COST_FIGURES = FNR == 1 { part = FILENAME ~ /start/ ? "start" : "whole" } \
+  /^[0-9.]+ [0-9.]+ [0-9.]+$$/ { cpu[part] = $$1 + $$2 } \
+  /^Transient analysis time/ { analysis[part] = $$NF } \
+  /^Accepted timepoints/ { steps[part] = $$NF } \
+  /^Rejected timepoints/ { rejected[part] = $$NF } \
+  /^[a-z_]+ = [-+.0-9e]+$$/ { print } \
+  END { \
+    printf "cpu_whole_s = %.1f\ncpu_start_s = %.1f\ncpu_timed_s = %.1f\n", cpu["whole"], cpu["start"], cpu["whole"] - cpu["start"]; \
+    printf "analysis_whole_s = %.1f\nanalysis_timed_s = %.1f\n", analysis["whole"], analysis["whole"] - analysis["start"]; \
+    printf "steps_whole = %d\nsteps_timed = %d\nrejected_timed = %d\n", steps["whole"], steps["whole"] - steps["start"], rejected["whole"] - rejected["start"]; \
+  }
+
+half-cost: benches/half_cost.sp
+	test -f $(EXTRACTED)/$(CELL).spice
+	mkdir -p $(COST_RUN)
+	{ echo "set num_threads=1"; cat $(KIT_NGSPICE)/.spiceinit; } > $(COST_RUN)/.spiceinit
+	cp $(EXTRACTED)/$(CELL).spice $(COST_RUN)/cells.spice
+	awk '$(COST_DUT)' $(COST_RUN)/cells.spice > $(COST_RUN)/dut.spice
+	sed $(COST_EDIT) $(EDIT) $< > $(COST_RUN)/run.sp
+	sed -e 's/^.param length=1.3u/.param length=0.3u/' $(COST_RUN)/run.sp > $(COST_RUN)/start.sp
+	cd $(COST_RUN) && for deck in start run; do \
+	  PDK=ihp-sg13g2 env time -f '%U %S %e' -o $$deck.time ngspice -b $$deck.sp > $$deck.log 2>&1 || exit 1; \
+	done
+	cd $(COST_RUN) && awk '$(COST_FIGURES)' start.time start.log run.time run.log | tee run.figures

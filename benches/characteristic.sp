@@ -33,7 +33,8 @@ Vina vina 0 pwl(0 0 {ramp} {vlow}
 Xa vina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 na0 na1 na2 na3 na4 na5 na6 na7 0 0 0 0 0 0 vdda 0 vco_core
 
 * SAMPLER LOAD
-.param load=10f
+* As in the tuning bench.
+.param load=2.5f
 Cpa0 pa0 0 {load}
 Cpa1 pa1 0 {load}
 Cpa2 pa2 0 {load}

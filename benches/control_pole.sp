@@ -8,7 +8,7 @@ vco_control pole at vctl, small signal from vin
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=42
+.param code=45
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * BIAS

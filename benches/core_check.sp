@@ -8,7 +8,7 @@ vco_core at the lowest, middle and highest input, schematic netlist
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=42
+.param code=45
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * SUPPLY AND INPUT
@@ -26,8 +26,8 @@ Vtrim5 trim5 0 {vdd*bit(code, 5)}
 Xcore vin p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 vco_core
 
 * SAMPLER LOAD
-* About the gate and wire of one sampler input on every buffered phase.
-.param load=10f
+* As in the tuning bench.
+.param load=2.5f
 Cp0 p0 0 {load}
 Cp1 p1 0 {load}
 Cp2 p2 0 {load}

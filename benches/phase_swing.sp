@@ -7,7 +7,7 @@ buffered phase swing and edge time of vco_core at its lowest input
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=42
+.param code=45
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -23,7 +23,7 @@ Xcore vin p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim
 
 * SAMPLER LOAD
 * The same load as the tuning bench puts on every buffered phase.
-.param load=10f
+.param load=2.5f
 Cp0 p0 0 {load}
 Cp1 p1 0 {load}
 Cp2 p2 0 {load}

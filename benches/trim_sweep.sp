@@ -27,7 +27,7 @@ Xcore vin p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 t0 t1 t2 t3 t4 t5 vdd 
 
 * SAMPLER LOAD
 * As in the tuning bench.
-.param load=10f
+.param load=2.5f
 Cp0 p0 0 {load}
 Cp1 p1 0 {load}
 Cp2 p2 0 {load}

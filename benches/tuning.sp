@@ -73,8 +73,11 @@ Xa vina pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 na0 na1 na2 na3 na4 na5 na6 na7 ta0 ta1 
 Xb vinb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 tb0 tb1 tb2 tb3 tb4 tb5 vddb 0 vco_core
 
 * SAMPLER LOAD
-* About the gate and wire of one sampler input on every buffered phase.
-.param load=10f
+* One slice input and its wire on every buffered phase: 2.26 to 2.65 fF
+* for the input over p and n and both clock levels (benches/phase_load.sp on
+* the extracted slice) and 0.09 to 0.12 fF for the wire from the core to
+* the slice (extracted vco_half). The half note gives the runs.
+.param load=2.5f
 Cpa0 pa0 0 {load}
 Cpa1 pa1 0 {load}
 Cpa2 pa2 0 {load}

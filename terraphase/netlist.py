@@ -65,8 +65,8 @@ def vco_buffer(design):
     return subckt("vco_buffer", BUFFER_PORTS, lines)
 
 
-def trim_pins(design):
-    return [f"trim{b}" for b in range(design.control.trim.bits)]
+def trim_pins(design, name="trim"):
+    return [f"{name}{b}" for b in range(design.control.trim.bits)]
 
 
 def bank_nodes(design):
@@ -214,6 +214,66 @@ def readout(design):
     return subckt("readout", READOUT_PORTS, lines)
 
 
+# HALF AND PAIR
+
+def clock_nodes(design):
+    """From the half's clk pin to the row's clock wire, one node after each stage."""
+    count = len(design.clock.units)
+    return ["clk"] + [f"clk_stage{k}" for k in range(1, count)] + ["sample_clk"]
+
+
+def vco_clock(design):
+    unit = design.clock.unit
+    nodes = clock_nodes(design)
+    lines = []
+    for k, units in enumerate(design.clock.units):
+        lines.append(f"* STAGE {k}")
+        for u in range(units):
+            lines += [
+                nmos(f"{k}_{u}", nodes[k + 1], nodes[k], "vss", unit.nmos),
+                pmos(f"{k}_{u}", nodes[k + 1], nodes[k], "vdd", unit.pmos),
+            ]
+    return subckt("vco_clock", CLOCK_PORTS, lines)
+
+
+def output_pins(design, name="y"):
+    return [f"{name}{k}" for k in range(design.stages)]
+
+
+def half_ports(design):
+    return ["vin", "clk", *trim_pins(design), *output_pins(design), "vdd", "vss"]
+
+
+def vco_half(design):
+    count = range(design.stages)
+    phases = [f"p{k}" for k in count] + [f"n{k}" for k in count]
+    lines = [
+        f"Xcore vin {' '.join(phases)} {' '.join(trim_pins(design))} vdd vss vco_core",
+        "Xclock clk sample_clk vdd vss vco_clock",
+        "* READOUT ROW",
+    ]
+    lines += [f"Xslice{k} p{k} n{k} sample_clk y{k} vdd vss readout" for k in count]
+    return subckt("vco_half", half_ports(design), lines)
+
+
+def adc_ports(design):
+    return [
+        "vin_p", "vin_n", "clk",
+        *trim_pins(design, "trim_p"), *trim_pins(design, "trim_n"),
+        *output_pins(design, "yp"), *output_pins(design, "yn"),
+        "vdd", "vss",
+    ]
+
+
+def vco_adc(design):
+    lines = []
+    for side in ("p", "n"):
+        trims = " ".join(trim_pins(design, f"trim_{side}"))
+        outputs = " ".join(output_pins(design, f"y{side}"))
+        lines.append(f"X{side} vin_{side} clk {trims} {outputs} vdd vss vco_half")
+    return subckt("vco_adc", adc_ports(design), lines)
+
+
 # FILES
 
 BUFFER_PORTS = ["phase_p", "phase_n", "p", "n", "vctl", "vss"]
@@ -221,14 +281,20 @@ HOLD_PORTS = ["d", "clk", "qb", "vdd", "vss"]
 PAIR_PORTS = ["p", "n", "clk", "q1", "q1b", "q2b", "vdd", "vss"]
 COUNTER_PORTS = ["q1", "q1b", "q2b", "y", "vdd", "vss"]
 READOUT_PORTS = ["p", "n", "clk", "y", "vdd", "vss"]
+CLOCK_PORTS = ["clk", "sample_clk", "vdd", "vss"]
+
+CORE = [vco_stage, vco_startup, vco_ring, vco_buffer, vco_control, vco_core]
+SLICE = [hold_flop, dff_pair, xor_counter, readout]
 
 CELLS = {
     "vco_stage": [vco_stage],
     "vco_ring": [vco_stage, vco_startup, vco_ring],
     "vco_buffer": [vco_buffer],
     "vco_control": [vco_control],
-    "vco_core": [vco_stage, vco_startup, vco_ring, vco_buffer, vco_control, vco_core],
-    "readout": [hold_flop, dff_pair, xor_counter, readout],
+    "vco_core": CORE,
+    "readout": SLICE,
+    "vco_half": [*CORE, *SLICE, vco_clock, vco_half],
+    "vco_adc": [*CORE, *SLICE, vco_clock, vco_half, vco_adc],
 }
 
 

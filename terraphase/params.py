@@ -95,6 +95,12 @@ class Readout:
 
 
 @dataclass(frozen=True)
+class Clock:
+    unit: Inverter
+    units: tuple
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -108,11 +114,18 @@ class Design:
     input: Input
     guard_clearance: float
     readout: Readout
+    slices: int
+    clock: Clock
 
 
 # READING
 
 def load(path):
+    return build(read(path))
+
+
+def read(path):
+    """The parameter set's table; a set with a base holds only what it changes in that one."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -122,7 +135,22 @@ def load(path):
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(str(path), f"not a valid parameter file ({error})") from error
-    return build(table)
+    base = table.pop("base", None)
+    if base is None:
+        return table
+    if not isinstance(base, str):
+        raise ParameterError("base", f"expected the name of a parameter file, found {base!r}")
+    merged = read(path.parent / base)
+    merge(merged, table)
+    return merged
+
+
+def merge(base, changes):
+    for key, value in changes.items():
+        if isinstance(value, dict) and isinstance(base.get(key), dict):
+            merge(base[key], value)
+        else:
+            base[key] = value
 
 
 def build(table):
@@ -144,6 +172,17 @@ def build(table):
             f"a {closure} closure of {stages} stages latches instead of oscillating, {stages} stages need {needed}",
         )
 
+    readout = _readout(table)
+    slices = _integer(table, "half.slices")
+    if slices != stages:
+        raise ParameterError("half.slices", f"{slices} readout slices on a ring of {stages} stages, a half reads every stage once")
+    halves = _lookup(table, "pair.halves")
+    if not isinstance(halves, list) or len(halves) != 2:
+        raise ParameterError("pair.halves", f"expected the stage counts of the two halves, found {halves!r}")
+    for side, count in zip("pn", halves):
+        if count != stages:
+            raise ParameterError("pair.halves", f"the {side} half has {count!r} stages against {stages}, the pair places one half cell twice")
+
     return Design(
         name=name,
         kit=kit_name,
@@ -156,7 +195,9 @@ def build(table):
         control=_control(table),
         input=_input(table),
         guard_clearance=_clearance(table, "guard.clearance"),
-        readout=_readout(table),
+        readout=readout,
+        slices=slices,
+        clock=_clock(table, readout, slices),
     )
 
 
@@ -336,3 +377,43 @@ def _inverter(table, dotted):
     if nmos.l != pmos.l:
         raise ParameterError(f"{dotted}.pmos.l", f"{pmos.l} um differs from {dotted}.nmos.l {nmos.l} um, the pair shares one gate")
     return Inverter(nmos, pmos)
+
+
+# CLOCK BUFFER
+# Loads are counted in unit inverters, the buffer's own unit, which is the
+# slice's clock inverter. One extracted slice draws 4.9 times a unit's input
+# charge on a rising clock edge at tt, its gates and its clock wire together
+# (half note, section Clock buffer). A fan-out of four per stage kept the edge
+# at the slices of the extracted half within 61 to 132 ps, where the buffer
+# of fan-out 9.8 gave 149 to 347 ps.
+
+SLICE_CLOCK_UNITS = 4.9
+MAX_FANOUT = 4.0
+
+
+def fanouts(clock, slices):
+    """Each stage's load over its own input, in unit inverters, from clk to the slices."""
+    loads = list(clock.units[1:]) + [slices * SLICE_CLOCK_UNITS]
+    return [load / count for count, load in zip(clock.units, loads)]
+
+
+def _clock(table, readout, slices):
+    # The unit is the slice's own clock inverter, so that the buffer's rows
+    # line up with the slices'.
+    unit = readout.clock
+    listed = _lookup(table, "half.clock.units")
+    if not isinstance(listed, list) or not listed:
+        raise ParameterError("half.clock.units", f"expected unit counts per stage, found {listed!r}")
+    for k, count in enumerate(listed):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ParameterError(f"half.clock.units[{k}]", f"{count!r} is no whole number of unit inverters")
+    if len(listed) % 2:
+        raise ParameterError("half.clock.units", f"{len(listed)} stages invert the clock, the chain needs an even count")
+    clock = Clock(unit, tuple(listed))
+    for k, fanout in enumerate(fanouts(clock, slices)):
+        if fanout > MAX_FANOUT:
+            raise ParameterError(
+                f"half.clock.units[{k}]",
+                f"stage {k} drives {fanout:.2f} times its own input, over the buffer's bound of {MAX_FANOUT:g}",
+            )
+    return clock

@@ -13,7 +13,7 @@ DESIGN = ROOT / "designs" / "vco_adc.toml"
 def merged(*overrides):
     table = tomllib.loads(DESIGN.read_text())
     for name in overrides:
-        _merge(table, tomllib.loads((CASES / name).read_text()))
+        params.merge(table, tomllib.loads((CASES / name).read_text()))
     return table
 
 
@@ -24,14 +24,6 @@ def deck_parameters(text):
         if line.startswith(".param "):
             values.update(item.split("=", 1) for item in line.split()[1:])
     return values
-
-
-def _merge(base, extra):
-    for key, value in extra.items():
-        if isinstance(value, dict) and isinstance(base.get(key), dict):
-            _merge(base[key], value)
-        else:
-            base[key] = value
 
 
 @pytest.fixture

@@ -2,10 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from terraphase.tiler import buffer, control, core, readout, ring, stage, startup
+from terraphase.tiler import buffer, clock, control, core, half, pair, readout, ring, stage, startup
 from terraphase.tiler.canvas import Canvas
 
-CELLS = ["vco_stage", "vco_ring", "vco_buffer", "vco_control", "vco_core", "readout"]
+CELLS = ["vco_stage", "vco_ring", "vco_buffer", "vco_control", "vco_core", "readout", "vco_half", "vco_adc"]
 
 
 class Tiler:
@@ -24,6 +24,9 @@ class Tiler:
             cells["vco_control"] = control.draw(canvas)
             cells["vco_core"] = core.draw(canvas, cells["vco_control"], cells["vco_ring"], cells["vco_buffer"])
             cells["readout"] = readout.draw(canvas)
+            cells["vco_clock"] = clock.draw(canvas)
+            cells["vco_half"] = half.draw(canvas, cells["vco_core"], cells["readout"], cells["vco_clock"])
+            cells["vco_adc"] = pair.draw(canvas, cells["vco_half"])
         return self.cells
 
     def write(self, folder):

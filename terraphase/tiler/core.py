@@ -47,7 +47,8 @@ def draw(canvas, control, ring, buffer):
     canvas.box(cell, "Metal1", first, mirror, first + design.stages * width, inner.top)
 
     # ports leave through the guard ring
-    # vdd stays a port for the half that holds the core, though nothing inside uses it.
+    # vdd stays a port for the half that holds the core, though nothing inside
+    # uses it. It leaves at the top left, where the half's readout row leaves room.
     vin_y = canvas.control_pins["vin"]
     canvas.wire(cell, "Metal3", outer.left, vin_y, 0, vin_y)
     canvas.label(cell, "Metal3", "vin", outer.left + half, vin_y)
@@ -55,8 +56,11 @@ def draw(canvas, control, ring, buffer):
         canvas.wire(cell, "Metal4", outer.left, y, 0, y)
         canvas.label(cell, "Metal4", pin, outer.left + half, y)
     vdd_x = outer.left + 2 * PAD
-    canvas.wire(cell, "Metal2", vdd_x, outer.bottom, vdd_x, outer.bottom + 2 * PAD)
-    canvas.label(cell, "Metal2", "vdd", vdd_x, outer.bottom + half)
+    canvas.wire(cell, "Metal2", vdd_x, outer.top - 2 * PAD, vdd_x, outer.top - half)
+    canvas.label(cell, "Metal2", "vdd", vdd_x, outer.top - half)
+    canvas.core_guard = outer
+    canvas.core_vdd = vdd_x
+    canvas.core_outputs = {side: first + x for side, x in canvas.buffer_outputs.items()}
     for k in range(design.stages):
         for side, x in canvas.buffer_outputs.items():
             x_out = first + k * width + x

@@ -25,6 +25,21 @@ def draw(canvas, cell, inner):
     return outer
 
 
+def bar(canvas, cell, box):
+    """A straight ptap band with one row of contacts along its middle."""
+    for layer, grow in (("Activ", 0), ("Metal1", 0), ("pSD", TAP_IMPLANT_ENCLOSURE)):
+        canvas.box(cell, layer, box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+    half = BAND // 2
+    if box.height() > box.width():
+        x = box.center().x
+        for y in _positions(box.bottom + half, box.top - half):
+            canvas.square(cell, "Cont", x, y, CONTACT)
+    else:
+        y = box.center().y
+        for x in _positions(box.left + half, box.right - half):
+            canvas.square(cell, "Cont", x, y, CONTACT)
+
+
 def _positions(start, end):
     count = (end - start) // TAP_PITCH
     offset = (end - start - count * TAP_PITCH) // 10 * 5

@@ -152,6 +152,33 @@ def pin_x(stack, row, net):
     return sum(xs) / len(xs)
 
 
+def supply_levels(stack, net):
+    """Heights of the rails of one supply, bottom to top."""
+    if net == "vss":
+        levels = {stack.y(row, RAIL // 2) for row in stack.rows}
+    else:
+        levels = {stack.y(row, stack.row_height - RAIL // 2) for row in stack.rows}
+    return sorted(levels)
+
+
+def supply_strap(stack, net, x):
+    """A Metal4 strap joining every rail of one supply at x.
+
+    The Metal2 and Metal3 pads of each stack stand 500 nm tall inside the rail
+    to reach the minimum area.
+    """
+    canvas, cell = stack.canvas, stack.cell
+    half = PAD // 2
+    levels = supply_levels(stack, net)
+    for y in levels:
+        canvas.via1(cell, x, y)
+        canvas.via2(cell, x, y)
+        canvas.via3(cell, x, y)
+        canvas.box(cell, "Metal2", x - half, y - STACK_PAD // 2, x + half, y + STACK_PAD // 2)
+        canvas.box(cell, "Metal3", x - half, y - STACK_PAD // 2, x + half, y + STACK_PAD // 2)
+    canvas.wire(cell, "Metal4", x, levels[0], x, levels[-1])
+
+
 def draw(canvas):
     cell = canvas.layout.create_cell("readout")
     design = canvas.design
@@ -174,22 +201,9 @@ def draw(canvas):
     half = PAD // 2
 
     # supply straps
-    # The rails of each supply join on a Metal4 strap beyond the outer riser
-    # slots. The Metal2 and Metal3 pads of each stack stand 500 nm tall inside
-    # the rail to reach the minimum area.
-    straps = {net: middle(stack) + offset for net, offset in SUPPLY_STRAPS.items()}
-    levels = {"vss": set(), "vdd": set()}
-    for row in stack.rows:
-        levels["vss"].add(stack.y(row, RAIL // 2))
-        levels["vdd"].add(stack.y(row, stack.row_height - RAIL // 2))
-    for net, x in straps.items():
-        for y in sorted(levels[net]):
-            canvas.via1(cell, x, y)
-            canvas.via2(cell, x, y)
-            canvas.via3(cell, x, y)
-            canvas.box(cell, "Metal2", x - half, y - STACK_PAD // 2, x + half, y + STACK_PAD // 2)
-            canvas.box(cell, "Metal3", x - half, y - STACK_PAD // 2, x + half, y + STACK_PAD // 2)
-        canvas.wire(cell, "Metal4", x, min(levels[net]), x, max(levels[net]))
+    # The rails of each supply join on a Metal4 strap beyond the outer riser slots.
+    for net, offset in SUPPLY_STRAPS.items():
+        supply_strap(stack, net, middle(stack) + offset)
 
     # ports
     for net in PORTS_UP:
@@ -197,6 +211,8 @@ def draw(canvas):
     for net in PORTS_DOWN:
         canvas.label(cell, "Metal3", net, placed[net][0], half)
     clock_row = next(row for row in stack.rows if "clk" in row.full)
+    canvas.slice_rows = stack
+    canvas.slice_pins = {net: placed[net][0] for net in PORTS_UP + PORTS_DOWN}
     canvas.label(cell, "Metal2", "clk", EDGE + half, stack.y(clock_row, stack.track(clock_row, "clk")))
     canvas.label(cell, "Metal1", "vss", width // 2, RAIL // 2)
     canvas.label(cell, "Metal1", "vdd", width // 2, stack.y(stack.rows[0], stack.row_height - RAIL // 2))

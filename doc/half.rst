@@ -1,0 +1,240 @@
+Half quantizer and pair
+=======================
+
+``vco_half`` is one half quantizer. It holds ``vco_core``, one readout slice per ring stage in a row above the ring, and the clock buffer ``vco_clock`` at the row's end. ``vco_adc`` is the pseudo-differential pair, two ``vco_half`` instances that share vdd, vss and clk. The generator draws both for any N from the parameter set, and the sign-off's DRC, LVS and extraction pass on both at N = 8. This note gives the floorplan, the clock buffer and its skew, the load that the tuning bench puts on each phase, the half's frequency beside the tuning bench's, the partition check, the supply current, and the area and the cost of a half run per N. The cost and the area per N are what the choice of N waits for (architecture, sections Budgets: SNDR, Area and CI time).
+
+Ports
+-----
+
+.. list-table:: Ports of vco_half
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - in
+     - analog input of the half, 0.785 to 0.975 V full scale
+   * - clk
+     - in
+     - 100 MHz sample clock, into the clock buffer
+   * - trim0 to trim5
+     - in
+     - static frequency trim code, as in vco_core
+   * - y0 to y7
+     - out
+     - counter bit of phase k, valid from 2 ns after the rising edge
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+.. list-table:: Ports of vco_adc
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin_p, vin_n
+     - in
+     - the two sides of the differential input
+   * - clk
+     - in
+     - sample clock of both halves
+   * - trim_p0 to trim_p5, trim_n0 to trim_n5
+     - in
+     - trim codes of the p and the n half
+   * - yp0 to yp7, yn0 to yn7
+     - out
+     - counter bits of the p and the n half
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground, shared by both halves
+
+The parameter set names the slice count of a half (``half.slices``) and the stage counts of the pair's halves (``pair.halves``). The generator stops with the parameter's name when a half's slice count differs from the ring's stage count, or when the two halves of the pair differ, because the pair places one half cell twice. ``designs/vco_adc_n12.toml`` and ``designs/vco_adc_n16.toml`` name ``vco_adc.toml`` as their base and change only the stage and slice counts, the clock buffer and the unit segment length (1.0 and 0.75 um, so that every resistor scales by 8 / N and each ring keeps its centre near 27 MHz).
+
+Floorplan
+---------
+
+.. image:: half.png
+   :width: 600
+
+The picture shows ``vco_adc`` at N = 8, the p half above and the n half mirrored below it. ``make picture`` writes it from the layout of the sources with ``terraphase.picture``.
+
+In each half the core lies at the bottom, its control network on the left and its ring on the right. The readout row stands above the ring. Each slice is mirrored so that its inputs p and n enter from below and its counter bit y leaves at the top, and slice k sits where the core's buffered phase pair of stage k leaves the core. The slice's inputs stand 80 nm closer together than the core's outputs, so each input riser sits 40 nm inside its phase wire, and every phase wire, p or n, of every stage is one straight Metal3 shape of the same length from the buffer to the sampler.
+
+The clock buffer sits at the left end of the readout row, over the control network, turned by 180 degrees so that its output meets the first slice's clock wire. Its rows line up with the slices' rows and share their rails. clk and vdd leave the half on the left, beside vin and the trim pins, and the counter bits leave at the top. The core's vdd pin, which nothing in the core uses, rises on Metal2 beside the control network and joins the buffer's vdd strap.
+
+Three ptap rings guard a half, as the architecture's section Guard rings asks. The core has its own ring, the readout row with the clock buffer has another, and a third one surrounds both. The rings are tied to each other and to the row's vss rails in Metal1.
+
+The pair places the n half mirrored below the p half, so that the two cores face each other and the readout rows, with their clock edges, lie at the far ends. A ptap bar between the two outer rings is tied to both. clk and vdd of the two halves join on a Metal3 and a Metal4 riser left of the halves.
+
+Clock buffer
+------------
+
+The buffer has two stages, each made of units of the slice's own clock inverter (NMOS 0.5 um, PMOS 1.0 um, L 0.13 um) in parallel. Two stages keep the clock's polarity, and the generator refuses an odd count. The units line the buffer's row like the columns of a slice, so the buffer takes the slice's row height and abuts the row.
+
+The generator bounds each stage's fan-out at four, counted in units. One slice loads the clock with 4.9 units. We took that from a short deck on the extracted slice of this work at tt, which drove the slice's clk and one unit inverter (with four units on its output) with the same 100 ps edges and compared the charge that each drew. The slice drew 17.4 fC on a rising edge against 3.58 fC for the unit (4.86 times), and 15.4 against 3.58 fC on a falling edge (4.31 times). The slice's gates alone are 2.3 units of gate area, so its clock wire adds about as much again. The parameter set's buffer of 3 and 12 units puts a fan-out of 4.0 on the first stage and 3.3 on the second. At N = 12 and 16 the buffers are 4 and 16, and 5 and 20 units.
+
+.. list-table:: Clock edge at the slices (10 to 90%), extracted half at N = 8, clock only, ring stopped
+   :header-rows: 1
+
+   * - buffer (units)
+     - last stage's fan-out
+     - ff_cold (ps)
+     - ss_cold (ps)
+     - ss_hot (ps)
+   * - 1 and 4
+     - 9.8
+     - 149
+     - 319
+     - 347
+   * - 2 and 8
+     - 4.9
+     - 84
+     - 155
+     - 181
+   * - 3 and 12
+     - 3.3
+     - 61
+     - 115
+     - 132
+
+These come from a probe deck run on halves extracted by ``signoff run --only drc,lvs,pex`` in copies of the working tree with each buffer, not committed. The buffer of 1 and 4 units was the first one drawn, and the fan-out bound was set from this table. The readout bench judges the slice with an ideal clock of 50 ps edges, so the chosen buffer's edges are still 1.2 to 2.6 times slower than the bench's. The sampler takes its tail's clock from its own local inverter, which restores a steep edge, so a slower edge at clk mostly delays every slice alike. The current bench prints the edge at the slices with the clock running (section Supply current).
+
+Clock skew
+~~~~~~~~~~
+
+The architecture's section Clock asks that the sampler's clock-to-output exceed the clock skew across the row, so that no flip-flop of the row sees its input move inside its hold window. Each slice's two flip-flops take their clock from the slice's own clk wire, so within a slice the skew does not enter (readout note, section Hold of the TSPC flip-flop). Across the row the clock runs on one Metal2 track through every slice from the buffer's output.
+
+The sign-off extracts capacitance only, where the clock wire is one node and the skew is zero by construction. ``make clock-skew`` therefore extracts the half once more with wire resistance (``parasitics = "rc"`` on vco_half, in a copy of the sources) and runs ``benches/clock_skew.sp`` on it, which times the falling edge of each slice's clkb, the sampler's own clock, after a rising edge at clk. The ring stands still in that run, because the netlist with resistance is large.
+
+.. list-table:: Clock skew across the row and the sampler's first output move, N = 8
+   :header-rows: 1
+
+   * - corner
+     - clk pin to the first clkb (ps)
+     - skew across 8 slices (ps)
+     - first move of q1 after the clock edge (ps)
+     - margin (ps)
+   * - ff_cold, the readout's fastest
+     - 152.3
+     - 0.62
+     - 174.1
+     - 173.5
+   * - ss_hot, the readout's slowest
+     - 317.2
+     - 0.64
+     - 443.8
+     - 443.2
+
+The skew comes from runs of the deck on the half extracted with resistance from the working tree of this work, with the clock buffer of 3 and 12 units. The first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) is the readout bench's figure in the ``signoff run`` on the sources of commit 6ae6b0e, on the extracted slice, which this work leaves unchanged. The skew is under 1 ps because the track is short (49 um at N = 8) and wide against its load, so the margin is the whole clock-to-output.
+
+Load of the tuning bench
+------------------------
+
+The tuning bench and the decks that stand in for the slices (``characteristic.sp``, ``core_check.sp``, ``phase_swing.sp``, ``trim_sweep.sp``) put one capacitor on every buffered phase of ``vco_core``. It was 10 fF, a guess, and the probes of the architecture's section Phase readout showed that it ran the core 5% slower than a real row of slices. The capacitor is now 2.5 fF, the extracted slice's input and the wire that joins it to the core.
+
+``benches/phase_load.sp`` drives p and n of one extracted slice with opposite ramps, as a buffered pair swings, with the clock standing still low and then high, and takes the charge that each source moves over the swing. We ran it with ``make corner-phase_load`` at tt, ss_cold and ff_hot, with swings of 0.4 and 0.6 V, on the slice extracted from the working tree of this work.
+
+.. list-table:: Input load of one extracted slice, 0.4 V swing
+   :header-rows: 1
+
+   * - corner
+     - p, clock low (fF)
+     - p, clock high (fF)
+     - n, clock low (fF)
+     - n, clock high (fF)
+   * - tt
+     - 2.38
+     - 2.65
+     - 2.11
+     - 2.43
+   * - ss_cold
+     - 2.37
+     - 2.63
+     - 2.10
+     - 2.40
+   * - ff_hot
+     - 2.37
+     - 2.67
+     - 2.14
+     - 2.44
+
+The 0.6 V swing read within 0.04 fF of these. The load holds the slice's input riser (1.57 fF on p and 1.34 fF on n in the slice's extraction) and the input transistor's gate. The wire from the core's buffer to the slice adds 0.12 fF on p and 0.09 fF on n, the difference between a phase net's capacitance in the extracted vco_half and in the extracted vco_core. Both together lie between 2.2 and 2.8 fF, and the decks take 2.5 fF.
+
+With that load the tuning bench's search chose code 45 at tt (42 with 10 fF), 21 at ss_cold (10) and 56 at ff_hot (55), from ``signoff sim signoff/vco_adc.toml tuning --samples 0`` at those corners on the working tree of this work. The parameter set's held code, ``control.trim.code``, moved to 45 with the tt choice, and every deck that holds the code followed it.
+
+The half against the tuning bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the extracted half with its clock running at each corner's searched code, with ``make corner-current`` and the code set in the deck, and compared its ring frequency at the lowest, middle and highest input with the tuning bench's at the same corner. Both benches measure on the differential pair p0 - n0, so that the sampler's kick cannot count as an edge. The current bench averages each input over 1 us, the tuning bench over its staircase's plateaus.
+
+.. list-table:: Ring frequency of the extracted half and of the tuning bench (MHz)
+   :header-rows: 1
+
+   * - corner, code
+     - input
+     - tuning bench
+     - half
+     - half against bench
+   * - tt, 45
+     - lowest
+     - 20.141
+     - 20.130
+     - -0.05%
+   * - tt, 45
+     - middle
+     - 26.928
+     - 26.886
+     - -0.16%
+   * - tt, 45
+     - highest
+     - 33.581
+     - 33.530
+     - -0.15%
+   * - ss_cold, 21
+     - lowest
+     - 17.996
+     - 17.967
+     - -0.16%
+   * - ss_cold, 21
+     - middle
+     - 25.297
+     - 25.215
+     - -0.32%
+   * - ss_cold, 21
+     - highest
+     - 32.425
+     - 32.303
+     - -0.38%
+   * - ff_hot, 56
+     - lowest
+     - 27.164
+     - 27.104
+     - -0.22%
+   * - ff_hot, 56
+     - middle
+     - 32.841
+     - 32.760
+     - -0.25%
+   * - ff_hot, 56
+     - highest
+     - 38.389
+     - 38.294
+     - -0.25%
+
+Every point agrees within 0.5%. The half runs slower than the bench by 0.05 to 0.38%, a little more at the slow corner and the higher inputs, which is the direction of the sampler's kick (architecture, section Phase readout). The half runs were at reltol 1e-4 with a 500 ps step limit, the current bench's setting (section Simulator settings). The architecture's probes put the core with 10 fF 5% below a half at tt.
+
+Partition check
+---------------
+
+The sndr bench will run each half of the pair as an ngspice job of its own (architecture, section Benches). That is the same as one joint run only while no net of one half couples into the other. ``terraphase.partition`` reads the extracted vco_adc netlist, gives every net to half p or half n by its name (``xp_`` and ``xn_``, and the pair's pins) or, for the nets that Magic names itself, by the named nets that it reaches through device terminals without passing vdd, vss or clk. It sums, for every net of one half, its coupling capacitance to all nets of the other. A piece of floating metal that couples to both halves counts with its series capacitance between them. ``.ci/run`` runs the check after the sign-off, and it fails on a sum over the bound, on a net that reaches both halves or neither, and on a line it cannot read.
+
+The bound is 10 aF. A full-supply edge of one half coupled through 10 aF into the smallest phase node of the other, about 5 fF with the sampler input, moves it by about 2.4 mV. At the buffered pair's slope of about 0.27 mV per ps near its crossing that shifts the edge by about 9 ps, a sixth of the sampler's own uncertain window at tt (52.8 ps in the readout note) and 0.4% of the quantizer's step of 1 / (2 N fVCO), 2.3 ns at 27 MHz and N = 8.
+
+On the pair extracted from the working tree of this work the largest sum is 0 fF. Magic's extraction records no capacitor between the two halves' nets at all, because three ptap bands and at least 1.5 um separate the two halves' nearest metal. The check read 306 nets of each half and 180 pieces of floating metal.
+
+Supply current
+--------------
+
+``benches/current.sp`` runs the extracted half with an ideal 100 MHz clock (0 to vdd, 50 ps edges), the code of the parameter set, 5 fF on every counter bit, and the supply and input up from 0 V together. After 300 ns for the ring to start it holds the input at its lowest, middle and highest level, each for 1 us after a 30 ns settle that is not averaged. The post script ``terraphase.current`` prints the pair's mean VDD current at full scale (one half at the lowest input and the other at the highest) and at zero differential input (both at the middle) as ``idd_ua``, the input pins' current beside it as ``iin_ua``, and for each input the half's current, the ring frequency on p0 - n0 and the 10 to 90% rise of the clock at the slices.

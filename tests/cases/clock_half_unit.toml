@@ -1,0 +1,2 @@
+[half.clock]
+units = [1, 2.5]

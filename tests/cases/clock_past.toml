@@ -1,0 +1,2 @@
+[half.clock]
+units = [3, 9]

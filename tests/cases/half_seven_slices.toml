@@ -1,0 +1,2 @@
+[half]
+slices = 7

@@ -1,0 +1,2 @@
+[pair]
+halves = [8, 12]

@@ -12,10 +12,13 @@ terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the 
 | vco_control | R1, R2 and the binary trim bank as chains of rppd unit segments, the bank's NMOS switches and the NMOS decoupling capacitor on vctl |
 | vco_core | one half's VCO: control network, ring and phase buffers inside a ptap guard ring |
 | readout | one phase's readout: a StrongARM sense flip-flop, a TSPC flip-flop for the previous sample and their XOR, at the stage pitch |
+| vco_clock | the clock buffer of a half, stages of the slice's clock inverter in rows that line up with the slices' |
+| vco_half | one half quantizer: vco_core, the N readout slices in a row above its ring and the clock buffer at the row's end, each in a ptap ring, inside one more |
+| vco_adc | the pair: two vco_half, the n half mirrored below the p half, a ptap bar between them, sharing vdd, vss and clk |
 
 The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
 
-The sign-off runs two benches so far. `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`) runs two extracted cores at the five corners and five mismatch samples. Each core first searches its trim code at 1.2 V and 27 C, then holds it at the corner's own supply and temperature for the starts and the input staircase. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. `readout` (`benches/readout.sp` with `terraphase.readout`) sweeps a phase pair across the clock edge of one extracted slice for 1000 periods at the five corners, for the rows readout_errors and readout_window. doc/tuning.rst gives the trim, the tuning figures, the start-up floor and the swing study that sized the control network, doc/model.rst the model, its checks and the study of N and the sine amplitude, and doc/readout.rst the slice, its bench and the hold of its second flip-flop.
+The sign-off runs three benches so far. `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`) runs two extracted cores at the five corners and five mismatch samples. Each core first searches its trim code at 1.2 V and 27 C, then holds it at the corner's own supply and temperature for the starts and the input staircase. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. `readout` (`benches/readout.sp` with `terraphase.readout`) sweeps a phase pair across the clock edge of one extracted slice for 1000 periods at the five corners, for the rows readout_errors and readout_window. `current` (`benches/current.sp` with `terraphase.current`) runs the extracted half with the clock running at its lowest, middle and highest input for 1 us each, for the row supply_current. doc/tuning.rst gives the trim, the tuning figures, the start-up floor and the swing study that sized the control network, doc/model.rst the model, its checks and the study of N and the sine amplitude, doc/readout.rst the slice, its bench and the hold of its second flip-flop, and doc/half.rst the half and the pair, the tuning bench's load, the clock skew, the current, the area per N and the cost of a half run per N.
 
 ## Set-up
 
@@ -29,14 +32,14 @@ The tests:
 
     make test
 
-`.ci/run` runs both, then the model check on the extracted tt curves, then prints the pending list.
+`.ci/run` runs both, then the model check on the extracted tt curves and the partition check on the extracted pair (`terraphase.partition`, which bounds the coupling between the two halves' nets so that the sndr bench may run each half alone), then prints the pending list.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
 | terraphase/ | parameter reader, netlister, tiler, the tuning and readout analyses, the spectrum analysis, the phase-domain model and the studies |
-| designs/vco_adc.toml | the parameter set |
+| designs/vco_adc.toml | the parameter set, and vco_adc_n12.toml and vco_adc_n16.toml, which change only what N = 12 and 16 need |
 | benches/ | ngspice decks: tuning.sp and readout.sp, which the sign-off runs, and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it, among them characteristic.sp for `make characteristic` and trim_sweep.sp, which measures every trim code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
