@@ -195,11 +195,13 @@ COST_FIGURES = FNR == 1 { part = FILENAME ~ /start/ ? "start" : "whole" } \
   /^Transient analysis time/ { analysis[part] = $$NF } \
   /^Accepted timepoints/ { steps[part] = $$NF } \
   /^Rejected timepoints/ { rejected[part] = $$NF } \
+  /^Transient iterations/ { iterations[part] = $$NF } \
   /^[a-z_]+ = [-+.0-9e]+$$/ { print } \
   END { \
     printf "cpu_whole_s = %.1f\ncpu_start_s = %.1f\ncpu_timed_s = %.1f\n", cpu["whole"], cpu["start"], cpu["whole"] - cpu["start"]; \
     printf "analysis_whole_s = %.1f\nanalysis_timed_s = %.1f\n", analysis["whole"], analysis["whole"] - analysis["start"]; \
     printf "steps_whole = %d\nsteps_timed = %d\nrejected_timed = %d\n", steps["whole"], steps["whole"] - steps["start"], rejected["whole"] - rejected["start"]; \
+    printf "iterations_timed = %d\n", iterations["whole"] - iterations["start"]; \
   }
 
 half-cost: benches/half_cost.sp

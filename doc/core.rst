@@ -256,7 +256,7 @@ The decoupling capacitor lies above the left end of the array, also turned, with
 
 The generator plans these ways out of the array for the parameter set that it is given and stops with a message where it finds none. It also checks the Metal2 and Metal3 of every pair of nets for the kit's spacing before it writes the cell.
 
-vin leaves on Metal3 to the left and the trim pins on Metal4 to the left at the height of their switches, both through the guard ring. trim0 and trim1 cross over the array. vdd leaves on Metal2 downwards, and the buffered phases on Metal3 upwards through the guard ring, where the readout row of the half will meet them.
+vin leaves on Metal3 to the left and the trim pins on Metal4 to the left at the height of their switches, both through the guard ring. trim0 and trim1 cross over the array. vdd leaves on Metal2 upwards at the top left, into the corner of the half that the readout row leaves free, and the buffered phases leave on Metal3 upwards through the guard ring, where the readout row of the half meets them (half note). vdd left downwards until the half was drawn, which moved it and took the core from 96.84 by 23.10 um (2237 um2) to 2225.4 um2.
 
 The ring and the buffer row take the lower 15.6 um of the core beside the control network. The switch column sets the core's height, and the Metal1 that ties the buffers' vss rail to the guard ring fills the 5.4 um above the buffers.
 
@@ -325,7 +325,7 @@ The extraction of the core in the signoff run above puts 9.0 to 9.2 fF of wiring
 First check
 -----------
 
-The deck ``benches/core_check.sp`` ramps vdd and vin from 0 V in 2 ns with every node at 0 V, holds the parameter set's trim code on the trim pins, loads each buffered phase with 10 fF for a sampler input and its wire, and runs 1.2 us at the lowest, middle and highest input. It prints the ring frequency over eight periods of p0 - n0 after the fourth, the mean vctl, the mean current from vin and the swing of p0. ``make core-check`` runs it on the schematic netlist, and ``VIEW=extracted`` runs it on the netlist of the last sign-off run.
+The deck ``benches/core_check.sp`` ramps vdd and vin from 0 V in 2 ns with every node at 0 V, holds the parameter set's trim code on the trim pins, loads each buffered phase with a capacitor for a sampler input and its wire (10 fF until the half note measured 2.5 fF), and runs 1.2 us at the lowest, middle and highest input. It prints the ring frequency over eight periods of p0 - n0 after the fourth, the mean vctl, the mean current from vin and the swing of p0. ``make core-check`` runs it on the schematic netlist, and ``VIEW=extracted`` runs it on the netlist of the last sign-off run.
 
 We ran it with ``make bench-core_check`` at tt, 27 C and typ resistors, on the schematic netlist of commit c7b5a12, with R1 at 13 segments, R2 at 12 and code 42.
 

@@ -143,3 +143,47 @@ Findings of the review of the frequency trim and the swing
      - medium
      - The window takes 13.5 MHz at the slowest corner until the start is measured at ss_cold from both start states with the lowest input near 11, 12 and 13 MHz.
      - The start at ss_cold from both start states with fmin near 11, 12 and 13 MHz, recorded in the tuning note's section Start-up floor. The start from 0 V is the slow one, and the window's floor became about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold.
+
+Findings of the review of the budgets after the trim
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 7 22 21
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - 16
+     - The CI budget is closed at N = 8, a phase count the SNDR rows rule out.
+     - If a half run costs N squared, 20 core-minutes at N = 8 become about 80 at N = 16, and one spec run and one fault run in series pass the 120 minutes at which nothing lands.
+     - high
+     - N is taken from the rows and the CI limit together, on the half's measured cost per us at N = 8, 12 and 16 and a projection of CI with every term.
+     - The cost of 1 us of the extracted half at N = 8, 12 and 16, at both settings, with its split between the core, the slices and the clock's edges, is in the half note (section Cost of a half run). The projection of CI per N and the choice of N come with build step 9.
+   * - 17
+     - The kickback probe did not separate the load from the kick.
+     - The probe compared vco_core with 10 fF loads against the core with slices and a running clock, so the lighter load of a slice input and the kick changed together.
+     - high
+     - The tuning bench's load is set from the extracted slice input and its wire, and a kickback remedy is weighed only on what the sndr bench and the model agreement show.
+     - ``benches/phase_load.sp`` measures the extracted slice's input at 2.1 to 2.7 fF and the extraction adds 0.1 fF of wire, so the tuning bench and the decks that stand for the slices carry 2.5 fF. The extracted half with its clock running reads 0.05 to 0.38% under the tuning bench at tt, ss_cold and ff_hot at the lowest, middle and highest input (half note, section Load of the tuning bench).
+   * - 18
+     - N is chosen on a statistic that moves more than its margin.
+     - The table's 1st percentiles do not rise smoothly with N, and offsets between the halves' centres moved the worst 1st percentile by up to 3 dB.
+     - high
+     - N and span are chosen on a table where each half's centre is drawn over its expected spread and the amplitude one step either side, 300 start phases each, with the 56 dB target held on it.
+     - Not built yet. Build step 9 (the choice of N) brings the table. This work measured the residual load error that the table draws over, 0.05 to 0.38% (finding 17).
+   * - 19
+     - The expected start-up floor of 12 MHz drops the window's own margin.
+     - A start as quick as the stopped pattern's took 276 ns at 11.9 MHz, and four periods in 275 ns put the floor near 14.5 MHz.
+     - medium
+     - The floor is taken as about 14.5 MHz with room for an uncounted period, and 12 MHz only once every start's first period is shown at full swing at ss_cold, at the crossing and on the mismatch samples.
+     - Not built yet. Build step 8 (the start-up circuit) brings those runs.
+   * - 20
+     - At the N the rows need, the pair reaches the area row.
+     - At N = 16 the half is about 148 by 65 um and the mirrored pair about 19500 um2 before the start-up circuit, the clock and trim wiring and the pins.
+     - medium
+     - The area per N from the measured cells enters the choice of N, and the half's generator draws N = 8 and 16 so that its floorplan keeps margin at N = 16.
+     - The generator draws the half and the pair for any N. The pair measures 13014 um2 at N = 8, 16196 at N = 12 and 19378 at N = 16 in ``signoff run --only drc,lvs,pex``, all three clean in drc and lvs (half note, section Area per N). A test holds the drawn pair at N = 8 and 16 under 20000 um2. N = 16 keeps only 3% of margin, and the empty corner above each control network is where the floorplan can give more.

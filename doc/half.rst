@@ -66,7 +66,7 @@ The clock buffer sits at the left end of the readout row, over the control netwo
 
 Three ptap rings guard a half, as the architecture's section Guard rings asks. The core has its own ring, the readout row with the clock buffer has another, and a third one surrounds both. The rings are tied to each other and to the row's vss rails in Metal1.
 
-The pair places the n half mirrored below the p half, so that the two cores face each other and the readout rows, with their clock edges, lie at the far ends. A ptap bar between the two outer rings is tied to both. clk and vdd of the two halves join on a Metal3 and a Metal4 riser left of the halves.
+The pair places the n half mirrored below the p half, so that the two cores face each other and the readout rows, with their clock edges, lie at the far ends. A ptap bar between the two outer rings is tied to both, and strips of Metal2 to Metal4 on it shield the two cores from each other (section Partition check). clk and vdd of the two halves join on a Metal3 and a Metal4 riser left of the halves.
 
 Clock buffer
 ------------
@@ -232,9 +232,145 @@ The sndr bench will run each half of the pair as an ngspice job of its own (arch
 
 The bound is 10 aF. A full-supply edge of one half coupled through 10 aF into the smallest phase node of the other, about 5 fF with the sampler input, moves it by about 2.4 mV. At the buffered pair's slope of about 0.27 mV per ps near its crossing that shifts the edge by about 9 ps, a sixth of the sampler's own uncertain window at tt (52.8 ps in the readout note) and 0.4% of the quantizer's step of 1 / (2 N fVCO), 2.3 ns at 27 MHz and N = 8.
 
-On the pair extracted from the working tree of this work the largest sum is 0 fF. Magic's extraction records no capacitor between the two halves' nets at all, because three ptap bands and at least 1.5 um separate the two halves' nearest metal. The check read 306 nets of each half and 180 pieces of floating metal.
+The check found a real coupling in this work. The first pair placed the halves side by side, and there it read 0 fF, because Magic recorded no capacitor between the halves at all. The pair as drawn now faces the two cores across the bar, and there the check read 0.31 fF between the two rings' closure nets ``ring_n7``, two Metal3 wires that run the length of the ring about 3 um apart with only Metal1 between them. The bar now carries a strip of Metal2, Metal3 and Metal4 tied to its Metal1 every 10 um, and the check reads 2.67 aF, between the two ``ring_n5``, on the pair extracted from the working tree of this work. It read 306 nets of each half and 180 pieces of floating metal.
 
 Supply current
 --------------
 
 ``benches/current.sp`` runs the extracted half with an ideal 100 MHz clock (0 to vdd, 50 ps edges), the code of the parameter set, 5 fF on every counter bit, and the supply and input up from 0 V together. After 300 ns for the ring to start it holds the input at its lowest, middle and highest level, each for 1 us after a 30 ns settle that is not averaged. The post script ``terraphase.current`` prints the pair's mean VDD current at full scale (one half at the lowest input and the other at the highest) and at zero differential input (both at the middle) as ``idd_ua``, the input pins' current beside it as ``iin_ua``, and for each input the half's current, the ring frequency on p0 - n0 and the 10 to 90% rise of the clock at the slices.
+
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+The architecture names two settings for a half run, reltol 1e-4 with a 100 ps step limit and reltol 1e-3 with 500 ps, and lets the current bench take the looser one only if its ``idd_ua`` stays within 1% of the tighter one at tt. The looser one could not run it. At reltol 1e-3 the extracted half stopped on a time step too small at a node inside a shorted chain of the trim bank, after 1.15 us at tt and 0.48 us at ff_hot. We therefore ran two settings between them at tt with the code 45, each with ``make corner-current`` on the half extracted from the working tree of this work.
+
+.. list-table:: Current bench at tt under four settings
+   :header-rows: 1
+
+   * - setting
+     - idd_ua, full scale / zero (uA)
+     - against the tight setting
+     - ring at the middle input (MHz)
+     - wall time of the run (min)
+   * - reltol 1e-4, 100 ps
+     - 130.571 / 131.580
+     - reference
+     - 26.890
+     - 48
+   * - reltol 1e-4, 500 ps
+     - 130.588 / 131.661
+     - +0.01% / +0.06%
+     - 26.886
+     - 40
+   * - reltol 1e-3, 500 ps, Gear
+     - 127.205 / 128.798
+     - -2.6% / -2.1%
+     - 26.920
+     - 26
+   * - reltol 1e-3, 500 ps
+     - stopped at 1.15 us
+     -
+     -
+     -
+
+The wall times come from runs that shared the machine with eight to ten other jobs, so they compare the settings with each other and give no cost. The half's cost per us is measured apart (section Cost of a half run). Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4 with a 500 ps step limit.
+
+Area per N
+----------
+
+The half's width is the core's, the control network beside N stages of 6.15 um, because the readout row stands over the ring and the clock buffer over the control network. Its height is the core's and the row's, with the three rings. The pair stacks two halves and the bar between them. Each phase adds a stage pitch to the width of both halves and nothing to the height.
+
+.. list-table:: Area of the drawn cells (um2), bounding boxes from ``signoff run --only drc,lvs,pex``
+   :header-rows: 1
+
+   * - N
+     - vco_core
+     - vco_half
+     - vco_adc
+     - margin to the area row
+   * - 8
+     - 2225.4
+     - 6311.9
+     - 13014
+     - 35%
+   * - 12
+     - 2790.7
+     - 7885.0
+     - 16196
+     - 19%
+   * - 16
+     - 3356.0
+     - 9458.2
+     - 19378
+     - 3.1%
+
+Each N was drawn from its parameter set and checked in a copy of the working tree of this work, where drc, lvs and pex passed on every cell. ``make views DESIGN=designs/vco_adc_n16.toml`` repeats the check for a parameter set outside the sign-off configuration. The pair grows by about 1590 um2 per four phases. The area row (20000 um2) leaves N = 16 only 622 um2, so any growth of the half at N = 16 (the start-up circuit of build step 8, wider trim wiring) must come out of the empty corner above each control network, about 34 by 37 um per half at N = 8, where the clock buffer sits today. Folding the readout row there, as the architecture names for a fallback, would break the equal phase wires, so we would move the control network below the ring first.
+
+vco_core grew nothing in this work. Its area fell from 2237 to 2225.4 um2 because its vdd stub moved from the bottom edge to the top, into the half's free corner.
+
+Cost of a half run
+------------------
+
+``benches/half_cost.sp`` holds one extracted half, or the core alone with 2.5 fF on each phase, at tt with code 42, the input at mid-scale, every node from 0 V and an ideal 100 MHz clock of 50 ps edges. ``make half-cost`` writes the instance line from the extracted cell's own ports, so one deck serves every N, and runs it twice, for 0.3 us and for 1.3 us. The timed microsecond is the difference of the two runs' CPU seconds from time(1), because ngspice's own analysis time follows the wall clock. ``make views DESIGN=...`` draws and extracts a parameter set in a copy of the sources for it. Every run was one thread.
+
+The machine ran eight to twelve other jobs during these runs, and the same deck on the same netlist cost from 10 to 45% apart between runs, while its step and iteration counts repeated exactly. The CPU seconds below are therefore good to about a third, and the counts are exact.
+
+.. list-table:: Cost of 1 us of the extracted half at tt, with the clock buffer of the parameter sets
+   :header-rows: 1
+
+   * - N
+     - reltol 1e-4, 100 ps (s)
+     - reltol 1e-3, 500 ps (s)
+     - 1e-3, 500 ps, clock held low (s)
+     - core alone, 1e-3, 500 ps (s)
+     - ring at code 42 (MHz)
+   * - 8
+     - 577
+     - 253
+     - 81
+     - 22
+     - 28.3
+   * - 12
+     - 790
+     - 394
+     - 114
+     - 28
+     - 21.9
+   * - 16
+     - 1103
+     - 449
+     - 172
+     - 38
+     - 17.9
+
+Each half figure is one run on the views of the final clock buffers (3 and 12, 4 and 16, 5 and 20 units), and each core figure the median of four runs. Earlier runs on views with the first, smaller buffers repeated each setting two to four times, with medians of 390 to 553, 230, 73 s at N = 8, 645 to 757, 318, 111 s at N = 12 and 849 to 1002, 463 (Gear), 136 s at N = 16. The stronger buffers added 4 to 9% to the running half's time steps.
+
+.. list-table:: Where the time of 1 us goes at reltol 1e-3 and 500 ps (s)
+   :header-rows: 1
+
+   * - N
+     - core
+     - slices (half held less core)
+     - clock edges (half running less held)
+     - time steps per us, held / running
+   * - 8
+     - 22
+     - 59
+     - 172
+     - 2000 / 5460
+   * - 12
+     - 28
+     - 86
+     - 280
+     - 2000 / 5213
+   * - 16
+     - 38
+     - 134
+     - 277
+     - 2000 / 6005
+
+The split is a difference of single runs and carries their spread. With the clock held the 500 ps step limit alone sets the steps, exactly 2000 per us at every N. The running clock's edges raise the steps to 5200 to 6000 per us and the Newton iterations about three times, and they take about two thirds of the time. The slices add devices, not steps, so they raise the cost per step. The half's devices grow from 551 to 765 and 977 from N = 8 to 12 and 16, and the relaxed cost grows about as N (1.56 and 1.77 times N = 8's), not as its square. The running step counts come from the final views at N = 8, from the first views at N = 12 and from a Gear run on the first views at N = 16 (see below).
+
+At these costs a half run of the sndr record with its trim search, 12.23 us, would take about 52, 80 and 92 core-minutes at N = 8, 12 and 16 at the relaxed setting, against the budget of about 20 core-minutes at N = 8 in the architecture's section CI time. The rings at N = 12 and 16 ran at 21.9 and 17.9 MHz with code 42, not near 27 MHz. The 0.75 and 1.0 um unit segments raised their current less than N / 8, and we did not search their codes. The architecture's probes and these runs agree that the steps follow the clock and the step limit, not the ring, so we expect the cost to move little with the centre, but that is not measured here.
+
+Two runs stopped on a time step too small at reltol 1e-3. The half at N = 16 with the first buffer stopped at 935 ns at a latch output of slice 0 (a larger iteration limit gave the same stop), while Gear integration and the view with the final buffer ran through. The current bench at N = 8 stopped in the trim bank (section Simulator settings). The relaxed setting is therefore not yet safe for a bench that must finish at every corner, and the settings study of the sndr bench has to settle it.

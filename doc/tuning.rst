@@ -77,7 +77,7 @@ As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale freq
 Tuning bench
 ------------
 
-``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with 10 fF on every buffered phase for a sampler input. After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 30 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal.
+``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with a capacitor on every buffered phase for a sampler input and its wire. It was 10 fF in every run of this note, and is 2.5 fF since the half note measured the extracted slice's input, which moved the codes and the curves (half note, section Load of the tuning bench). After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 30 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal.
 
 The post script ``python3 -m terraphase.tuning`` prints, for each instance:
 

@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from terraphase.tuning import MIN_PERIODS, TuningError, column, read_table
+from terraphase.tuning import MIN_PERIODS, TuningError, column, read_table, run_post
 
 DATA = "current.data"
 COLUMNS = ("vin", "span", "idd", "iin", "periods", "fvco", "rise")
@@ -92,17 +90,7 @@ def analyse(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="terraphase.current")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        found = analyse(args.folder)
-    except CurrentError as error:
-        print(f"current: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("current", analyse, (CurrentError,), argv)
 
 
 if __name__ == "__main__":

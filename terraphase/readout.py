@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from terraphase.tuning import TuningError, column, read_waveform, rising_crossings
+from terraphase.tuning import TuningError, column, read_waveform, rising_crossings, run_post
 
 COLUMNS = ("time", "vdd", "clock", "phase", "set", "reset", "sample", "count")
 DATA = "readout.data"
@@ -333,17 +331,7 @@ def analyse(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="terraphase.readout")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        found = analyse(args.folder)
-    except (ReadoutError, TuningError) as error:
-        print(f"readout: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("readout", analyse, (ReadoutError, TuningError), argv)
 
 
 if __name__ == "__main__":

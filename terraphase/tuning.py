@@ -334,6 +334,21 @@ def write_curves(path, curves):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def run_post(name, analyse, errors, argv=None):
+    """A post script's command line: figures of the run folder, or the error and exit 1."""
+    parser = argparse.ArgumentParser(prog=f"terraphase.{name}")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        found = analyse(args.folder)
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in found:
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="terraphase.tuning")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))

@@ -9,6 +9,12 @@ from terraphase.tiler.half import BRIDGE, RING_GAP
 # Metal3 nearer them and vdd on Metal4 beyond it.
 JOIN_PITCH = 900
 
+# The bar carries a strip of each metal up to Metal4, tied down to it every
+# SHIELD_PITCH. Without them the two rings' closure wires, about 3 um apart on
+# Metal3 across the bar, coupled 0.31 fF, thirty times the partition check's
+# bound.
+SHIELD_PITCH = 10000
+
 
 def draw(canvas, half):
     """Two halves, the n half mirrored below the p half, their cores facing each other across a ptap bar."""
@@ -29,6 +35,12 @@ def draw(canvas, half):
     # guard bar between the halves, tied to both outer rings
     bar = db.Box(box.left, middle - guard.BAND // 2, box.right, middle + guard.BAND // 2)
     guard.bar(canvas, cell, bar)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        canvas.box(cell, layer, bar.left, bar.bottom, bar.right, bar.top)
+    for x in range(bar.left + SHIELD_PITCH // 2, bar.right, SHIELD_PITCH):
+        canvas.via1(cell, x, middle)
+        canvas.via2(cell, x, middle)
+        canvas.via3(cell, x, middle)
     centre = (box.left + box.right) // 20 * 10
     reach = guard.BAND // 2
     canvas.box(cell, "Metal1", centre - BRIDGE // 2, below(box.bottom + reach), centre + BRIDGE // 2, box.bottom + reach)
