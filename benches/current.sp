@@ -1,8 +1,10 @@
 supply current of one vco_half with its clock running
-* A 500 ps step limit keeps the half's 3.4 us affordable in CI. At tt it read
-* idd_ua within 0.06% of a 100 ps limit, while reltol 1e-3 stopped on a
-* timestep too small in the trim bank at tt and ff_hot (half note).
+* A 500 ps step limit and a truncation tolerance of 20 (7 by default) keep the
+* half's 3.4 us affordable in CI. At tt they read idd_ua within 0.04% of a
+* 100 ps limit at the default tolerance, while reltol 1e-3 stopped on a
+* timestep too small in the trim bank (half note, section Simulator settings).
 .option reltol=1e-4
+.option trtol=20
 
 * INPUT WINDOWS
 * vlow and vhigh are the parameter set's input range (tests compare them).

@@ -130,13 +130,13 @@ Findings of the review of the frequency trim and the swing
      - At 12.5 uA a slice and 40 uA of clock, N = 16 puts the pair near 520 uA against 500 uA.
      - high
      - N stays at 8, 10 or 12 until the current bench measures a slice, and the current is budgeted at 1.32 V for each N.
-     - Not built yet. Build step 6 (the choice of N) records the current per N, and step 7 brings the current bench. N stays at 8.
+     - The current bench runs the extracted half at the five corners in ``signoff run``. At N = 8 the pair draws 106.8 to 162.3 uA from VDD (ff_hot the most) and 53 to 78 uA from its inputs, and a hand figure at tt agrees within 2% (half note, section Supply current). The current per N is not measured yet and comes with the choice of N (build step 9). N stays at 8.
    * - 14
      - The CI budget left out large terms.
      - The current bench, the trim searches and the fault copies' rebuild and extraction were not counted, and in-band SNDR cannot judge simulator settings.
      - high
      - Every term counted with its critical path, settings judged on signal power and 1 to 25 MHz noise against a 100 ps, reltol 1e-4 run, and an N = 12 half run timed before the sndr bench.
-     - The tuning bench's cost with the search is about 6.8 core-minutes a run, against 2.3 before (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The N = 12 half run and the settings comparison come with build steps 7 and 8.
+     - The tuning bench's cost with the search is about 6.8 core-minutes a run, against 2.3 before (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The half's cost per us at N = 8, 12 and 16 and the two settings at tt are in the half note. The settings comparison on signal power and noise comes with the sndr bench (build step 7).
    * - 15
      - The start-up floor had no margin.
      - Escape from the stopped pattern slows as the ring slows, and the first try's start from 0 V at 14.2 MHz ran 76 ns past its three periods.

@@ -50,7 +50,7 @@ Ports
      - supply
      - 1.2 V and ground, shared by both halves
 
-The parameter set names the slice count of a half (``half.slices``) and the stage counts of the pair's halves (``pair.halves``). The generator stops with the parameter's name when a half's slice count differs from the ring's stage count, or when the two halves of the pair differ, because the pair places one half cell twice. ``designs/vco_adc_n12.toml`` and ``designs/vco_adc_n16.toml`` name ``vco_adc.toml`` as their base and change only the stage and slice counts, the clock buffer and the unit segment length (1.0 and 0.75 um, so that every resistor scales by 8 / N and each ring keeps its centre near 27 MHz).
+The parameter set names the slice count of a half (``half.slices``) and the stage counts of the pair's halves (``pair.halves``). The generator stops with the parameter's name when a half's slice count differs from the ring's stage count, or when the two halves of the pair differ, because the pair places one half cell twice. ``designs/vco_adc_n12.toml`` and ``designs/vco_adc_n16.toml`` name ``vco_adc.toml`` as their base and change only the stage and slice counts, the clock buffer and the unit segment length (1.0 and 0.75 um, so that every resistor scales by 8 / N). The shorter segments were meant to keep each ring's centre near 27 MHz, which they do not yet do (section Cost of a half run).
 
 Floorplan
 ---------
@@ -73,7 +73,7 @@ Clock buffer
 
 The buffer has two stages, each made of units of the slice's own clock inverter (NMOS 0.5 um, PMOS 1.0 um, L 0.13 um) in parallel. Two stages keep the clock's polarity, and the generator refuses an odd count. The units line the buffer's row like the columns of a slice, so the buffer takes the slice's row height and abuts the row.
 
-The generator bounds each stage's fan-out at four, counted in units. One slice loads the clock with 4.9 units. We took that from a short deck on the extracted slice of this work at tt, which drove the slice's clk and one unit inverter (with four units on its output) with the same 100 ps edges and compared the charge that each drew. The slice drew 17.4 fC on a rising edge against 3.58 fC for the unit (4.86 times), and 15.4 against 3.58 fC on a falling edge (4.31 times). The slice's gates alone are 2.3 units of gate area, so its clock wire adds about as much again. The parameter set's buffer of 3 and 12 units puts a fan-out of 4.0 on the first stage and 3.3 on the second. At N = 12 and 16 the buffers are 4 and 16, and 5 and 20 units.
+The generator bounds each stage's fan-out at four, counted in units. One slice loads the clock with 4.9 units. ``benches/clock_load.sp`` drives the clk of one extracted slice and the input of one unit inverter, with four units on its output, with the same 100 ps edges, and compares the charge that each draws. We ran it with ``make corner-clock_load`` at tt on the netlists extracted by the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441. The slice drew 17.4 fC on a rising edge against 3.58 fC for the unit (4.86 times), and 15.4 against 3.58 fC on a falling edge (4.31 times). The slice's gates alone are 2.3 units of gate area, so its clock wire adds about as much again. The parameter set's buffer of 3 and 12 units puts a fan-out of 4.0 on the first stage and 3.3 on the second. At N = 12 and 16 the buffers are 4 and 16, and 5 and 20 units.
 
 .. list-table:: Clock edge at the slices (10 to 90%), extracted half at N = 8, clock only, ring stopped
    :header-rows: 1
@@ -127,14 +127,14 @@ The sign-off extracts capacitance only, where the clock wire is one node and the
      - 443.8
      - 443.2
 
-The skew comes from runs of the deck on the half extracted with resistance from the working tree of this work, with the clock buffer of 3 and 12 units. The first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) is the readout bench's figure in the ``signoff run`` on the sources of commit 6ae6b0e, on the extracted slice, which this work leaves unchanged. The skew is under 1 ps because the track is short (49 um at N = 8) and wide against its load, so the margin is the whole clock-to-output.
+The skew comes from ``make clock-skew`` on a clean clone of commit ff5fbef, whose runs read 0.618 and 0.639 ps, as a first run of the deck on the working tree before commit d5a2441 had. The first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) is the readout bench's figure in the ``signoff run`` on the sources of commit 6ae6b0e, on the extracted slice, which this work leaves unchanged. The skew is under 1 ps because the track is short (49 um at N = 8) and its resistance small against the slices' loads, so the margin is the whole clock-to-output.
 
 Load of the tuning bench
 ------------------------
 
 The tuning bench and the decks that stand in for the slices (``characteristic.sp``, ``core_check.sp``, ``phase_swing.sp``, ``trim_sweep.sp``) put one capacitor on every buffered phase of ``vco_core``. It was 10 fF, a guess, and the probes of the architecture's section Phase readout showed that it ran the core 5% slower than a real row of slices. The capacitor is now 2.5 fF, the extracted slice's input and the wire that joins it to the core.
 
-``benches/phase_load.sp`` drives p and n of one extracted slice with opposite ramps, as a buffered pair swings, with the clock standing still low and then high, and takes the charge that each source moves over the swing. We ran it with ``make corner-phase_load`` at tt, ss_cold and ff_hot, with swings of 0.4 and 0.6 V, on the slice extracted from the working tree of this work.
+``benches/phase_load.sp`` drives p and n of one extracted slice with opposite ramps, as a buffered pair swings, with the clock standing still low and then high, and takes the charge that each source moves over the swing. We ran it with ``make corner-phase_load`` at tt, ss_cold and ff_hot, with swings of 0.4 and 0.6 V, on the extracted slice, which this work leaves as it was at commit 6ae6b0e.
 
 .. list-table:: Input load of one extracted slice, 0.4 V swing
    :header-rows: 1
@@ -162,12 +162,66 @@ The tuning bench and the decks that stand in for the slices (``characteristic.sp
 
 The 0.6 V swing read within 0.04 fF of these. The load holds the slice's input riser (1.57 fF on p and 1.34 fF on n in the slice's extraction) and the input transistor's gate. The wire from the core's buffer to the slice adds 0.12 fF on p and 0.09 fF on n, the difference between a phase net's capacitance in the extracted vco_half and in the extracted vco_core. Both together lie between 2.2 and 2.8 fF, and the decks take 2.5 fF.
 
-With that load the tuning bench's search chose code 45 at tt (42 with 10 fF), 21 at ss_cold (10) and 56 at ff_hot (55), from ``signoff sim signoff/vco_adc.toml tuning --samples 0`` at those corners on the working tree of this work. The parameter set's held code, ``control.trim.code``, moved to 45 with the tt choice, and every deck that holds the code followed it.
+With that load the tuning bench's search chooses code 45 at tt (42 with 10 fF in the ``signoff run`` on the sources of commit 6ae6b0e), 21 at the ss corners (10) and 56 at the ff corners (55). The parameter set's held code, ``control.trim.code``, moved to 45 with the tt choice, and every deck that holds the code followed it. Every tuning row stays met. The table is the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441.
+
+.. list-table:: Tuning bench with 2.5 fF on every phase
+   :header-rows: 1
+
+   * - corner
+     - code
+     - fmin / fmid / fmax (MHz)
+     - span (MHz)
+     - error (%)
+     - odd part (%)
+     - start (ns)
+     - model SNDR (dB)
+   * - tt
+     - 45
+     - 20.14 / 26.93 / 33.58
+     - 13.44
+     - 0.331
+     - 0.038
+     - 163.9
+     - 50.61
+   * - ss_cold
+     - 21
+     - 18.00 / 25.30 / 32.42
+     - 14.43
+     - 0.391
+     - 0.037
+     - 201.4
+     - 48.96
+   * - ss_hot
+     - 21
+     - 25.01 / 30.62 / 36.04
+     - 11.03
+     - 0.538
+     - 0.009
+     - 147.3
+     - 52.22
+   * - ff_cold
+     - 56
+     - 15.56 / 23.12 / 30.73
+     - 15.16
+     - 0.218
+     - 0.093
+     - 204.2
+     - 51.31
+   * - ff_hot
+     - 56
+     - 27.16 / 32.84 / 38.39
+     - 11.23
+     - 0.369
+     - 0.021
+     - 127.6
+     - 44.61
+
+The lighter load lets each ring run faster at a given code, the search took that back with a higher code, and the spans grew by 3 to 7% against the runs of commit c7b5a12 in the tuning note (tt 13.44 against 12.80 MHz). Over the five mismatch samples the codes were 44 or 45, fmin at least 20.03 MHz, fmax at most 33.87 MHz, the error at most 0.353%, and the model SNDR 49.54 to 51.93 dB. sndr_model now reads 44.61 to 52.22 dB, against 49.04 to 54.21 dB with 10 fF. The 1st percentile at ff_hot fell by 5 dB while its span grew, which is the scatter of that statistic (architecture, section Budgets: SNDR), and the model rows stay open with these figures.
 
 The half against the tuning bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We ran the extracted half with its clock running at each corner's searched code, with ``make corner-current`` and the code set in the deck, and compared its ring frequency at the lowest, middle and highest input with the tuning bench's at the same corner. Both benches measure on the differential pair p0 - n0, so that the sampler's kick cannot count as an edge. The current bench averages each input over 1 us, the tuning bench over its staircase's plateaus.
+We ran the extracted half with its clock running at each corner's searched code and compared its ring frequency at the lowest, middle and highest input with the tuning bench's at the same corner. Both benches measure on the differential pair p0 - n0, and the current bench counts a rising crossing only after the pair has stayed below zero for 2 ns, because in one run a kick took the pair back through zero for about 50 ps. The current bench averages each input over 1 us, the tuning bench over its staircase's plateaus.
 
 .. list-table:: Ring frequency of the extracted half and of the tuning bench (MHz)
    :header-rows: 1
@@ -223,7 +277,7 @@ We ran the extracted half with its clock running at each corner's searched code,
      - 38.294
      - -0.25%
 
-Every point agrees within 0.5%. The half runs slower than the bench by 0.05 to 0.38%, a little more at the slow corner and the higher inputs, which is the direction of the sampler's kick (architecture, section Phase readout). The half runs were at reltol 1e-4 with a 500 ps step limit, the current bench's setting (section Simulator settings). The architecture's probes put the core with 10 fF 5% below a half at tt.
+The half's figures at tt are the current bench's in the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, whose held code is tt's. Those at ss_cold and ff_hot come from ``make corner-current`` with the code set by EDIT, on the netlists that run extracted. Every point agrees within 0.5%. The half runs slower than the bench by 0.05 to 0.38%, a little more at the slow corner and the higher inputs, which is the direction of the sampler's kick (architecture, section Phase readout). The half runs were at reltol 1e-4 with a 500 ps step limit, the current bench's setting (section Simulator settings). The architecture's probes put the core with 10 fF 5% below a half at tt.
 
 Partition check
 ---------------
@@ -232,48 +286,158 @@ The sndr bench will run each half of the pair as an ngspice job of its own (arch
 
 The bound is 10 aF. A full-supply edge of one half coupled through 10 aF into the smallest phase node of the other, about 5 fF with the sampler input, moves it by about 2.4 mV. At the buffered pair's slope of about 0.27 mV per ps near its crossing that shifts the edge by about 9 ps, a sixth of the sampler's own uncertain window at tt (52.8 ps in the readout note) and 0.4% of the quantizer's step of 1 / (2 N fVCO), 2.3 ns at 27 MHz and N = 8.
 
-The check found a real coupling in this work. The first pair placed the halves side by side, and there it read 0 fF, because Magic recorded no capacitor between the halves at all. The pair as drawn now faces the two cores across the bar, and there the check read 0.31 fF between the two rings' closure nets ``ring_n7``, two Metal3 wires that run the length of the ring about 3 um apart with only Metal1 between them. The bar now carries a strip of Metal2, Metal3 and Metal4 tied to its Metal1 every 10 um, and the check reads 2.67 aF, between the two ``ring_n5``, on the pair extracted from the working tree of this work. It read 306 nets of each half and 180 pieces of floating metal.
+The check found a real coupling in this work. The first pair placed the halves side by side, and there it read 0 fF, because Magic recorded no capacitor between the halves at all. The pair as drawn now faces the two cores across the bar, and there the check read 0.31 fF between the two rings' closure nets ``ring_n7``, two Metal3 wires that run the length of the ring about 3 um apart with only Metal1 between them. The bar now carries a strip of Metal2, Metal3 and Metal4 tied to its Metal1 every 10 um, and the check reads 2.67 aF, between the two ``ring_n5``, on the pair of commit ff5fbef extracted with ``signoff run --only drc,lvs,pex`` (run in the working tree before the commit). It read 306 nets of each half and 180 pieces of floating metal.
 
 Supply current
 --------------
 
 ``benches/current.sp`` runs the extracted half with an ideal 100 MHz clock (0 to vdd, 50 ps edges), the code of the parameter set, 5 fF on every counter bit, and the supply and input up from 0 V together. After 300 ns for the ring to start it holds the input at its lowest, middle and highest level, each for 1 us after a 30 ns settle that is not averaged. The post script ``terraphase.current`` prints the pair's mean VDD current at full scale (one half at the lowest input and the other at the highest) and at zero differential input (both at the middle) as ``idd_ua``, the input pins' current beside it as ``iin_ua``, and for each input the half's current, the ring frequency on p0 - n0 and the 10 to 90% rise of the clock at the slices.
 
+.. list-table:: Supply current of the pair, current bench on the extracted half, code 45 held
+   :header-rows: 1
+
+   * - corner
+     - idd_ua, full scale / zero (uA)
+     - iin_ua, full scale / zero (uA)
+     - half at lowest / middle / highest (uA)
+     - ring at lowest / middle / highest (MHz)
+     - clock rise at the slices (ps)
+   * - tt
+     - 130.59 / 131.66
+     - 63.65 / 63.37
+     - 61.86 / 65.83 / 68.73
+     - 20.13 / 26.89 / 33.53
+     - 85
+   * - ss_cold
+     - 106.80 / 107.04
+     - 53.62 / 53.25
+     - 49.83 / 53.52 / 56.97
+     - 10.60 / 17.32 / 24.15
+     - 114 to 116
+   * - ss_hot
+     - 115.62 / 116.61
+     - 58.49 / 58.25
+     - 55.29 / 58.30 / 60.32
+     - 19.51 / 24.84 / 30.07
+     - 129 to 130
+   * - ff_cold
+     - 150.74 / 151.12
+     - 71.90 / 71.62
+     - 71.97 / 75.56 / 78.77
+     - 24.80 / 32.94 / 40.85
+     - 57 to 58
+   * - ff_hot
+     - 161.63 / 162.27
+     - 78.13 / 77.91
+     - 78.27 / 81.14 / 83.36
+     - 33.43 / 39.42 / 45.19
+     - 68 to 69
+
+These are the figures of the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441. supply_current is met at every corner, with 162.3 uA at ff_hot against 500 uA, and it has left the pending list. The bench holds the parameter set's code 45 at every corner, as every deck outside the search does, so its rings at ss_cold and ff_hot run at other frequencies than the trimmed ones (the tuning bench chose 21 and 56 there). The half's VDD current moves with the ring only through the counters, so the code changes it little. At the searched codes the same bench read 113.84 / 115.00 uA at ss_cold and 157.20 / 157.54 uA at ff_hot (the runs of section The half against the tuning bench), within 7% of the figures above. The input pins draw about half as much again as VDD, because the ring, its buffers and the control network run from vin through R1.
+
+A hand figure at tt and the middle input agrees with the bench within 2%. VDD feeds the slices, the clock buffer's second stage charging the slices' clock inputs, and its first stage charging the second's inputs. The slice drew 5.78 uA from VDD in a short run of the readout deck at tt with its phase pair flipping 0.54 times a clock period, the ring's rate at 26.9 MHz (106 clock periods, a probe copy of ``benches/readout.sp`` with a mean-current measure added, not committed). The same run with the bench's own 0.75 flips a period read 6.49 uA, and at ff_hot 7.56 uA. The clock charges come from the clock-load run of section Clock buffer, 17.4 fC per slice and 3.58 fC per unit inverter on a rising edge.
+
+::
+
+    slices          8 x 5.78 uA                    = 46.2 uA
+    second stage    8 x 17.4 fC x 100 MHz          = 13.9 uA
+    first stage     12 x 3.58 fC x 100 MHz         =  4.3 uA
+    hand figure                                    = 64.4 uA
+    bench, half at the middle input                = 65.8 uA
+
+The hand figure leaves out the buffer's own drain and wire capacitance, which the bench holds, and a missing term or a factor of two in the clock would show.
+
 Simulator settings
 ~~~~~~~~~~~~~~~~~~
 
-The architecture names two settings for a half run, reltol 1e-4 with a 100 ps step limit and reltol 1e-3 with 500 ps, and lets the current bench take the looser one only if its ``idd_ua`` stays within 1% of the tighter one at tt. The looser one could not run it. At reltol 1e-3 the extracted half stopped on a time step too small at a node inside a shorted chain of the trim bank, after 1.15 us at tt and 0.48 us at ff_hot. We therefore ran two settings between them at tt with the code 45, each with ``make corner-current`` on the half extracted from the working tree of this work.
+The architecture names two settings for a half run, reltol 1e-4 with a 100 ps step limit and reltol 1e-3 with 500 ps, and lets the current bench take the looser one only if its ``idd_ua`` stays within 1% of the tighter one at tt. The looser one could not run it. At reltol 1e-3 the extracted half stopped on a time step too small at a node inside a shorted chain of the trim bank, after 1.15 us at tt and 0.48 us at ff_hot. With ngspice's cshunt adding 10 aF from every node to ground it ran through at tt and ff_hot but stopped at the same node at ff_cold after 2.84 us. We therefore ran the tighter setting and several between the two at tt with the code 45, each with ``make corner-current`` and the setting changed by EDIT.
 
-.. list-table:: Current bench at tt under four settings
+.. list-table:: Current bench at tt under each setting
    :header-rows: 1
 
    * - setting
      - idd_ua, full scale / zero (uA)
      - against the tight setting
      - ring at the middle input (MHz)
-     - wall time of the run (min)
+     - CPU of the run (min)
    * - reltol 1e-4, 100 ps
      - 130.571 / 131.580
      - reference
      - 26.890
-     - 48
+     -
    * - reltol 1e-4, 500 ps
      - 130.588 / 131.661
      - +0.01% / +0.06%
      - 26.886
-     - 40
+     - 21.3
+   * - reltol 1e-4, 1 ns
+     - 130.558 / 131.574
+     - -0.01% / -0.00%
+     - 26.887
+     - 21.8
+   * - reltol 1e-4, 500 ps, trtol 20
+     - 130.595 / 131.631
+     - +0.02% / +0.04%
+     - 26.894
+     - 16.2
+   * - reltol 1e-4, 1 ns, trtol 20
+     - 130.668 / 131.722
+     - +0.07% / +0.11%
+     - 26.877
+     - 16.1
    * - reltol 1e-3, 500 ps, Gear
      - 127.205 / 128.798
      - -2.6% / -2.1%
      - 26.920
-     - 26
+     -
+   * - reltol 1e-3, 500 ps, cshunt 10 aF
+     - 130.808 / 131.982
+     - +0.18% / +0.31%
+     - 26.890
+     -
    * - reltol 1e-3, 500 ps
      - stopped at 1.15 us
      -
      -
      -
 
-The wall times come from runs that shared the machine with eight to ten other jobs, so they compare the settings with each other and give no cost. The half's cost per us is measured apart (section Cost of a half run). Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4 with a 500 ps step limit.
+The tight, the Gear and the first 500 ps runs are on the half of commit d5a2441, run in the working tree before that commit (the tt run of the sign-off in ``.ci/run`` on that commit read the 500 ps figures to the last digit). The other runs are on the netlists extracted by that sign-off. The CPU minutes come from time(1) for the four runs that shared cores 2 to 7 of the machine with each other and with a CI run on cores 0 and 1, so they compare with each other and not with the cost section. A larger truncation tolerance (trtol, 7 by default) let the steps grow between the clock edges and saved a quarter of the time, while a longer step limit saved nothing, because the clock's breakpoints set the steps. Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4, a 500 ps step limit and trtol 20. With that setting it ran through at ss_cold, ss_hot, ff_cold and ff_hot on the same netlists, four runs at once on an otherwise idle machine, in 14.7 to 16.4 CPU minutes each. Every half's current there lay within 0.15% of the table of section Supply current, which was run at the default tolerance. ff_hot read 161.77 / 162.52 uA against 161.63 / 162.27 uA.
+
+Crossings
+~~~~~~~~~
+
+``make current-crossings`` runs the bench at the four crossings of the architecture's section Corners, with the code 45 held. We ran it on the netlists extracted by the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441.
+
+.. list-table:: Supply current at the crossings, outside CI
+   :header-rows: 1
+
+   * - process, temperature, resistors, supply
+     - idd_ua, full scale / zero (uA)
+     - iin_ua, full scale / zero (uA)
+     - ring at lowest / highest (MHz)
+     - clock rise (ps)
+   * - ff, 125 C, bcs, 1.08 V
+     - 129.91 / 130.16
+     - 78.11 / 77.89
+     - 33.45 / 45.21
+     - 90 to 91
+   * - ss, -40 C, wcs, 1.32 V
+     - 131.30 / 131.08
+     - 53.63 / 53.26
+     - 10.59 / 24.15
+     - 76 to 78
+   * - ss, -40 C, bcs, 1.08 V
+     - 108.17 / 108.47
+     - 62.29 / 61.85
+     - 11.29 / 26.07
+     - 115 to 116
+   * - ff, 125 C, wcs, 1.32 V
+     - 160.64 / 160.50
+     - 67.72 / 67.55
+     - 31.54 / 42.41
+     - 69
+
+None comes near the row. The VDD current follows the supply, the resistors move only the ring and the input current, and ff_hot's 162.3 uA stays the largest. The sndr bench's crossings are not run yet, so release1:crossings stays on the pending list.
 
 Area per N
 ----------
@@ -304,7 +468,7 @@ The half's width is the core's, the control network beside N stages of 6.15 um, 
      - 19378
      - 3.1%
 
-Each N was drawn from its parameter set and checked in a copy of the working tree of this work, where drc, lvs and pex passed on every cell. ``make views DESIGN=designs/vco_adc_n16.toml`` repeats the check for a parameter set outside the sign-off configuration. The pair grows by about 1590 um2 per four phases. The area row (20000 um2) leaves N = 16 only 622 um2, so any growth of the half at N = 16 (the start-up circuit of build step 8, wider trim wiring) must come out of the empty corner above each control network, about 34 by 37 um per half at N = 8, where the clock buffer sits today. Folding the readout row there, as the architecture names for a fallback, would break the equal phase wires, so we would move the control network below the ring first.
+The figures at N = 12 and 16 come from ``make views DESIGN=designs/vco_adc_n12.toml`` and ``DESIGN=designs/vco_adc_n16.toml`` on a clean clone of commit ff5fbef, which draws each parameter set in a copy of the sources and runs ``signoff run --only drc,lvs,pex`` there. drc, lvs and pex passed on every cell at both, and the partition check read 2.67 aF on both pairs. The figures at N = 8 are the sign-off's. The pair grows by about 1590 um2 per four phases. The area row (20000 um2) leaves N = 16 only 622 um2, so any growth of the half at N = 16 (the start-up circuit of build step 8, wider trim wiring) must come out of the empty corner above each control network, about 34 by 37 um per half at N = 8, where the clock buffer sits today. Folding the readout row there, as the architecture names for a fallback, would break the equal phase wires, so we would move the control network below the ring first.
 
 vco_core grew nothing in this work. Its area fell from 2237 to 2225.4 um2 because its vdd stub moved from the bottom edge to the top, into the half's free corner.
 
@@ -371,6 +535,18 @@ Each half figure is one run on the views of the final clock buffers (3 and 12, 4
 
 The split is a difference of single runs and carries their spread. With the clock held the 500 ps step limit alone sets the steps, exactly 2000 per us at every N. The running clock's edges raise the steps to 5200 to 6000 per us and the Newton iterations about three times, and they take about two thirds of the time. The slices add devices, not steps, so they raise the cost per step. The half's devices grow from 551 to 765 and 977 from N = 8 to 12 and 16, and the relaxed cost grows about as N (1.56 and 1.77 times N = 8's), not as its square. The running step counts come from the final views at N = 8, from the first views at N = 12 and from a Gear run on the first views at N = 16 (see below).
 
-At these costs a half run of the sndr record with its trim search, 12.23 us, would take about 52, 80 and 92 core-minutes at N = 8, 12 and 16 at the relaxed setting, against the budget of about 20 core-minutes at N = 8 in the architecture's section CI time. The rings at N = 12 and 16 ran at 21.9 and 17.9 MHz with code 42, not near 27 MHz. The 0.75 and 1.0 um unit segments raised their current less than N / 8, and we did not search their codes. The architecture's probes and these runs agree that the steps follow the clock and the step limit, not the ring, so we expect the cost to move little with the centre, but that is not measured here.
+At these costs a half run of the sndr record with its trim search, 12.23 us, would take about 52, 80 and 92 core-minutes at N = 8, 12 and 16 at the relaxed setting, against the budget of about 20 core-minutes at N = 8 in the architecture's section CI time. The rings at N = 12 and 16 ran at 21.9 and 17.9 MHz with code 42, not near 27 MHz, because the 1.0 and 0.75 um unit segments raised their current less than N / 8. Runs of the core alone put N = 12 at 26.9 MHz with code 20, while N = 16 reaches only 24.0 MHz at code 0, the fastest its bank allows. The half at N = 16 with code 0 (23.9 MHz) cost 473 s per us at the relaxed setting with 5524 steps, 5% over the run at 17.9 MHz. The half at N = 12 with code 20 stopped on a time step too small in the trim bank after 0.42 ns at the relaxed setting, and cost 740 s per us with 10551 steps at reltol 1e-4 and 500 ps. So a centre near 27 MHz moves the cost by a few percent at the relaxed setting, as the architecture's probes found at N = 8, and the parameter sets at N = 12 and 16 still need their network sized for the centre.
 
-Two runs stopped on a time step too small at reltol 1e-3. The half at N = 16 with the first buffer stopped at 935 ns at a latch output of slice 0 (a larger iteration limit gave the same stop), while Gear integration and the view with the final buffer ran through. The current bench at N = 8 stopped in the trim bank (section Simulator settings). The relaxed setting is therefore not yet safe for a bench that must finish at every corner, and the settings study of the sndr bench has to settle it.
+The current bench simulates 3.39 us of the half at reltol 1e-4 and 500 ps. Its five runs took 1505 to 1789 s each in the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, on a machine that ran eight to eleven jobs at once, which makes them the longest runs of the spec check (a tuning run took 783 s and a readout run 306 s there). The sign-off starts them after the tuning and readout runs, so they set the end of the spec check.
+
+Three kinds of run stopped on a time step too small at reltol 1e-3. The half at N = 16 with the first buffer stopped at 935 ns at a latch output of slice 0 (a larger iteration limit gave the same stop), while Gear integration and the view with the final buffer ran through. The current bench at N = 8 stopped in the trim bank (section Simulator settings), and so did the half at N = 12 with code 20. The relaxed setting is therefore not yet safe for a bench that must finish at every corner, and the settings study of the sndr bench has to settle it.
+
+Open
+----
+
+- The relaxed setting (reltol 1e-3, 500 ps) stops on a time step too small in the trim bank, so the current bench runs at reltol 1e-4 and 500 ps, 25 to 30 minutes a corner on a loaded machine. A half run of the sndr record costs 52 core-minutes at N = 8 even at the relaxed setting.
+- The current bench holds the parameter set's code at every corner. It takes no code from the tuning bench's search, which the architecture asks of every bench that runs a ring, so its rings at the ss and ff corners run off their trimmed frequencies. Its currents at the searched codes are within 7% of the table.
+- The parameter sets at N = 12 and 16 are drawn for area and cost, not sized. Their rings centre at 21.9 and 17.9 MHz with code 42, and N = 16 reaches 24 MHz only at code 0.
+- The clock at the slices rises in 57 to 130 ps, against the 50 ps edges of the clock with which the readout bench judged the slice. The readout bench has not been run with the half's clock.
+- The pair at N = 16 keeps 3.1% of the area row.
+- The clock skew was run at ff_cold and ss_hot only, and the tuning of the half against the bench at tt, ss_cold and ff_hot only.

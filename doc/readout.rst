@@ -371,5 +371,5 @@ Open
 ----
 
 - readout_window is missed at every corner, with the figures above. Faster edges at the sampler, from stronger phase buffers, would narrow it more than the slice can.
-- The slice's supply current is not measured yet. The current bench comes with the half.
+- The slice's supply current was not measured here. The current bench now measures the half with its eight slices, and a short run of this deck put one slice at 5.78 to 6.49 uA at tt (half note, section Supply current).
 - The TSPC hold is taken on the schematic, because the slice's layout has no cell of the TSPC flip-flop alone.

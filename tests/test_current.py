@@ -205,3 +205,4 @@ def test_deck_settings_change_by_one_expression_each():
     text = DECK.read_text()
     assert len(re.findall(r"^\.option reltol=\S+$", text, re.M)) == 1 and text.count("reltol=") == 1
     assert len(re.findall(r"^\.param tmax=\S+$", text, re.M)) == 1 and text.count("tmax=") == 1
+    assert len(re.findall(r"^\.option trtol=\S+$", text, re.M)) == 1 and text.count("trtol=") == 1
