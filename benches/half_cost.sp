@@ -11,7 +11,9 @@ cost of one microsecond of the extracted half at mid-scale
 .param tmax=100p
 
 * TRIM CODE
-* code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
+* The cost runs of the half note held code 42 at every N, the tt code before the
+* phase load fell to 2.5 fF, so the code stays fixed here and does not follow
+* control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
 .param code=42
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 

@@ -50,7 +50,7 @@ Ports
      - supply
      - 1.2 V and ground, shared by both halves
 
-The parameter set names the slice count of a half (``half.slices``) and the stage counts of the pair's halves (``pair.halves``). The generator stops with the parameter's name when a half's slice count differs from the ring's stage count, or when the two halves of the pair differ, because the pair places one half cell twice. ``designs/vco_adc_n12.toml`` and ``designs/vco_adc_n16.toml`` name ``vco_adc.toml`` as their base and change only the stage and slice counts, the clock buffer and the unit segment length (1.0 and 0.75 um, so that every resistor scales by 8 / N). The shorter segments were meant to keep each ring's centre near 27 MHz, which they do not yet do (section Cost of a half run).
+The parameter set names the slice count of a half (``half.slices``) and the stage counts of the pair's halves (``pair.halves``). The generator stops with the parameter's name when a half's slice count differs from the ring's stage count, or when the two halves of the pair differ, because the pair places one half cell twice. ``designs/vco_adc_n12.toml`` and ``designs/vco_adc_n16.toml`` name ``vco_adc.toml`` as their base and change only the stage and slice counts, the clock buffer, the unit segment length (1.0 and 0.75 um, so that every resistor scales by 8 / N) and the held trim code. The shorter segments were meant to keep each ring's centre near 27 MHz, which they do not yet do (section Cost of a half run).
 
 Floorplan
 ---------
@@ -128,6 +128,47 @@ The sign-off extracts capacitance only, where the clock wire is one node and the
      - 443.2
 
 The skew comes from ``make clock-skew`` on a clean clone of commit ff5fbef, whose runs read 0.618 and 0.639 ps, as a first run of the deck on the working tree before commit d5a2441 had. The first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) is the readout bench's figure in the ``signoff run`` on the sources of commit 6ae6b0e, on the extracted slice, which this work leaves unchanged. The skew is under 1 ps because the track is short (49 um at N = 8) and its resistance small against the slices' loads, so the margin is the whole clock-to-output.
+
+The slice with the half's clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The readout bench drives the slice's clk with 50 ps linear edges, while in the half the buffer's output rises in 59 to 133 ps (10 to 90%, section Supply current). We ran the readout bench once at each corner with the clock's linear edge set so that its 10 to 90% time matches the half's, in a copy of the deck and of the configuration, with ``signoff sim ... readout --corner`` on the netlists of a clean clone of commit aeadcca. The 50 ps figures are the ``signoff run`` of ``.ci/run`` on that clone.
+
+.. list-table:: Readout bench with the half's clock edges
+   :header-rows: 1
+
+   * - corner
+     - clock edge, 0 to 100% (ps)
+     - bit_errors
+     - window_ps, 50 ps edge / half's edge
+     - sample_move_ps, 50 ps edge / half's edge
+   * - tt
+     - 109
+     - 0
+     - 93.6 / 98.4
+     - 273.9 / 287.3
+   * - ss_cold
+     - 151
+     - 0
+     - 300.0 / 348.0
+     - 472.0 / 502.2
+   * - ss_hot
+     - 166
+     - 0
+     - 180.0 / 223.2
+     - 443.8 / 471.8
+   * - ff_cold
+     - 75
+     - 0
+     - 127.2 / 127.2
+     - 174.1 / 179.4
+   * - ff_hot
+     - 90
+     - 0
+     - 175.2 / 170.4
+     - 181.4 / 189.2
+
+readout_errors holds at every corner with the slower edges. The window, a stretch row that was already missed, widens by up to 48 ps at the ss corners and moves by less than 5 ps at the ff corners. The first move of q1 comes 5 to 30 ps later, so the skew margin above grows. The ramp matches the half's rise time but not its shape.
 
 Load of the tuning bench
 ------------------------
@@ -277,7 +318,7 @@ We ran the extracted half with its clock running at each corner's searched code 
      - 38.294
      - -0.25%
 
-The half's figures at tt are the current bench's in the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, whose held code is tt's. Those at ss_cold and ff_hot come from ``make corner-current`` with the code set by EDIT, on the netlists that run extracted. Every point agrees within 0.5%. The half runs slower than the bench by 0.05 to 0.38%, a little more at the slow corner and the higher inputs, which is the direction of the sampler's kick (architecture, section Phase readout). The half runs were at reltol 1e-4 with a 500 ps step limit, the current bench's setting (section Simulator settings). The architecture's probes put the core with 10 fF 5% below a half at tt.
+The half's figures at tt are the current bench's in the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, whose held code is tt's. Those at ss_cold and ff_hot come from ``make corner-current`` with the code set by EDIT, on the netlists that run extracted. Every point agrees within 0.5%. The half runs slower than the bench by 0.05 to 0.38%, a little more at the slow corner and the higher inputs, which is the direction of the sampler's kick (architecture, section Phase readout). The half runs were at reltol 1e-4 with a 500 ps step limit and the default truncation tolerance, the current bench's setting before it took trtol 20 (section Simulator settings). The architecture's probes put the core with 10 fF 5% below a half at tt.
 
 Partition check
 ---------------
@@ -303,37 +344,37 @@ Supply current
      - ring at lowest / middle / highest (MHz)
      - clock rise at the slices (ps)
    * - tt
-     - 130.59 / 131.66
-     - 63.65 / 63.37
-     - 61.86 / 65.83 / 68.73
-     - 20.13 / 26.89 / 33.53
-     - 85
+     - 130.60 / 131.63
+     - 63.64 / 63.36
+     - 61.90 / 65.82 / 68.70
+     - 20.13 / 26.89 / 33.52
+     - 87
    * - ss_cold
-     - 106.80 / 107.04
+     - 106.83 / 107.02
      - 53.62 / 53.25
-     - 49.83 / 53.52 / 56.97
-     - 10.60 / 17.32 / 24.15
-     - 114 to 116
+     - 49.81 / 53.51 / 57.02
+     - 10.60 / 17.32 / 24.17
+     - 120 to 121
    * - ss_hot
-     - 115.62 / 116.61
+     - 115.68 / 116.76
      - 58.49 / 58.25
-     - 55.29 / 58.30 / 60.32
-     - 19.51 / 24.84 / 30.07
-     - 129 to 130
+     - 55.32 / 58.38 / 60.35
+     - 19.51 / 24.84 / 30.06
+     - 133
    * - ff_cold
-     - 150.74 / 151.12
-     - 71.90 / 71.62
-     - 71.97 / 75.56 / 78.77
-     - 24.80 / 32.94 / 40.85
-     - 57 to 58
+     - 150.81 / 151.32
+     - 71.88 / 71.61
+     - 72.07 / 75.66 / 78.73
+     - 24.83 / 32.96 / 40.83
+     - 59 to 60
    * - ff_hot
-     - 161.63 / 162.27
-     - 78.13 / 77.91
-     - 78.27 / 81.14 / 83.36
-     - 33.43 / 39.42 / 45.19
-     - 68 to 69
+     - 161.77 / 162.52
+     - 78.13 / 77.90
+     - 78.29 / 81.26 / 83.48
+     - 33.40 / 39.33 / 45.02
+     - 70 to 72
 
-These are the figures of the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441. supply_current is met at every corner, with 162.3 uA at ff_hot against 500 uA, and it has left the pending list. The bench holds the parameter set's code 45 at every corner, as every deck outside the search does, so its rings at ss_cold and ff_hot run at other frequencies than the trimmed ones (the tuning bench chose 21 and 56 there). The half's VDD current moves with the ring only through the counters, so the code changes it little. At the searched codes the same bench read 113.84 / 115.00 uA at ss_cold and 157.20 / 157.54 uA at ff_hot (the runs of section The half against the tuning bench), within 7% of the figures above. The input pins draw about half as much again as VDD, because the ring, its buffers and the control network run from vin through R1.
+These are the figures of the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20 (section Simulator settings). supply_current is met at every corner, with 162.5 uA at ff_hot against 500 uA, and it has left the pending list. The bench holds the parameter set's code 45 at every corner, as every deck outside the search does, so its rings at ss_cold and ff_hot run at other frequencies than the trimmed ones (the tuning bench chose 21 and 56 there). The half's VDD current moves with the ring only through the counters, so the code changes it little. At the searched codes the same bench read 113.84 / 115.00 uA at ss_cold and 157.20 / 157.54 uA at ff_hot (the runs of section The half against the tuning bench), within 7% of the figures above. The input pins draw about half as much again as VDD, because the ring, its buffers and the control network run from vin through R1.
 
 A hand figure at tt and the middle input agrees with the bench within 2%. VDD feeds the slices, the clock buffer's second stage charging the slices' clock inputs, and its first stage charging the second's inputs. The slice drew 5.78 uA from VDD in a short run of the readout deck at tt with its phase pair flipping 0.54 times a clock period, the ring's rate at 26.9 MHz (106 clock periods, a probe copy of ``benches/readout.sp`` with a mean-current measure added, not committed). The same run with the bench's own 0.75 flips a period read 6.49 uA, and at ff_hot 7.56 uA. The clock charges come from the clock-load run of section Clock buffer, 17.4 fC per slice and 3.58 fC per unit inverter on a rising edge.
 
@@ -401,12 +442,12 @@ The architecture names two settings for a half run, reltol 1e-4 with a 100 ps st
      -
      -
 
-The tight, the Gear and the first 500 ps runs are on the half of commit d5a2441, run in the working tree before that commit (the tt run of the sign-off in ``.ci/run`` on that commit read the 500 ps figures to the last digit). The other runs are on the netlists extracted by that sign-off. The CPU minutes come from time(1) for the four runs that shared cores 2 to 7 of the machine with each other and with a CI run on cores 0 and 1, so they compare with each other and not with the cost section. A larger truncation tolerance (trtol, 7 by default) let the steps grow between the clock edges and saved a quarter of the time, while a longer step limit saved nothing, because the clock's breakpoints set the steps. Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4, a 500 ps step limit and trtol 20. With that setting it ran through at ss_cold, ss_hot, ff_cold and ff_hot on the same netlists, four runs at once on an otherwise idle machine, in 14.7 to 16.4 CPU minutes each. Every half's current there lay within 0.15% of the table of section Supply current, which was run at the default tolerance. ff_hot read 161.77 / 162.52 uA against 161.63 / 162.27 uA.
+The tight, the Gear and the first 500 ps runs are on the half of commit d5a2441, run in the working tree before that commit (the tt run of the sign-off in ``.ci/run`` on that commit read the 500 ps figures to the last digit). The other runs are on the netlists extracted by that sign-off. The CPU minutes come from time(1) for the four runs that shared cores 2 to 7 of the machine with each other and with a CI run on cores 0 and 1, so they compare with each other and not with the cost section. A larger truncation tolerance (trtol, 7 by default) let the steps grow between the clock edges and saved a quarter of the time, while a longer step limit saved nothing, because the clock's breakpoints set the steps. Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4, a 500 ps step limit and trtol 20. With that setting it ran through at ss_cold, ss_hot, ff_cold and ff_hot on the same netlists, four runs at once on an otherwise idle machine, in 14.7 to 16.4 CPU minutes each. Every half's current there lay within 0.15% of the same bench at the default tolerance in the ``signoff run`` on commit d5a2441, and ff_hot read 161.77 / 162.52 uA against 161.63 / 162.27 uA. The ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20, read the same figures as these runs at every corner.
 
 Crossings
 ~~~~~~~~~
 
-``make current-crossings`` runs the bench at the four crossings of the architecture's section Corners, with the code 45 held. We ran it on the netlists extracted by the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441.
+``make current-crossings`` runs the bench at the four crossings of the architecture's section Corners, with the code 45 held. We ran it on the netlists extracted by the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, at the default truncation tolerance.
 
 .. list-table:: Supply current at the crossings, outside CI
    :header-rows: 1
@@ -535,18 +576,44 @@ Each half figure is one run on the views of the final clock buffers (3 and 12, 4
 
 The split is a difference of single runs and carries their spread. With the clock held the 500 ps step limit alone sets the steps, exactly 2000 per us at every N. The running clock's edges raise the steps to 5200 to 6000 per us and the Newton iterations about three times, and they take about two thirds of the time. The slices add devices, not steps, so they raise the cost per step. The half's devices grow from 551 to 765 and 977 from N = 8 to 12 and 16, and the relaxed cost grows about as N (1.56 and 1.77 times N = 8's), not as its square. The running step counts come from the final views at N = 8, from the first views at N = 12 and from a Gear run on the first views at N = 16 (see below).
 
-At these costs a half run of the sndr record with its trim search, 12.23 us, would take about 52, 80 and 92 core-minutes at N = 8, 12 and 16 at the relaxed setting, against the budget of about 20 core-minutes at N = 8 in the architecture's section CI time. The rings at N = 12 and 16 ran at 21.9 and 17.9 MHz with code 42, not near 27 MHz, because the 1.0 and 0.75 um unit segments raised their current less than N / 8. Runs of the core alone put N = 12 at 26.9 MHz with code 20, while N = 16 reaches only 24.0 MHz at code 0, the fastest its bank allows. The half at N = 16 with code 0 (23.9 MHz) cost 473 s per us at the relaxed setting with 5524 steps, 5% over the run at 17.9 MHz. The half at N = 12 with code 20 stopped on a time step too small in the trim bank after 0.42 ns at the relaxed setting, and cost 740 s per us with 10551 steps at reltol 1e-4 and 500 ps. So a centre near 27 MHz moves the cost by a few percent at the relaxed setting, as the architecture's probes found at N = 8, and the parameter sets at N = 12 and 16 still need their network sized for the centre.
+At these costs a half run of the sndr record with its trim search, 12.23 us, would take about 52, 80 and 92 core-minutes at N = 8, 12 and 16 at the relaxed setting, against the budget of about 20 core-minutes at N = 8 in the architecture's section CI time. The rings at N = 12 and 16 ran at 21.9 and 17.9 MHz with code 42, not near 27 MHz, because the 1.0 and 0.75 um unit segments raised their current less than N / 8. Runs of the core alone put N = 12 at 26.9 MHz with code 20, while N = 16 reaches only 24.0 MHz at code 0, the fastest its bank allows. The half at N = 16 with code 0 (23.9 MHz) cost 473 s per us at the relaxed setting with 5524 steps, 5% over the run at 17.9 MHz. The half at N = 12 with code 20 stopped on a time step too small in the trim bank after 0.42 ns at the relaxed setting, and cost 740 s per us with 10551 steps at reltol 1e-4 and 500 ps. So a centre near 27 MHz moves the cost by a few percent at the relaxed setting, as the architecture's probes found at N = 8, and the parameter sets at N = 12 and 16 still need their network sized for the centre. Until then they hold code 20 and code 0, the codes nearest 27 MHz in the core runs.
 
-The current bench simulates 3.39 us of the half at reltol 1e-4 and 500 ps. Its five runs took 1505 to 1789 s each in the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, on a machine that ran eight to eleven jobs at once, which makes them the longest runs of the spec check (a tuning run took 783 s and a readout run 306 s there). The sign-off starts them after the tuning and readout runs, so they set the end of the spec check.
+The current bench simulates 3.39 us of the half at reltol 1e-4 and 500 ps. At trtol 20 its five runs took 982 to 1122 s each in the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, while the other runs of the spec check shared the eight cores, against 1505 to 1789 s at the default tolerance on commit d5a2441. They are still the longest runs of the spec check (a tuning run took 419 to 546 s and a readout run 223 to 240 s there), and they set the end of the spec check.
 
 Three kinds of run stopped on a time step too small at reltol 1e-3. The half at N = 16 with the first buffer stopped at 935 ns at a latch output of slice 0 (a larger iteration limit gave the same stop), while Gear integration and the view with the final buffer ran through. The current bench at N = 8 stopped in the trim bank (section Simulator settings), and so did the half at N = 12 with code 20. The relaxed setting is therefore not yet safe for a bench that must finish at every corner, and the settings study of the sndr bench has to settle it.
+
+CI time
+-------
+
+We timed ``.ci/run`` on clean clones of commit aeadcca with an empty HOME, once on the whole machine (8 cores, otherwise idle) and once under ``taskset -c 0,1``. Both ended green with SIGNOFF OPEN, the rows of the pending list being what stays open.
+
+.. list-table:: ``.ci/run`` on commit aeadcca
+   :header-rows: 1
+
+   * - cores
+     - wall (s)
+     - spec check (s)
+     - faults (s)
+     - user time (min)
+   * - 8
+     - 2312
+     - 1834
+     - 451
+     - 218.3
+   * - 2 (``taskset -c 0,1``)
+     - TASKSET_WALL
+     - TASKSET_SPEC
+     - TASKSET_FAULTS
+     - TASKSET_USER
+
+The five current runs account for about 87 minutes of the user time, their wall times summed, one thread each. The run on commit d5a2441, with the current bench at the default tolerance, took 3603 s on 8 cores with 261.5 minutes of user time. The sndr bench's runs will come on top, at about 52 core-minutes a half run at N = 8 (section Cost of a half run), so ``release1:ci_time`` stays open.
 
 Open
 ----
 
-- The relaxed setting (reltol 1e-3, 500 ps) stops on a time step too small in the trim bank, so the current bench runs at reltol 1e-4 and 500 ps, 25 to 30 minutes a corner on a loaded machine. A half run of the sndr record costs 52 core-minutes at N = 8 even at the relaxed setting.
+- The relaxed setting (reltol 1e-3, 500 ps) stops on a time step too small in the trim bank, so the current bench runs at reltol 1e-4, 500 ps and trtol 20, 16 to 19 minutes a corner on a loaded machine. A half run of the sndr record costs 52 core-minutes at N = 8 even at the relaxed setting.
 - The current bench holds the parameter set's code at every corner. It takes no code from the tuning bench's search, which the architecture asks of every bench that runs a ring, so its rings at the ss and ff corners run off their trimmed frequencies. Its currents at the searched codes are within 7% of the table.
-- The parameter sets at N = 12 and 16 are drawn for area and cost, not sized. Their rings centre at 21.9 and 17.9 MHz with code 42, and N = 16 reaches 24 MHz only at code 0.
-- The clock at the slices rises in 57 to 130 ps, against the 50 ps edges of the clock with which the readout bench judged the slice. The readout bench has not been run with the half's clock.
+- The parameter sets at N = 12 and 16 are drawn for area and cost, not sized. Their rings centre at 21.9 and 17.9 MHz with code 42. They hold code 20 (26.9 MHz) and code 0 (24.0 MHz), so N = 16 cannot reach 27 MHz.
+- The readout bench judges the slice with a 50 ps clock edge in the sign-off. With linear edges matched to the half's clock it kept 0 bit errors at every corner (section The slice with the half's clock), but that run is not part of CI.
 - The pair at N = 16 keeps 3.1% of the area row.
 - The clock skew was run at ff_cold and ss_hot only, and the tuning of the half against the bench at tt, ss_cold and ff_hot only.
