@@ -320,6 +320,34 @@ We ran the extracted half with its clock running at each corner's searched code 
 
 The half's figures at tt are the current bench's in the ``signoff run`` of ``.ci/run`` on a clean clone of commit d5a2441, whose held code is tt's. Those at ss_cold and ff_hot come from ``make corner-current`` with the code set by EDIT, on the netlists that run extracted. Every point agrees within 0.5%. The half runs slower than the bench by 0.05 to 0.38%, a little more at the slow corner and the higher inputs, which is the direction of the sampler's kick (architecture, section Phase readout). The half runs were at reltol 1e-4 with a 500 ps step limit and the default truncation tolerance, the current bench's setting before it took trtol 20 (section Simulator settings). The architecture's probes put the core with 10 fF 5% below a half at tt.
 
+We ran the other two corners, and ss_cold and ff_hot once more, at the current bench's setting of today (trtol 20) with ``make corner-current`` and the code set by EDIT, on the netlists of the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, whose tuning runs give the bench's figures.
+
+.. list-table:: Ring frequency of the extracted half at trtol 20 against the tuning bench
+   :header-rows: 1
+
+   * - corner, code
+     - tuning bench, lowest / middle / highest (MHz)
+     - half (MHz)
+     - half against bench
+   * - ss_cold, 21
+     - 17.996 / 25.297 / 32.425
+     - 17.968 / 25.231 / 32.317
+     - -0.16 / -0.26 / -0.33%
+   * - ss_hot, 21
+     - 25.007 / 30.620 / 36.038
+     - 24.970 / 30.542 / 35.920
+     - -0.15 / -0.26 / -0.33%
+   * - ff_cold, 56
+     - 15.564 / 23.115 / 30.725
+     - 15.578 / 23.119 / 30.724
+     - +0.09 / +0.02 / -0.00%
+   * - ff_hot, 56
+     - 27.164 / 32.841 / 38.389
+     - 27.103 / 32.731 / 38.208
+     - -0.22 / -0.34 / -0.47%
+
+Every point stays within 0.5%. At ff_cold the half ran up to 0.09% faster than the bench, where the other corners ran slower. At ff_hot's highest input the larger truncation tolerance reads the half 0.23% slower than the default did (38.208 against 38.294 MHz), and at code 45 it read ff_hot's 45 MHz point 0.38% slower. So trtol 20 costs the ring frequency accuracy at the fast corners, though not the current (section Simulator settings), and the sndr bench must not take it without its own comparison.
+
 Partition check
 ---------------
 
@@ -374,7 +402,7 @@ Supply current
      - 33.40 / 39.33 / 45.02
      - 70 to 72
 
-These are the figures of the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20 (section Simulator settings). supply_current is met at every corner, with 162.5 uA at ff_hot against 500 uA, and it has left the pending list. The bench holds the parameter set's code 45 at every corner, as every deck outside the search does, so its rings at ss_cold and ff_hot run at other frequencies than the trimmed ones (the tuning bench chose 21 and 56 there). The half's VDD current moves with the ring only through the counters, so the code changes it little. At the searched codes the same bench read 113.84 / 115.00 uA at ss_cold and 157.20 / 157.54 uA at ff_hot (the runs of section The half against the tuning bench), within 7% of the figures above. The input pins draw about half as much again as VDD, because the ring, its buffers and the control network run from vin through R1.
+These are the figures of the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20 (section Simulator settings). supply_current is met at every corner, with 162.5 uA at ff_hot against 500 uA, and it has left the pending list. The bench holds the parameter set's code 45 at every corner, as every deck outside the search does, so its rings at ss_cold and ff_hot run at other frequencies than the trimmed ones (the tuning bench chose 21 and 56 there). The half's VDD current moves with the ring only through the counters, so the code changes it little. At the searched codes the same bench read 113.84 / 115.00 uA at ss_cold and 157.20 / 157.54 uA at ff_hot at the default tolerance, and 120.70 / 120.93 uA at ss_hot and 140.56 / 141.98 uA at ff_cold at trtol 20 (the runs of section The half against the tuning bench), within 7% of the figures above. The input pins draw about half as much again as VDD, because the ring, its buffers and the control network run from vin through R1.
 
 A hand figure at tt and the middle input agrees with the bench within 2%. VDD feeds the slices, the clock buffer's second stage charging the slices' clock inputs, and its first stage charging the second's inputs. The slice drew 5.78 uA from VDD in a short run of the readout deck at tt with its phase pair flipping 0.54 times a clock period, the ring's rate at 26.9 MHz (106 clock periods, a probe copy of ``benches/readout.sp`` with a mean-current measure added, not committed). The same run with the bench's own 0.75 flips a period read 6.49 uA, and at ff_hot 7.56 uA. The clock charges come from the clock-load run of section Clock buffer, 17.4 fC per slice and 3.58 fC per unit inverter on a rising edge.
 
@@ -442,7 +470,7 @@ The architecture names two settings for a half run, reltol 1e-4 with a 100 ps st
      -
      -
 
-The tight, the Gear and the first 500 ps runs are on the half of commit d5a2441, run in the working tree before that commit (the tt run of the sign-off in ``.ci/run`` on that commit read the 500 ps figures to the last digit). The other runs are on the netlists extracted by that sign-off. The CPU minutes come from time(1) for the four runs that shared cores 2 to 7 of the machine with each other and with a CI run on cores 0 and 1, so they compare with each other and not with the cost section. A larger truncation tolerance (trtol, 7 by default) let the steps grow between the clock edges and saved a quarter of the time, while a longer step limit saved nothing, because the clock's breakpoints set the steps. Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4, a 500 ps step limit and trtol 20. With that setting it ran through at ss_cold, ss_hot, ff_cold and ff_hot on the same netlists, four runs at once on an otherwise idle machine, in 14.7 to 16.4 CPU minutes each. Every half's current there lay within 0.15% of the same bench at the default tolerance in the ``signoff run`` on commit d5a2441, and ff_hot read 161.77 / 162.52 uA against 161.63 / 162.27 uA. The ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20, read the same figures as these runs at every corner.
+The tight, the Gear and the first 500 ps runs are on the half of commit d5a2441, run in the working tree before that commit (the tt run of the sign-off in ``.ci/run`` on that commit read the 500 ps figures to the last digit). The other runs are on the netlists extracted by that sign-off. The CPU minutes come from time(1) for the four runs that shared cores 2 to 7 of the machine with each other and with a CI run on cores 0 and 1, so they compare with each other and not with the cost section. A larger truncation tolerance (trtol, 7 by default) let the steps grow between the clock edges and saved a quarter of the time, while a longer step limit saved nothing, because the clock's breakpoints set the steps. Gear integration missed the 1% bound and, at ff_hot, read the ring 0.5 to 1.0% slower than the tuning bench. The current bench runs at reltol 1e-4, a 500 ps step limit and trtol 20. With that setting it ran through at ss_cold, ss_hot, ff_cold and ff_hot on the same netlists, four runs at once on an otherwise idle machine, in 14.7 to 16.4 CPU minutes each. Every half's current there lay within 0.15% of the same bench at the default tolerance in the ``signoff run`` on commit d5a2441, and ff_hot read 161.77 / 162.52 uA against 161.63 / 162.27 uA. The ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20, read the same figures as these runs at every corner. The ring frequency moved more than the current, by up to 0.38% at ff_hot (section The half against the tuning bench).
 
 Crossings
 ~~~~~~~~~
@@ -616,4 +644,5 @@ Open
 - The parameter sets at N = 12 and 16 are drawn for area and cost, not sized. Their rings centre at 21.9 and 17.9 MHz with code 42. They hold code 20 (26.9 MHz) and code 0 (24.0 MHz), so N = 16 cannot reach 27 MHz.
 - The readout bench judges the slice with a 50 ps clock edge in the sign-off. With linear edges matched to the half's clock it kept 0 bit errors at every corner (section The slice with the half's clock), but that run is not part of CI.
 - The pair at N = 16 keeps 3.1% of the area row.
-- The clock skew was run at ff_cold and ss_hot only, and the tuning of the half against the bench at tt, ss_cold and ff_hot only.
+- The clock skew was run at ff_cold and ss_hot only.
+- trtol 20 reads the ring up to 0.38% slower than the default tolerance at ff_hot, while the current moves less than 0.15%. The sndr bench needs its own comparison before it takes the setting.
