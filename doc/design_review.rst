@@ -168,7 +168,7 @@ Findings of the review of the budgets after the trim
      - The probe compared vco_core with 10 fF loads against the core with slices and a running clock, so the lighter load of a slice input and the kick changed together.
      - high
      - The tuning bench's load is set from the extracted slice input and its wire, and a kickback remedy is weighed only on what the sndr bench and the model agreement show.
-     - ``benches/phase_load.sp`` measures the extracted slice's input at 2.1 to 2.7 fF and the extraction adds 0.1 fF of wire, so the tuning bench and the decks that stand for the slices carry 2.5 fF. The extracted half with its clock running reads 0.05 to 0.38% under the tuning bench at tt, ss_cold and ff_hot at the lowest, middle and highest input (half note, section Load of the tuning bench).
+     - ``benches/phase_load.sp`` measures the extracted slice's input at 2.1 to 2.7 fF and the extraction adds 0.1 fF of wire, so the tuning bench and the decks that stand for the slices carry 2.5 fF. The extracted half with its clock running reads 0.05 to 0.38% under the tuning bench at tt, ss_cold and ff_hot at the lowest, middle and highest input, and from 0.47% under to 0.09% over it at all five corners with the current bench's trtol 20 (half note, section The half against the tuning bench).
    * - 18
      - N is chosen on a statistic that moves more than its margin.
      - The table's 1st percentiles do not rise smoothly with N, and offsets between the halves' centres moved the worst 1st percentile by up to 3 dB.
