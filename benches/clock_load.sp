@@ -27,6 +27,8 @@ option reltol=1e-4
 run
 
 * CHARGE OF EACH EDGE
+let slice_rise = 0
+let unit_rise = 0
 meas tran slice_rise integ i(Vslice) from=0.9n to=3n
 meas tran unit_rise integ i(Vunit) from=0.9n to=3n
 meas tran slice_fall integ i(Vslice) from=5.9n to=8n
@@ -39,5 +41,11 @@ echo "slice_charge_fc = $&slice_fc"
 echo "unit_charge_fc = $&unit_fc"
 echo "slice_units_rise = $&units_rise"
 echo "slice_units_fall = $&units_fall"
+
+* A failed run leaves every charge at 0, which must not read as a load.
+if slice_fc le 0 or unit_fc le 0
+  echo "clock_load: no charge moved on the rising edge"
+  quit 1
+end
 .endc
 .end

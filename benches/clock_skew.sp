@@ -31,8 +31,16 @@ run
 let first = 1
 let last = 0
 foreach node xslice0_xpair_clkb xslice1_xpair_clkb xslice2_xpair_clkb xslice3_xpair_clkb xslice4_xpair_clkb xslice5_xpair_clkb xslice6_xpair_clkb xslice7_xpair_clkb
+  let arrival = 0
   meas tran arrival when v(xdut.$node)=$&half fall=1 td=$&edge
   let arrival_ps = (arrival - $&edge) * 1e12
+
+  * A run that found no operating point leaves arrival at 0, so stop with an
+  * error status rather than print a skew of 0.
+  if arrival le $&edge
+    echo "clock_skew: no falling edge of $node after the clock edge"
+    quit 1
+  end
   echo "arrival_ps = $&arrival_ps"
   if arrival lt first
     let first = arrival

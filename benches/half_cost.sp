@@ -59,9 +59,16 @@ rusage trantime tranpoints accept rejected traniter
 * ring frequency over the timed microsecond
 if length gt 400e-9
   let phase = v(xdut.p0) - v(xdut.n0)
+  let first = 0
+  let second = 0
+  let last = 0
   meas tran first when phase=0 rise=1 td=300n
   meas tran second when phase=0 rise=2 td=300n
   meas tran last when phase=0 rise=last
+  if second le first or last le second
+    echo "half_cost: the ring made no two periods after 300 ns"
+    quit 1
+  end
   let periods = floor((last - first)/(second - first) + 0.5)
   let fvco_mhz = periods/(last - first)/1e6
   print periods fvco_mhz

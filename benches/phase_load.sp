@@ -25,12 +25,20 @@ foreach level 0 1
   alterparam clock=$level
   reset
   run
+  let charge_p = 0
+  let charge_n = 0
   meas tran charge_p integ i(Vp) from=$&from to=$&to
   meas tran charge_n integ i(Vn) from=$&from to=$&to
   let load_p = -charge_p / $&swing * 1e15
   let load_n = charge_n / $&swing * 1e15
   echo "load_p_ff = $&load_p"
   echo "load_n_ff = $&load_n"
+
+  * A failed run leaves both charges at 0, which must not read as a load.
+  if load_p le 0 or load_n le 0
+    echo "phase_load: no charge moved with the clock at $level"
+    quit 1
+  end
 end
 .endc
 .end

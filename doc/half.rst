@@ -126,8 +126,18 @@ The sign-off extracts capacitance only, where the clock wire is one node and the
      - 0.64
      - 443.8
      - 443.2
+   * - tt
+     - 210.6
+     - 0.57
+     - 273.9
+     - 273.3
+   * - ff_hot
+     - 164.2
+     - 0.61
+     - 181.4
+     - 180.8
 
-The skew comes from ``make clock-skew`` on a clean clone of commit ff5fbef, whose runs read 0.618 and 0.639 ps, as a first run of the deck on the working tree before commit d5a2441 had. The first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) is the readout bench's figure in the ``signoff run`` on the sources of commit 6ae6b0e, on the extracted slice, which this work leaves unchanged. The skew is under 1 ps because the track is short (49 um at N = 8) and its resistance small against the slices' loads, so the margin is the whole clock-to-output.
+The skew comes from ``make clock-skew`` on a clean clone of commit ff5fbef, whose runs read 0.618 and 0.639 ps, as a first run of the deck on the working tree before commit d5a2441 had. The first move of q1 (sample_move_ps, q1 leaving its rail by 10% of the supply) is the readout bench's figure in the ``signoff run`` on the sources of commit 6ae6b0e, on the extracted slice, which this work leaves unchanged. The rows at tt and ff_hot come from ``make clock-skew SKEW_CORNERS="tt:27:typ:1.2 ss:-40:wcs:1.08 ff:125:bcs:1.32"`` on a clean clone of commit aeadcca, with the first move of q1 from the ``signoff run`` of ``.ci/run`` on that clone. The run at ss_cold found no operating point (gmin and source stepping failed, and the transient start did too), and the deck printed a skew of 0 from the empty run. The deck now stops with an error status when a slice's edge is missing, and so do ``phase_load.sp``, ``clock_load.sp`` and ``half_cost.sp`` on a run that measured nothing. The skew is under 1 ps because the track is short (49 um at N = 8) and its resistance small against the slices' loads, so the margin is the whole clock-to-output.
 
 The slice with the half's clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -644,5 +654,5 @@ Open
 - The parameter sets at N = 12 and 16 are drawn for area and cost, not sized. Their rings centre at 21.9 and 17.9 MHz with code 42. They hold code 20 (26.9 MHz) and code 0 (24.0 MHz), so N = 16 cannot reach 27 MHz.
 - The readout bench judges the slice with a 50 ps clock edge in the sign-off. With linear edges matched to the half's clock it kept 0 bit errors at every corner (section The slice with the half's clock), but that run is not part of CI.
 - The pair at N = 16 keeps 3.1% of the area row.
-- The clock skew was run at ff_cold and ss_hot only.
+- The clock skew was run at ff_cold, ss_hot, tt and ff_hot. The run at ss_cold found no operating point on the netlist with wire resistance.
 - trtol 20 reads the ring up to 0.38% slower than the default tolerance at ff_hot, while the current moves less than 0.15%. The sndr bench needs its own comparison before it takes the setting.
