@@ -102,3 +102,28 @@ def test_characteristic_holds_code_zero_and_the_whole_r2(design):
     assert len(ports) == len(netlist.core_ports(design))
     trims = [ports[netlist.core_ports(design).index(pin)] for pin in netlist.trim_pins(design)]
     assert trims == ["vss"] * control.trim.bits
+
+
+# EMPTY RUNS
+# A hand-run deck whose run failed must stop with an error status, never print
+# a zero. Each measured vector starts at 0 so that a failed measure leaves a
+# value that the guard below it refuses.
+
+GUARDED = {
+    "clock_skew.sp": ["arrival"],
+    "phase_load.sp": ["charge_p", "charge_n"],
+    "clock_load.sp": ["slice_rise", "unit_rise"],
+    "half_cost.sp": ["first", "second", "last"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(GUARDED))
+def test_hand_run_deck_stops_on_an_empty_run(name):
+    text = deck(name)
+    for vector in GUARDED[name]:
+        start = text.find(f"let {vector} = 0\n")
+        measure = text.find(f"meas tran {vector} ")
+        assert 0 <= start < measure, f"{name}: {vector} is not set to 0 before its measure"
+    last_measure = max(text.find(f"meas tran {vector} ") for vector in GUARDED[name])
+    guard = re.search(r"^\s*if .*\n\s*echo \"\w+: [^\"]+\"\n\s*quit 1\n\s*end$", text[last_measure:], re.M)
+    assert guard, f"{name}: no guard with quit 1 after its measures"
