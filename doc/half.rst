@@ -623,7 +623,7 @@ Three kinds of run stopped on a time step too small at reltol 1e-3. The half at 
 CI time
 -------
 
-We timed ``.ci/run`` on clean clones of commit aeadcca with an empty HOME, once on the whole machine (8 cores, otherwise idle) and once under ``taskset -c 0,1``. Both ended green with SIGNOFF OPEN, the rows of the pending list being what stays open.
+We timed ``.ci/run`` on clean clones of commit aeadcca with an empty HOME, once on the whole machine (8 cores, otherwise idle) and once under ``taskset -c 0,1``, while our runs of the readout, current and skew decks used cores 2 to 7 for part of its time. Both ended green with SIGNOFF OPEN, the rows of the pending list being what stays open.
 
 .. list-table:: ``.ci/run`` on commit aeadcca
    :header-rows: 1
@@ -639,12 +639,12 @@ We timed ``.ci/run`` on clean clones of commit aeadcca with an empty HOME, once 
      - 451
      - 218.3
    * - 2 (``taskset -c 0,1``)
-     - TASKSET_WALL
-     - TASKSET_SPEC
-     - TASKSET_FAULTS
-     - TASKSET_USER
+     - 6280
+     - 5047
+     - 1206
+     - 188.8
 
-The five current runs account for about 87 minutes of the user time, their wall times summed, one thread each. The run on commit d5a2441, with the current bench at the default tolerance, took 3603 s on 8 cores with 261.5 minutes of user time. The sndr bench's runs will come on top, at about 52 core-minutes a half run at N = 8 (section Cost of a half run), so ``release1:ci_time`` stays open.
+The five current runs account for about 87 minutes of the user time, their wall times summed, one thread each. The run on commit d5a2441, with the current bench at the default tolerance, took 3603 s on 8 cores with 261.5 minutes of user time. On 2 cores the drc, lvs and pex took 508 s before the benches began, and the run took 105 minutes, over the 60 minutes that hold on the 8-core machine. The sndr bench's runs will come on top, at about 52 core-minutes a half run at N = 8 (section Cost of a half run). Six sndr runs in the spec check and four in the faults, two halves each, would add about 1040 core-minutes and put CI near 160 minutes on 8 cores, so ``release1:ci_time`` stays open.
 
 Open
 ----
