@@ -130,7 +130,7 @@ Findings of the review of the frequency trim and the swing
      - At 12.5 uA a slice and 40 uA of clock, N = 16 puts the pair near 520 uA against 500 uA.
      - high
      - N stays at 8, 10 or 12 until the current bench measures a slice, and the current is budgeted at 1.32 V for each N.
-     - The current bench runs the extracted half at the five corners in ``signoff run``. At N = 8 the pair draws 106.8 to 162.3 uA from VDD (ff_hot the most) and 53 to 78 uA from its inputs, and a hand figure at tt agrees within 2% (half note, section Supply current). The current per N is not measured yet and comes with the choice of N (build step 9). N stays at 8.
+     - The current bench runs the extracted half at the five corners in ``signoff run``. At N = 8 the pair draws 106.8 to 162.5 uA from VDD (ff_hot the most) and 53 to 78 uA from its inputs in the CI run on commit aeadcca, and a hand figure at tt lies 2.1% below the bench (half note, section Supply current). The current per N is not measured yet and comes with the choice of N (build step 9). N stays at 8.
    * - 14
      - The CI budget left out large terms.
      - The current bench, the trim searches and the fault copies' rebuild and extraction were not counted, and in-band SNDR cannot judge simulator settings.

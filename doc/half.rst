@@ -99,7 +99,7 @@ The generator bounds each stage's fan-out at four, counted in units. One slice l
      - 115
      - 132
 
-These come from a probe deck run on halves extracted by ``signoff run --only drc,lvs,pex`` in copies of the working tree with each buffer, not committed. The buffer of 1 and 4 units was the first one drawn, and the fan-out bound was set from this table. The readout bench judges the slice with an ideal clock of 50 ps edges, so the chosen buffer's edges are still 1.2 to 2.6 times slower than the bench's. The sampler takes its tail's clock from its own local inverter, which restores a steep edge, so a slower edge at clk mostly delays every slice alike. The current bench prints the edge at the slices with the clock running (section Supply current).
+These come from a probe deck run on halves extracted by ``signoff run --only drc,lvs,pex`` in copies of the working tree before commit d5a2441 with each buffer, not committed. The buffer of 1 and 4 units was the first one drawn, and the fan-out bound was set from this table. The readout bench judges the slice with an ideal clock of 50 ps edges, so the chosen buffer's edges are still 1.2 to 2.6 times slower than the bench's. The sampler takes its tail's clock from its own local inverter, which restores a steep edge, so a slower edge at clk mostly delays every slice alike. The current bench prints the edge at the slices with the clock running (section Supply current).
 
 Clock skew
 ~~~~~~~~~~
@@ -414,7 +414,7 @@ Supply current
 
 These are the figures of the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, at trtol 20 (section Simulator settings). supply_current is met at every corner, with 162.5 uA at ff_hot against 500 uA, and it has left the pending list. The bench holds the parameter set's code 45 at every corner, as every deck outside the search does, so its rings at ss_cold and ff_hot run at other frequencies than the trimmed ones (the tuning bench chose 21 and 56 there). The half's VDD current moves with the ring only through the counters, so the code changes it little. At the searched codes the same bench read 113.84 / 115.00 uA at ss_cold and 157.20 / 157.54 uA at ff_hot at the default tolerance, and 120.70 / 120.93 uA at ss_hot and 140.56 / 141.98 uA at ff_cold at trtol 20 (the runs of section The half against the tuning bench), within 7% of the figures above. The input pins draw about half as much again as VDD, because the ring, its buffers and the control network run from vin through R1.
 
-A hand figure at tt and the middle input agrees with the bench within 2%. VDD feeds the slices, the clock buffer's second stage charging the slices' clock inputs, and its first stage charging the second's inputs. The slice drew 5.78 uA from VDD in a short run of the readout deck at tt with its phase pair flipping 0.54 times a clock period, the ring's rate at 26.9 MHz (106 clock periods, a probe copy of ``benches/readout.sp`` with a mean-current measure added, not committed). The same run with the bench's own 0.75 flips a period read 6.49 uA, and at ff_hot 7.56 uA. The clock charges come from the clock-load run of section Clock buffer, 17.4 fC per slice and 3.58 fC per unit inverter on a rising edge.
+A hand figure at tt and the middle input lies 2.1% below the bench. VDD feeds the slices, the clock buffer's second stage charging the slices' clock inputs, and its first stage charging the second's inputs. The slice drew 5.78 uA from VDD in a short run of the readout deck at tt with its phase pair flipping 0.54 times a clock period, the ring's rate at 26.9 MHz (106 clock periods, a probe copy of ``benches/readout.sp`` with a mean-current measure added, not committed). The same run with the bench's own 0.75 flips a period read 6.49 uA, and at ff_hot 7.56 uA. The clock charges come from the clock-load run of section Clock buffer, 17.4 fC per slice and 3.58 fC per unit inverter on a rising edge.
 
 ::
 
@@ -516,7 +516,7 @@ Crossings
      - 31.54 / 42.41
      - 69
 
-None comes near the row. The VDD current follows the supply, the resistors move only the ring and the input current, and ff_hot's 162.3 uA stays the largest. The sndr bench's crossings are not run yet, so release1:crossings stays on the pending list.
+None comes near the row. The VDD current follows the supply, the resistors move only the ring and the input current, and ff_hot's 162.5 uA in CI stays the largest. The sndr bench's crossings are not run yet, so release1:crossings stays on the pending list.
 
 Area per N
 ----------
