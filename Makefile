@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
+.PHONY: all netlist gds test signoff sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
 
 all: netlist gds
 
@@ -73,6 +73,25 @@ corner-%: benches/%.sp
 	cd $(CORNER_RUN) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	$(if $(POST),python3 -m terraphase.$(POST) $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
 
+# SNDR BY HAND
+# The sndr command at one corner on the extracted half of the last signoff run,
+# with a named setting of terraphase.sndr, and with CODE held in place of the
+# trim search when given: make sndr SETTING=reference CODE=45
+SETTING ?= bench
+SNDR_RUN = build/benches/sndr_$(SETTING)$(if $(CODE),_$(CODE))_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
+sndr:
+	test -f build/signoff/vco_adc/netlists/vco_half.spice
+	mkdir -p $(SNDR_RUN)
+	{ echo "set num_threads=1"; echo "set norefvalue"; cat $(KIT_NGSPICE)/.spiceinit; } > $(SNDR_RUN)/.spiceinit
+	cp build/signoff/vco_adc/netlists/vco_half.spice $(SNDR_RUN)/cells.spice
+	{ echo '.lib $(MODELS)/cornerMOSlv.lib mos_$(PROCESS)'; \
+	  echo '.lib $(MODELS)/cornerRES.lib res_$(RES)'; \
+	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; } > $(SNDR_RUN)/header.spice
+	SPICE_USERINIT_DIR=$(abspath $(SNDR_RUN)) PDK=ihp-sg13g2 \
+	  SIGNOFF_HEADER=$(abspath $(SNDR_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(SNDR_RUN))/cells.spice \
+	  python3 -m terraphase.sndr run $(SNDR_RUN) --design $(DESIGN) --setting $(SETTING) $(if $(CODE),--code $(CODE)) \
+	  | tee $(SNDR_RUN)/figures
+
 # RING CHARACTERISTIC AND SIZING
 # benches/characteristic.sp runs the ring and its buffers from about 3 to 27 uA
 # at each process and temperature on the extracted core, 27 C included for the
@@ -97,6 +116,11 @@ $(PLOT_PACKAGES)/matplotlib:
 
 study: $(PLOT_PACKAGES)/matplotlib
 	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.study build/signoff/vco_adc/spec/tuning --design $(DESIGN) --plot doc/model_sndr.png
+
+# SNDR SPECTRUM
+# The spectrum at tt in the sndr note, from the last signoff run.
+sndr-picture: $(PLOT_PACKAGES)/matplotlib
+	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.sndr plot build/signoff/vco_adc/spec/sndr/tt --picture doc/sndr_spectrum.png
 
 # READOUT CROSSINGS
 # The readout bench at the two supply crossings. The slice holds no resistor,

@@ -126,3 +126,36 @@ def noise_slope(powers, signal_bin, n, low=1e6, high=10e6, fs=FS, bands=20):
         levels.append(10 * np.log10(level))
     slope, _ = np.polyfit(np.log10(centres), levels, 1)
     return slope
+
+
+def mean_square(summed, n):
+    """Mean square in the code's units of bin powers summed from a Hann-windowed record of n points.
+
+    A coherent tone of amplitude a fills its three bins with 3 a^2 n^2 / 32,
+    and white noise of variance s^2 fills the one-sided spectrum with
+    3 s^2 n^2 / 16, so both come out as the time-domain mean square.
+    """
+    return summed * 16 / (3 * n * n)
+
+
+def band_power(code, low, high, signal_bin, fs=FS):
+    """Mean square of the code's noise between low and high, the signal and harmonics 2 to 5 removed."""
+    p = power(code)
+    n = len(code)
+    taken = group(signal_bin, n)
+    for h in HARMONICS:
+        taken |= group(h * signal_bin, n)
+    bins = [k for k in bins_between(n, low, high, fs) if k not in taken]
+    if not bins:
+        raise SpectrumError(f"no bin lies between {low / 1e6:.3g} and {high / 1e6:.3g} MHz")
+    return mean_square(p[bins].sum(), n)
+
+
+def write(path, code, fs=FS):
+    """Frequency and power of every bin, in dB of the code's mean square."""
+    n = len(code)
+    p = mean_square(power(code), n)
+    frequencies = np.arange(n // 2 + 1) * fs / n
+    with np.errstate(divide="ignore"):
+        levels = 10 * np.log10(p)
+    np.savetxt(path, np.column_stack([frequencies, levels]), fmt="%.6g", header="frequency level_db", comments="")

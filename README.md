@@ -18,7 +18,7 @@ terraphase is a multi-phase ring-oscillator VCO-ADC on IHP SG13G2, meant as the 
 
 The design, its specification and its budgets are in the architecture note of the project. Open items are listed in `signoff/pending`.
 
-The sign-off runs three benches so far. `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`) runs two extracted cores at the five corners and five mismatch samples. Each core first searches its trim code at 1.2 V and 27 C, then holds it at the corner's own supply and temperature for the starts and the input staircase. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. `readout` (`benches/readout.sp` with `terraphase.readout`) sweeps a phase pair across the clock edge of one extracted slice for 1000 periods at the five corners, for the rows readout_errors and readout_window. `current` (`benches/current.sp` with `terraphase.current`) runs the extracted half with the clock running at its lowest, middle and highest input for 1 us each, for the row supply_current. doc/tuning.rst gives the trim, the tuning figures, the start-up floor and the swing study that sized the control network, doc/model.rst the model, its checks and the study of N and the sine amplitude, doc/readout.rst the slice, its bench and the hold of its second flip-flop, and doc/half.rst the half and the pair, the tuning bench's load, the clock skew, the current, the area per N and the cost of a half run per N.
+The sign-off runs four benches. `tuning` (`benches/tuning.sp` with the post script `terraphase.tuning`) runs two extracted cores at the five corners and five mismatch samples. Each core first searches its trim code at 1.2 V and 27 C, then holds it at the corner's own supply and temperature for the starts and the input staircase. It holds the rows fvco_min, fvco_max, tuning_error and startup and their mismatch rows, and the planted fault missized_degeneration. Its second post script runs the phase-domain model (`terraphase.model`) on the pair of curves for the rows sndr_model and sndr_mismatch. `readout` (`benches/readout.sp` with `terraphase.readout`) sweeps a phase pair across the clock edge of one extracted slice for 1000 periods at the five corners, for the rows readout_errors and readout_window. `current` (`benches/current.sp` with `terraphase.current`) runs the extracted half with the clock running at its lowest, middle and highest input for 1 us each, for the row supply_current. `sndr` (the command `terraphase.sndr run`) runs the extracted half twice side by side, once on each side of a differential sine, each run with its own trim search and a 1024-point record, and analyses the pair's code, P less N, for the rows sndr, sndr_extremes and noise_shaping and the stretch rows sfdr and fom_schreier. doc/tuning.rst gives the trim, the tuning figures, the start-up floor and the swing study that sized the control network, doc/model.rst the model, its checks and the study of N and the sine amplitude, doc/readout.rst the slice, its bench and the hold of its second flip-flop, doc/half.rst the half and the pair, the tuning bench's load, the clock skew, the current, the area per N and the cost of a half run per N, and doc/sndr.rst the sndr bench, its simulator settings, its trim and its figures.
 
 ## Set-up
 
@@ -38,9 +38,9 @@ The tests:
 
 | path | holds |
 |---|---|
-| terraphase/ | parameter reader, netlister, tiler, the tuning and readout analyses, the spectrum analysis, the phase-domain model and the studies |
+| terraphase/ | parameter reader, netlister, tiler, the tuning, readout, current and sndr analyses (the sndr bench's decks too), the spectrum analysis, the phase-domain model and the studies |
 | designs/vco_adc.toml | the parameter set, and vco_adc_n12.toml and vco_adc_n16.toml, which change only what N = 12 and 16 need |
-| benches/ | ngspice decks: tuning.sp and readout.sp, which the sign-off runs, and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it, among them characteristic.sp for `make characteristic` and trim_sweep.sp, which measures every trim code |
+| benches/ | ngspice decks: tuning.sp, readout.sp and current.sp, which the sign-off runs (the sndr bench's decks are written by `terraphase.sndr`, and `make sndr` runs them by hand at any corner), and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it, among them characteristic.sp for `make characteristic` and trim_sweep.sp, which measures every trim code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes |
