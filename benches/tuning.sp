@@ -146,9 +146,14 @@ set numdgt=10
 * of code and code + 1 the last bit left out, and the nearer of the two is
 * held. Codes live in control variables, because each run starts a new
 * plot. reset brings back the corner's .temp, so temp is set after each.
+* The search runs at the sndr bench's relaxed setting, which chose the same
+* code as reltol 1e-4 and 200 ps at every corner and sample (sndr note,
+* section Trim search). reset also drops these options again, so the starts
+* and the staircase run at the card's reltol.
 set supply = "$&corner_vdd"
 alterparam vdd=1.2
 alterparam search=1
+alterparam tmax=500p
 echo "run code_a f_a code_b f_b" > search.data
 set count = 0
 set top = 0
@@ -174,6 +179,7 @@ foreach weight 32 16 8 4 2 1 0
   alterparam code_b=$trial_b
   reset
   option temp=27
+  option reltol=1e-3 abstol=1e-10 itl4=100
   run
 
   * three periods after lead, or 0 Hz
@@ -229,6 +235,7 @@ echo "$held_a $held_b" >> held.data
 * start from 0 V at the corner, then the staircase
 alterparam vdd=$supply
 alterparam search=0
+alterparam tmax=200p
 alterparam code_a=$held_a
 alterparam code_b=$held_b
 reset
