@@ -91,6 +91,11 @@ def model_sndr(positive, negative, amplitude, common_mode, stages, count=STARTS,
     return np.percentile(sndr_distribution(positive, negative, amplitude, common_mode, stages, count, seed), 1)
 
 
+def sine_mean(curve, amplitude, common_mode, points=RECORD):
+    """A half's ring frequency averaged over whole periods of the sine, as the sndr record's counts give it."""
+    return float(np.mean(curve(common_mode + amplitude * np.sin(2 * np.pi * np.arange(points) / points))))
+
+
 def slope(positive, negative, amplitude, common_mode, stages, starts=8, record=65536, seed=SEED):
     # Bin 3 of 1024 is bin 192 of 65536, the same tone.
     signal_bin = SIGNAL_BIN * record // RECORD
@@ -113,11 +118,17 @@ def main(argv=None):
             value = slope(positive, negative, amplitude, design.input.common_mode, design.stages)
             print(f"noise_slope_db = {value:.4g}")
             return 0 if abs(value - 20) <= 1 else 1
-        value = model_sndr(positive, negative, amplitude, design.input.common_mode, design.stages)
+        values = sndr_distribution(positive, negative, amplitude, design.input.common_mode, design.stages)
     except (ModelError, spectrum.SpectrumError, tuning.TuningError, params.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"model_sndr_db = {value:.4g}")
+    print(f"model_sndr_db = {np.percentile(values, 1):.4g}")
+    print(f"model_median_db = {np.median(values):.4g}")
+
+    # The sndr bench's counts give each ring's mean over the sine, which the
+    # curve's bend moves off fmid.
+    for name, curve in (("a", positive), ("b", negative)):
+        print(f"sine_mean_{name}_mhz = {sine_mean(curve, amplitude, design.input.common_mode) / 1e6:.6g}")
     return 0
 
 

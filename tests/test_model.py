@@ -98,3 +98,28 @@ def test_slope_check_just_inside_and_past_its_limits(value, code, monkeypatch, t
     monkeypatch.setattr(model, "slope", lambda *args, **kwargs: value)
     assert model.main([str(tmp_path / "curves.data"), "--slope"]) == code
     assert f"noise_slope_db = {value:.4g}" in capsys.readouterr().out
+
+
+# SINE MEAN
+
+def test_sine_mean_of_a_straight_curve_is_its_centre():
+    assert model.sine_mean(straight(), 0.08, 0.475) == pytest.approx(25e6, rel=1e-9)
+
+
+def test_sine_mean_of_a_bent_curve_by_hand():
+    # f = 25 MHz + 400 MHz/V^2 (v - 0.475)^2: the mean of a^2 sin^2 is a^2 / 2,
+    # so a 0.08 V sine adds 400e6 x 0.0032 = 1.28 MHz.
+    bent = model.Curve(INPUTS, 25e6 + 400e6 * (INPUTS - 0.475) ** 2)
+    assert model.sine_mean(bent, 0.08, 0.475) == pytest.approx(26.28e6, rel=1e-6)
+
+
+def test_main_prints_the_median_beside_the_first_percentile(tmp_path, capsys):
+    lines = ["vin f_a_mhz f_b_mhz"] + [f"{v:.4f} {25 + 28.4 * (v - 0.475):.6f} {25.5 + 28.4 * (v - 0.475):.6f}" for v in INPUTS]
+    (tmp_path / "curves.data").write_text("\n".join(lines) + "\n")
+    design = tmp_path / "design.toml"
+    design.write_text((CASES.parent.parent / "designs" / "vco_adc.toml").read_text().replace("common_mode = 0.88", "common_mode = 0.475"))
+    assert model.main([str(tmp_path / "curves.data"), "--design", str(design)]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["model_median_db"]) >= float(found["model_sndr_db"])
+    assert float(found["sine_mean_a_mhz"]) == pytest.approx(25.0, rel=1e-6)
+    assert float(found["sine_mean_b_mhz"]) == pytest.approx(25.5, rel=1e-6)
