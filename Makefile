@@ -73,12 +73,14 @@ corner-%: benches/%.sp
 	cd $(CORNER_RUN) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	$(if $(POST),python3 -m terraphase.$(POST) $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
 
-# SNDR BY HAND
+# SNDR OUTSIDE THE SIGN-OFF
 # The sndr command at one corner on the extracted half of the last signoff run,
 # with a named setting of terraphase.sndr, and with CODE held in place of the
 # trim search when given: make sndr SETTING=reference CODE=45
+# RECORD=8192 runs the full form.
 SETTING ?= bench
-SNDR_RUN = build/benches/sndr_$(SETTING)$(if $(CODE),_$(CODE))_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
+RECORD ?= 1024
+SNDR_RUN = build/benches/sndr_$(SETTING)$(if $(CODE),_$(CODE))_$(RECORD)_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
 sndr:
 	test -f build/signoff/vco_adc/netlists/vco_half.spice
 	mkdir -p $(SNDR_RUN)
@@ -89,7 +91,7 @@ sndr:
 	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; } > $(SNDR_RUN)/header.spice
 	SPICE_USERINIT_DIR=$(abspath $(SNDR_RUN)) PDK=ihp-sg13g2 \
 	  SIGNOFF_HEADER=$(abspath $(SNDR_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(SNDR_RUN))/cells.spice \
-	  python3 -m terraphase.sndr run $(SNDR_RUN) --design $(DESIGN) --setting $(SETTING) $(if $(CODE),--code $(CODE)) \
+	  python3 -m terraphase.sndr run $(SNDR_RUN) --design $(DESIGN) --setting $(SETTING) --record $(RECORD) $(if $(CODE),--code $(CODE)) \
 	  | tee $(SNDR_RUN)/figures
 
 # RING CHARACTERISTIC AND SIZING

@@ -21,8 +21,9 @@ SHARPNESS = 35
 HALVES = {"p": 1, "n": -1}
 # A counter bit is settled within this fraction of a rail at the read. An
 # unsettled bit counts by the middle of the supply, and each half may have a
-# few: at ss_cold a sampler whose phase crossed at the clock edge resolved
-# 4.7 ns later (sndr note). More than MOST_UNSETTLED points at the deck.
+# few: at ss_cold one bit was still rising at its read, half a period after
+# its clock edge (sndr note). More than MOST_UNSETTLED points at the deck's
+# timing instead.
 SETTLED = 0.1
 MOST_UNSETTLED = 8
 # The second half's mismatch draw takes the sample's seed plus this.
@@ -60,12 +61,13 @@ class Settings:
         return found
 
 
-# Named settings for hand runs. The bench runs "bench"; "reference" is the
-# run that every other setting is judged against.
+# Named settings. The bench runs "bench"; "reference" is the setting that
+# every other one is judged against. abstol and itl4 carry reltol 1e-3 through
+# the trim bank's shorted chains, where it stopped on a time step too small
+# without them (sndr note, section Simulator settings).
 SETTINGS = {
     "reference": Settings(reltol=1e-4, tmax=100e-12),
     "bench": Settings(reltol=1e-3, tmax=500e-12, abstol=1e-10, itl4=100),
-    "current": Settings(reltol=1e-4, tmax=500e-12, trtol=20),
 }
 
 
@@ -78,7 +80,7 @@ def record_end(record=RECORD):
     return read_instants(record)[-1] + 1e-9
 
 
-def deck(design, sign, settings=Settings(), code=None, record=RECORD, search=True):
+def deck(design, sign, settings=SETTINGS["bench"], code=None, record=RECORD, search=True):
     """One half of the pair: the trim search with the clock held, then the record."""
     stages = design.stages
     trim = design.control.trim
@@ -374,13 +376,15 @@ BOUNDS = {"signal_db": 0.2, "noise_db": 0.5, "shaping_db": 1.0}
 
 
 def read_figures(path):
-    """Figures as printed, one "name = value" a line."""
+    """Figures as printed, one "name = value" a line, and comment lines starting with #."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise SndrError(f"{path}: cannot read ({error.strerror})") from error
     found = {}
     for number, line in enumerate(lines, start=1):
+        if line.startswith("#"):
+            continue
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if not match:
             raise SndrError(f"{path}:{number}: not a figure line")
@@ -431,11 +435,11 @@ def plot(folder, path):
 
 # RUN
 
-def write_decks(design, folder, header, netlist, seed, settings=SETTINGS["bench"], code=None):
+def write_decks(design, folder, header, netlist, seed, settings=SETTINGS["bench"], code=None, record=RECORD):
     """Both halves' decks around the corner's header and the extracted half; a code skips the search."""
     decks = {}
     for half, sign in HALVES.items():
-        body = deck(design, sign, settings, code, search=code is None).split("\n", 1)
+        body = deck(design, sign, settings, code, record, search=code is None).split("\n", 1)
         lines = [body[0], f".include {header}"]
         if seed and half == "n":
             lines.append(f".option seed={int(seed) + SEED_OFFSET}")
@@ -476,6 +480,7 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/vco_adc.toml")
     parser.add_argument("--setting", choices=sorted(SETTINGS), default="bench")
     parser.add_argument("--code", type=int, help="hold this trim code instead of searching")
+    parser.add_argument("--record", type=int, default=RECORD, help="points of the record, 8192 for the full form")
     parser.add_argument("--reference", help="figures of the reference run, for compare")
     parser.add_argument("--picture", help="PNG that plot writes")
     args = parser.parse_args(argv)
@@ -506,9 +511,9 @@ def main(argv=None):
                 if not os.environ.get(name):
                     raise SndrError(f"{name} is not set, so there is no corner or circuit to run")
             decks = write_decks(design, args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                os.environ.get("SIGNOFF_SEED"), SETTINGS[args.setting], args.code)
+                                os.environ.get("SIGNOFF_SEED"), SETTINGS[args.setting], args.code, args.record)
             seconds = simulate(decks)
-        found = analyse(args.folder, design.stages)
+        found = analyse(args.folder, design.stages, args.record)
         if args.action == "run":
             found += [(f"cpu_{half}_min", value / 60) for half, value in seconds.items()]
     except (SndrError, params.ParameterError) as error:

@@ -399,3 +399,27 @@ def test_named_settings_reach_the_deck(design):
     assert ".option reltol=0.0001" in reference and "abstol" not in reference and "itl4" not in reference
     assert parameters(reference)["tmax"] == "1e-10"
     assert "pulse(" in bench and "pulse(" in reference
+
+
+def test_the_full_form_writes_a_longer_record(tmp_path, design):
+    decks = sndr.write_decks(design, tmp_path, "h.spice", "c.spice", "", record=8192)
+    values = parameters((decks["p"] / "run.sp").read_text())
+    assert values["record"] == "8192"
+    assert float(values["stop"]) == pytest.approx(sndr.record_end(8192))
+
+
+# THE BENCH SETTING AGAINST THE REFERENCE
+
+@pytest.mark.xfail(strict=True, reason="listed miss: shaping_db of the bench setting's record lies 3.35 dB under the reference's, "
+                                       "past the 1 dB bound (sndr note, section Simulator settings)")
+def test_bench_setting_against_the_reference_record():
+    distances, past = sndr.compare(sndr.read_figures(CASES / "sndr_bench_tt.figures"),
+                                   sndr.read_figures(CASES / "sndr_reference_tt.figures"))
+    assert past == []
+
+
+
+def test_figure_files_skip_their_comment_lines():
+    found = sndr.read_figures(CASES / "sndr_reference_tt.figures")
+    assert found["signal_db"] == pytest.approx(2.13922)
+    assert len(found) == 17
