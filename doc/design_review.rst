@@ -45,7 +45,7 @@ Findings of the first review
      - Four sndr runs with everything else came to 65 to 78 minutes.
      - high
      - The budget is kept in wall-clock minutes on 2 cores and brought down by a leaner slice and simulator settings, never by dropping a corner, row, record or fault.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The readout slice counts 40 transistors, so a half holds 421 before its clock buffer against the 380 of the estimate (readout note). The whole figure waits for the benches, and stands as the open item ``release1:ci_time``.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The readout slice counts 40 transistors, so a half holds 421 before its clock buffer against the 380 of the estimate (readout note). With the sndr bench at three corners, ``.ci/run`` took 65.7 minutes on 8 cores on commit 98d11f6, and a half run costs 38 to 41 core-minutes at N = 8 (sndr note, sections CI time and Cost of a half run). The 2-core run was not timed with it, and its user time puts it near 3.5 to 4 hours. The figure stands as the open item ``release1:ci_time``.
    * - 6
      - The crossed ring has a stable stopped state, and crossing an odd ring latches it.
      - For odd N a crossed loop has positive gain and never runs. For even N the pattern with each stage's two outputs equal holds itself.
@@ -136,7 +136,7 @@ Findings of the review of the frequency trim and the swing
      - The current bench, the trim searches and the fault copies' rebuild and extraction were not counted, and in-band SNDR cannot judge simulator settings.
      - high
      - Every term counted with its critical path, settings judged on signal power and 1 to 25 MHz noise against a 100 ps, reltol 1e-4 run, and an N = 12 half run timed before the sndr bench.
-     - The tuning bench's cost with the search is about 6.8 core-minutes a run, against 2.3 before (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The half's cost per us at N = 8, 12 and 16 and the two settings at tt are in the half note. The settings comparison on signal power and noise comes with the sndr bench (build step 7).
+     - The tuning bench's cost with the search is about 6.8 core-minutes a run, against 2.3 before (tuning note). ``.ci/run`` is timed on its machine and under ``taskset -c 0,1`` at every step. The half's cost per us at N = 8, 12 and 16 and the two settings at tt are in the half note. The sndr note judges the bench's setting against the reference on one tt record by signal power, 1 to 25 MHz noise and shaping, and gives a half run with its search at N = 8 (38 to 43 core-minutes) and the cost per us at N = 12 and 16 after it (sndr note, sections Simulator settings and Cost of a half run). The tuning bench's search runs at the relaxed setting, which chose the same codes.
    * - 15
      - The start-up floor had no margin.
      - Escape from the stopped pattern slows as the ring slows, and the first try's start from 0 V at 14.2 MHz ran 76 ns past its three periods.

@@ -618,7 +618,7 @@ At these costs a half run of the sndr record with its trim search, 12.23 us, wou
 
 The current bench simulates 3.39 us of the half at reltol 1e-4 and 500 ps. At trtol 20 its five runs took 982 to 1122 s each in the ``signoff run`` of ``.ci/run`` on a clean clone of commit aeadcca, while the other runs of the spec check shared the eight cores, against 1505 to 1789 s at the default tolerance on commit d5a2441. They are still the longest runs of the spec check (a tuning run took 419 to 546 s and a readout run 223 to 240 s there), and they set the end of the spec check.
 
-Three kinds of run stopped on a time step too small at reltol 1e-3. The half at N = 16 with the first buffer stopped at 935 ns at a latch output of slice 0 (a larger iteration limit gave the same stop), while Gear integration and the view with the final buffer ran through. The current bench at N = 8 stopped in the trim bank (section Simulator settings), and so did the half at N = 12 with code 20. The relaxed setting is therefore not yet safe for a bench that must finish at every corner, and the settings study of the sndr bench has to settle it.
+Three kinds of run stopped on a time step too small at reltol 1e-3. The half at N = 16 with the first buffer stopped at 935 ns at a latch output of slice 0 (a larger iteration limit gave the same stop), while Gear integration and the view with the final buffer ran through. The current bench at N = 8 stopped in the trim bank (section Simulator settings), and so did the half at N = 12 with code 20. The relaxed setting is therefore not yet safe for a bench that must finish at every corner, and the settings study of the sndr bench has to settle it. That study added abstol 1e-10 and itl4 100, with which the sndr bench ran through at tt, ss_cold and ff_hot, while the half at N = 12 still stops with its supply stepped up at t = 0 (sndr note, section Simulator settings).
 
 CI time
 -------
@@ -649,10 +649,10 @@ The five current runs account for about 87 minutes of the user time, their wall 
 Open
 ----
 
-- The relaxed setting (reltol 1e-3, 500 ps) stops on a time step too small in the trim bank, so the current bench runs at reltol 1e-4, 500 ps and trtol 20, 16 to 19 minutes a corner on a loaded machine. A half run of the sndr record costs 52 core-minutes at N = 8 even at the relaxed setting.
+- The relaxed setting (reltol 1e-3, 500 ps) stops on a time step too small in the trim bank, so the current bench runs at reltol 1e-4, 500 ps and trtol 20, 16 to 19 minutes a corner on a loaded machine. The sndr bench runs at the relaxed setting with abstol 1e-10 and itl4 100, and a half run of its record with the search costs 38 to 43 core-minutes at N = 8 (sndr note).
 - The current bench holds the parameter set's code at every corner. It takes no code from the tuning bench's search, which the architecture asks of every bench that runs a ring, so its rings at the ss and ff corners run off their trimmed frequencies. Its currents at the searched codes are within 7% of the table.
 - The parameter sets at N = 12 and 16 are drawn for area and cost, not sized. Their rings centre at 21.9 and 17.9 MHz with code 42. They hold code 20 (26.9 MHz) and code 0 (24.0 MHz), so N = 16 cannot reach 27 MHz.
 - The readout bench judges the slice with a 50 ps clock edge in the sign-off. With linear edges matched to the half's clock it kept 0 bit errors at every corner (section The slice with the half's clock), but that run is not part of CI.
 - The pair at N = 16 keeps 3.1% of the area row.
 - The clock skew was run at ff_cold, ss_hot, tt and ff_hot. The run at ss_cold found no operating point on the netlist with wire resistance.
-- trtol 20 reads the ring up to 0.38% slower than the default tolerance at ff_hot, while the current moves less than 0.15%. The sndr bench needs its own comparison before it takes the setting.
+- trtol 20 reads the ring up to 0.38% slower than the default tolerance at ff_hot, while the current moves less than 0.15%. The sndr bench does not take it (sndr note, section Simulator settings).

@@ -21,7 +21,7 @@ For the slope we cut the averaged spectrum into 20 bands of equal width in log f
 Model
 -----
 
-Each half's tuning curve is a cubic least-squares fit through its 11 measured points. The model drives the P half with common_mode + a sin and the N half with common_mode - a sin, the sine at bin 3 of a 1024-point record (293 kHz). It integrates each half's frequency over the input with the trapezoid rule at 8 points per clock period, counts floor(2 N phase) at each clock edge and takes the first difference, so each half's code is the number of ring edges in the last period. The pair's code is the P count minus the N count. The two halves start from independent uniform phases, 300 pairs of them from a fixed seed (20261220), and the model SNDR is the 1st percentile of the 300 SNDRs. A curve that reaches 0 or fs/2 stops the model, because a 1-bit counter per phase then fails.
+Each half's tuning curve is a cubic least-squares fit through its 11 measured points. The model drives the P half with common_mode + a sin and the N half with common_mode - a sin, the sine at bin 3 of a 1024-point record (293 kHz). It integrates each half's frequency over the input with the trapezoid rule at 8 points per clock period, counts floor(2 N phase) at each clock edge and takes the first difference, so each half's code is the number of ring edges in the last period. The pair's code is the P count minus the N count. The two halves start from independent uniform phases, 300 pairs of them from a fixed seed (20261220), and the model SNDR is the 1st percentile of the 300 SNDRs. A curve that reaches 0 or fs/2 stops the model, because a 1-bit counter per phase then fails. Beside the 1st percentile the tuning bench's post prints the median of the 300 SNDRs (``model_median_db``) and each curve's mean over the sine (``sine_mean_a_mhz``, ``sine_mean_b_mhz``), the ring frequency that the sndr bench's counts give, so that the sndr note can set its runs beside the model.
 
 Checks
 ------

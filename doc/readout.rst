@@ -313,7 +313,7 @@ The five corners come from ``signoff sim signoff/vco_adc.toml readout -j 5`` and
 
 readout_errors is met at every corner and at both crossings, and it has left the pending list. The slice holds no resistor and its parasitics come from one extraction, so the crossings of resistor and transistor corners are its locked corners.
 
-readout_window (a stretch row, at most 50 ps) is missed everywhere, by 0.4 to 140 ps. Two things set the window. The rising and the falling threshold still lie 26 to 103 ps apart, from the imbalance left in the sense row. At ss_cold and ss_hot the decisions around the thresholds also pass the 1 ns deadline over 110 to 190 ps, because the extracted latch regenerates slowly there: its nominal decision takes 382 ps against 272 ps on the schematic at ss_cold, where only flips within about 10 ps of the threshold passed 1 ns (a probe run outside the repository). Wider latch, tail and input devices did not help on the schematic (results above). For the converter such a window is a fixed timing offset of each phase's rising against its falling edges, about 100 ps against a 40 ns ring period at 25 MHz, or 0.016 rad against the quantizer's step of pi/8. The sndr bench will show its cost.
+readout_window (a stretch row, at most 50 ps) is missed everywhere, by 0.4 to 140 ps. Two things set the window. The rising and the falling threshold still lie 26 to 103 ps apart, from the imbalance left in the sense row. At ss_cold and ss_hot the decisions around the thresholds also pass the 1 ns deadline over 110 to 190 ps, because the extracted latch regenerates slowly there: its nominal decision takes 382 ps against 272 ps on the schematic at ss_cold, where only flips within about 10 ps of the threshold passed 1 ns (a probe run outside the repository). Wider latch, tail and input devices did not help on the schematic (results above). For the converter such a window is a fixed timing offset of each phase's rising against its falling edges, about 100 ps against a 40 ns ring period at 25 MHz, or 0.016 rad against the quantizer's step of pi/8. The sndr bench will show its cost. At ss_cold its run found three counter bits still between the rails at their reads half a period after the edge. In one of them the sense amplifier took 4.8 ns to decide, while its pair crossed about 0.9 ns after the edge, and it decided as the later input (sndr note, section Figures).
 
 Hold of the TSPC flip-flop
 --------------------------
