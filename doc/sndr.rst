@@ -252,7 +252,7 @@ The reference draw reads 52.58 dB at tt, under the row, and the bench's draw 54.
 Cost of a half run
 ------------------
 
-A half run is the search and the record of one half at one corner. Its CPU time comes from the runs of ``make sndr SETTING=bench`` on the netlists of commit 80b1d65, sampled from /proc every 20 s while eight jobs shared the eight cores, so each figure may read up to 20 s short. The bench now prints each half's CPU minutes itself (``cpu_p_min``, ``cpu_n_min``), from the jobs' own resource use.
+A half run is the search and the record of one half at one corner. Its CPU time comes from the runs of ``make sndr SETTING=bench`` on the netlists of commit 80b1d65, sampled from /proc every 20 s while eight to fourteen ngspice jobs shared the eight cores, so each figure may read up to 20 s short. The bench now prints each half's CPU minutes itself (``cpu_p_min``, ``cpu_n_min``), from the jobs' own resource use.
 
 .. list-table:: Half runs at N = 8, bench setting
    :header-rows: 1
