@@ -37,13 +37,22 @@ def vco_stage(design):
 
 
 def vco_startup(design):
+    escape = design.escape
     lines = [
+        "* STOPPED PATTERN",
         device("MN1", "b", "a", "ns", "vss", design.startup.nmos),
         device("MN2", "ns", "lead", "vss", "vss", design.startup.nmos),
         device("MP1", "b", "a", "ps", "vctl", design.startup.pmos),
         device("MP2", "ps", "lead", "vctl", "vctl", design.startup.pmos),
+        "* SYMMETRIC POINT",
+        device("MNK", "a", "stall", "vss", "vss", escape.kick),
     ]
     return subckt("vco_startup", ring.STARTUP_PORTS, lines)
+
+
+def vco_stall(design):
+    lines = [device("MPL", "stall", "vss", "vctl", "vctl", design.escape.load)]
+    return subckt("vco_stall", STALL_PORTS, lines)
 
 
 def vco_ring(design):
@@ -53,7 +62,7 @@ def vco_ring(design):
         a, b = nets.inputs(k)
         lines.append(f"Xstage{k} {a} {b} p{k} n{k} vctl vss vco_stage")
     a, b = nets.inputs(0)
-    lines += ["* START-UP", f"Xstartup {a} {b} {nets.lead()} vctl vss vco_startup"]
+    lines += ["* START-UP", f"Xstartup {a} {b} {nets.lead()} stall vctl vss vco_startup"]
     return subckt("vco_ring", nets.ports(), lines)
 
 
@@ -61,6 +70,9 @@ def vco_buffer(design):
     lines = [
         *inverter("P", "phase_n", "p", design.buffer),
         *inverter("N", "phase_p", "n", design.buffer),
+        "* STALL SENSE",
+        device("MSP", "stall", "phase_p", "vss", "vss", design.escape.sense),
+        device("MSN", "stall", "phase_n", "vss", "vss", design.escape.sense),
     ]
     return subckt("vco_buffer", BUFFER_PORTS, lines)
 
@@ -118,10 +130,11 @@ def vco_core(design):
     control = " ".join(control_ports(design))
     lines = [
         f"Xcontrol {control} vco_control",
-        f"Xring {' '.join(ring_nets)} vctl vss vco_ring",
-        "* PHASE BUFFERS",
+        f"Xring {' '.join(ring_nets)} stall vctl vss vco_ring",
+        "* PHASE BUFFERS AND THE STALL NODE'S LOAD",
+        "Xstall stall vctl vss vco_stall",
     ]
-    lines += [f"Xbuffer{k} ring_p{k} ring_n{k} p{k} n{k} vctl vss vco_buffer" for k in count]
+    lines += [f"Xbuffer{k} ring_p{k} ring_n{k} p{k} n{k} stall vctl vss vco_buffer" for k in count]
     return subckt("vco_core", core_ports(design), lines)
 
 
@@ -276,14 +289,15 @@ def vco_adc(design):
 
 # FILES
 
-BUFFER_PORTS = ["phase_p", "phase_n", "p", "n", "vctl", "vss"]
+BUFFER_PORTS = ["phase_p", "phase_n", "p", "n", "stall", "vctl", "vss"]
+STALL_PORTS = ["stall", "vctl", "vss"]
 HOLD_PORTS = ["d", "clk", "qb", "vdd", "vss"]
 PAIR_PORTS = ["p", "n", "clk", "q1", "q1b", "q2b", "vdd", "vss"]
 COUNTER_PORTS = ["q1", "q1b", "q2b", "y", "vdd", "vss"]
 READOUT_PORTS = ["p", "n", "clk", "y", "vdd", "vss"]
 CLOCK_PORTS = ["clk", "sample_clk", "vdd", "vss"]
 
-CORE = [vco_stage, vco_startup, vco_ring, vco_buffer, vco_control, vco_core]
+CORE = [vco_stage, vco_startup, vco_ring, vco_buffer, vco_stall, vco_control, vco_core]
 SLICE = [hold_flop, dff_pair, xor_counter, readout]
 
 CELLS = {

@@ -35,6 +35,13 @@ class Inverter:
 
 
 @dataclass(frozen=True)
+class Escape:
+    sense: Device
+    load: Device
+    kick: Device
+
+
+@dataclass(frozen=True)
 class Segment:
     w: float
     l: float
@@ -109,6 +116,7 @@ class Design:
     main: Inverter
     aux: Inverter
     startup: Inverter
+    escape: Escape
     buffer: Inverter
     control: Control
     input: Input
@@ -183,14 +191,16 @@ def build(table):
         if count != stages:
             raise ParameterError("pair.halves", f"the {side} half has {count!r} stages against {stages}, the pair places one half cell twice")
 
+    main = _inverter(table, "stage.main")
     return Design(
         name=name,
         kit=kit_name,
         stages=stages,
         closure=closure,
-        main=_inverter(table, "stage.main"),
+        main=main,
         aux=_inverter(table, "stage.aux"),
-        startup=_inverter(table, "startup"),
+        startup=_stopped_pattern(table, main),
+        escape=_escape(table),
         buffer=_inverter(table, "buffer"),
         control=_control(table),
         input=_input(table),
@@ -356,6 +366,45 @@ def _input(table):
     if amplitude == 0:
         raise ParameterError("input.sine_amplitude", "a sine of 0 V carries no signal")
     return Input(common_mode, swing, amplitude)
+
+
+# START-UP
+# The C-element leaves the stopped pattern only if each of its series devices
+# is as strong as the main inverter it overpowers. A running ring must hold
+# its stall node low, so one sense device must outpull the load: at twice the
+# load's W/L an NMOS sense carries about six times its current at equal drive.
+
+LOAD_MARGIN = 2.0
+
+
+def strength(device):
+    return device.w / device.l
+
+
+def _stopped_pattern(table, main):
+    startup = _inverter(table, "startup")
+    for side in ("nmos", "pmos"):
+        own, other = getattr(startup, side), getattr(main, side)
+        if strength(own) < strength(other):
+            raise ParameterError(
+                f"startup.{side}.w",
+                f"W/L {strength(own):.3g} is under the main inverter's {strength(other):.3g}, "
+                "the C-element cannot break the stopped pattern",
+            )
+    return startup
+
+
+def _escape(table):
+    sense = _device(table, "startup.sense", "nmos")
+    load = _device(table, "startup.load", "pmos")
+    kick = _device(table, "startup.kick", "nmos")
+    if strength(load) * LOAD_MARGIN > strength(sense):
+        raise ParameterError(
+            "startup.load.l",
+            f"W/L {strength(load):.3g} is over half a sense device's {strength(sense):.3g}, "
+            "a running ring could not hold the kick off and the ring would stay held",
+        )
+    return Escape(sense, load, kick)
 
 
 def _readout(table):

@@ -1,5 +1,5 @@
 STAGE_PORTS = ["a", "b", "p", "n", "vctl", "vss"]
-STARTUP_PORTS = ["a", "b", "lead", "vctl", "vss"]
+STARTUP_PORTS = ["a", "b", "lead", "stall", "vctl", "vss"]
 
 
 class Nets:
@@ -11,7 +11,7 @@ class Nets:
 
     def ports(self):
         count = range(self.stages)
-        return [f"p{k}" for k in count] + [f"n{k}" for k in count] + ["vctl", "vss"]
+        return [f"p{k}" for k in count] + [f"n{k}" for k in count] + ["stall", "vctl", "vss"]
 
     def inputs(self, k):
         if k > 0:
@@ -27,3 +27,4 @@ class Nets:
         # ahead of it by two stage delays while the ring runs.
         side = self.inputs(0)[0][0]
         return f"{side}{self.stages - 3}"
+

@@ -1,4 +1,12 @@
-from terraphase.tiler.canvas import COLUMN_GAP, EDGE, END_STUB, GATE_CONTACT_OFFSET, PAD, RAIL, STACK_PAD, TAP_OFFSET, VIA, Column
+from terraphase.tiler.canvas import (
+    COLUMN_GAP, EDGE, END_STUB, GATE_CONTACT_OFFSET, PAD, RAIL, STACK_PAD, STRAP, TAP_OFFSET, VIA, Column, nmos, single,
+)
+
+# The stall bus runs on Metal4 through the NMOS row, where no riser reaches,
+# and abuts from buffer to buffer. On Metal4 it holds a third of the
+# capacitance it held on Metal2, which the stall node's load has to charge.
+STALL_BUS = 1200
+STALL_WIDTH = 200
 
 
 def draw(canvas):
@@ -29,6 +37,16 @@ def draw(canvas):
     for x, y in ((land_p, t2), (land_n, t1)):
         canvas.stack(cell, x, y)
 
+    # stall sense, one device on each phase, gates on the input wires
+    sense_p = single(canvas, to_n.gate_right + COLUMN_GAP, canvas.design.escape.sense)
+    sense_n = single(canvas, sense_p.gate_right + COLUMN_GAP, canvas.design.escape.sense)
+    for sense, track in ((sense_p, t2), (sense_n, t1)):
+        middle = nmos(canvas, cell, sense, track, top=True)
+        canvas.via1(cell, sense.gate_contact, track)
+        canvas.wire(cell, "Metal1", sense.drain, middle, sense.drain, STALL_BUS, width=STRAP)
+        canvas.tower(cell, sense.drain, STALL_BUS)
+    canvas.box(cell, "Metal4", 0, STALL_BUS - STALL_WIDTH // 2, width, STALL_BUS + STALL_WIDTH // 2)
+
     # outputs leave on Metal3 across the vss rail
     for col in (to_p, to_n):
         canvas.square(cell, "Via2", col.drain, t3, VIA)
@@ -39,6 +57,7 @@ def draw(canvas):
     canvas.label(cell, "Metal2", "phase_n", land_n, t1)
     canvas.label(cell, "Metal3", "p", to_p.drain, EDGE + half)
     canvas.label(cell, "Metal3", "n", to_n.drain, EDGE + half)
+    canvas.label(cell, "Metal4", "stall", EDGE + half, STALL_BUS)
     canvas.label(cell, "Metal1", "vss", width // 2, RAIL // 2)
     canvas.label(cell, "Metal1", "vctl", width // 2, canvas.height - RAIL // 2)
     canvas.buffer_outputs = {"p": to_p.drain, "n": to_n.drain}

@@ -36,6 +36,11 @@ TAP_OFFSET = {"p": 700, "n": 150}
 GATE_INSET = 340
 CONTACT_CENTRE = 190
 
+# A device under 0.3 um wide comes with Activ widened to 0.3 um at its
+# contacts, and its gate then sits 370 nm inside.
+NARROW_GATE_INSET = 370
+CONTACT_INSET = 150
+
 
 def nm(um):
     return int(round(um * 1000))
@@ -115,16 +120,23 @@ class Canvas:
         self.return_b = self.pmos_top - ROW_SPACE
         self.lead_level = self.tracks[0] - TRACK_PITCH
 
-    def device(self, dev):
+    def device(self, dev, narrow=False):
         key = (dev.kind, dev.w, dev.l, dev.ng)
         if key not in self.devices:
             parameters = {"model": dev.model, "w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": str(dev.ng)}
-            cell = self.layout.create_cell(dev.kind, kit.LIBRARY, parameters)
-            inset = cell.bbox_per_layer(self.layers["GatPoly"]).left - cell.bbox_per_layer(self.layers["Activ"]).left
-            if inset != GATE_INSET:
-                raise RuntimeError(f"the kit's {dev.kind} PCell puts its gate {inset} nm into Activ, the tiler expects {GATE_INSET} nm")
-            self.devices[key] = cell
-        return self.devices[key]
+            self.devices[key] = self.layout.create_cell(dev.kind, kit.LIBRARY, parameters)
+        cell = self.devices[key]
+        inset, _ = self.outline(dev)
+        expected = (GATE_INSET, NARROW_GATE_INSET) if narrow else (GATE_INSET,)
+        if inset not in expected:
+            raise RuntimeError(f"the kit's {dev.kind} PCell puts its gate {inset} nm into Activ, the tiler expects {GATE_INSET} nm")
+        return cell
+
+    def outline(self, dev):
+        """The gate's inset into Activ and the Activ's height of a device's PCell."""
+        cell = self.devices[(dev.kind, dev.w, dev.l, dev.ng)]
+        activ = cell.bbox_per_layer(self.layers["Activ"])
+        return cell.bbox_per_layer(self.layers["GatPoly"]).left - activ.left, activ.height()
 
     def resistor(self, segment):
         key = ("rppd", segment.w, segment.l)
@@ -164,6 +176,12 @@ class Canvas:
         self.via3(cell, x, y)
         self.box(cell, "Metal3", x + PAD // 2 - STACK_PAD, y - PAD // 2, x + PAD // 2, y + PAD // 2)
 
+    def tower(self, cell, x, y):
+        # Metal1 up to Metal4, with Metal2 and Metal3 widened to their minimum area.
+        self.via1(cell, x, y)
+        self.box(cell, "Metal2", x + PAD // 2 - STACK_PAD, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+        self.stack(cell, x, y)
+
     def instance(self, cell, child, x, y, mirror=False):
         trans = db.Trans(db.Trans.M0, x, y) if mirror else db.Trans(x, y)
         cell.insert(db.CellInstArray(child.cell_index(), trans))
@@ -193,13 +211,17 @@ class Canvas:
         for x in self.tap_positions(start, end):
             self.square(cell, "Cont", x, middle, CONTACT)
 
-    def vctl_rail(self, cell, start, end):
+    def vctl_rail(self, cell, start, end, taps=True):
+        # Without taps for a cell whose rail lands on the ring's, whose taps
+        # lie on another pitch.
         self.box(cell, "Metal1", start, self.vctl_bottom, end, self.height)
         self.box(cell, "pSD", start, self.pmos_bottom - PSD_ENCLOSURE, end, self.pmos_top + PSD_ENCLOSURE)
+        self.box(cell, "NWell", start, self.nwell_bottom, end, self.height + NWELL_TAP_ENCLOSURE)
+        if not taps:
+            return
         top = self.vctl_bottom + RAIL // 2
         inset = NWELL_TAP_ENCLOSURE
         self.box(cell, "Activ", start + inset, top - TAP // 2, end - inset, top + TAP // 2)
-        self.box(cell, "NWell", start, self.nwell_bottom, end, self.height + NWELL_TAP_ENCLOSURE)
         for x in self.tap_positions(start, end):
             self.square(cell, "Cont", x, top, CONTACT)
 
@@ -233,3 +255,61 @@ class Canvas:
         pmos_y = self.pmos_top - nm(col.inverter.pmos.w)
         self.wire(cell, "Metal1", col.source, RAIL // 2, col.source, self.nmos_bottom + wn // 2, width=STRAP)
         self.wire(cell, "Metal1", col.source, pmos_y + STRAP // 2, col.source, self.height - RAIL // 2, width=STRAP)
+
+
+# SINGLE DEVICES
+# Columns of one device in one row, for circuits that are no inverter.
+
+@dataclass
+class Single:
+    """One device in one row, with its gate's left edge at x."""
+
+    x: int
+    device: object
+    inset: int
+    height: int
+
+    @property
+    def gate_right(self):
+        return self.x + nm(self.device.l)
+
+    @property
+    def gate_contact(self):
+        return self.x - GATE_CONTACT_OFFSET
+
+    @property
+    def drain(self):
+        return self.gate_right + self.inset - CONTACT_INSET
+
+    @property
+    def source(self):
+        return self.x - self.inset + CONTACT_INSET
+
+    @property
+    def right(self):
+        return self.drain + PAD // 2
+
+
+def single(canvas, x, device):
+    canvas.device(device, narrow=True)
+    return Single(x, device, *canvas.outline(device))
+
+
+def gate_pad(canvas, cell, single, y, strip_from):
+    # The poly runs from the device's end to a pad left of the gate at y.
+    x = single.x
+    width = min(nm(single.device.l), 2 * PAD // 3)
+    canvas.box(cell, "GatPoly", x, strip_from, x + width, y + (PAD // 2 if y > strip_from else -PAD // 2))
+    canvas.box(cell, "GatPoly", single.gate_contact - PAD // 2, y - PAD // 2, x + width, y + PAD // 2)
+    canvas.square(cell, "Cont", single.gate_contact, y, CONTACT)
+    canvas.square(cell, "Metal1", single.gate_contact, y, PAD)
+
+
+def nmos(canvas, cell, single, gate_y, top=False):
+    # At the top of the row the gate reaches the tracks on a short strip.
+    bottom = canvas.nmos_top - single.height if top else canvas.nmos_bottom
+    canvas.instance(cell, canvas.device(single.device, narrow=True), single.x - single.inset, bottom)
+    gate_pad(canvas, cell, single, gate_y, bottom + single.height)
+    middle = bottom + single.height // 2
+    canvas.wire(cell, "Metal1", single.source, RAIL // 2, single.source, middle, width=STRAP)
+    return middle

@@ -1,11 +1,12 @@
 from terraphase import netlist
 from terraphase.tiler import guard
+from terraphase.tiler.buffer import STALL_BUS, STALL_WIDTH
 from terraphase.tiler.canvas import EDGE, LONG_WIRE, PAD, TAP_OFFSET
 
 VCTL_TAP = 650
 
 
-def draw(canvas, control, ring, buffer):
+def draw(canvas, control, ring, buffer, stall):
     """Control network, ring and phase buffers inside one ptap guard ring."""
     cell = canvas.layout.create_cell("vco_core")
     design = canvas.design
@@ -22,6 +23,8 @@ def draw(canvas, control, ring, buffer):
     width = canvas.stage_width
     for k in range(design.stages):
         canvas.instance(cell, buffer, first + k * width, mirror, mirror=True)
+    x_load = first - canvas.stall_width
+    canvas.instance(cell, stall, x_load, mirror, mirror=True)
 
     # phase risers on Metal4, equal in length for p and n
     ring_track = {"p": t1, "n": t2}
@@ -31,6 +34,13 @@ def draw(canvas, control, ring, buffer):
             x = first + (k + 1) * width - TAP_OFFSET[side]
             canvas.stack(cell, x, ring_track[side])
             canvas.wire(cell, "Metal4", x, ring_track[side], x, buffer_track[side], LONG_WIRE)
+
+    # stall bus from the buffers down to the start-up circuit's pad on Metal4
+    x_stall = x_ring + canvas.ring_first - canvas.startup_width + canvas.stall_x
+    y_bus = mirror - STALL_BUS
+    if x_stall < x_load:
+        canvas.box(cell, "Metal4", x_stall - half, y_bus - STALL_WIDTH // 2, x_load, y_bus + STALL_WIDTH // 2)
+    canvas.wire(cell, "Metal4", x_stall, canvas.stall_y, x_stall, y_bus, LONG_WIRE)
 
     # vctl from the control network onto the ring's rail
     bus = canvas.control_pins["vctl"]
@@ -44,7 +54,7 @@ def draw(canvas, control, ring, buffer):
     outer = guard.draw(canvas, cell, inner)
     ring_end = x_ring + canvas.ring_width
     canvas.box(cell, "Metal1", 0, inner.bottom, ring_end, 0)
-    canvas.box(cell, "Metal1", first, mirror, first + design.stages * width, inner.top)
+    canvas.box(cell, "Metal1", x_load, mirror, first + design.stages * width, inner.top)
 
     # ports leave through the guard ring
     # vdd stays a port for the half that holds the core, though nothing inside

@@ -5,6 +5,7 @@ from terraphase.tiler.canvas import LONG_WIRE, RAIL, TAP_OFFSET
 CLOSURE_PITCH = 650
 
 
+
 def draw(canvas, stage, startup):
     cell = canvas.layout.create_cell("vco_ring")
     design = canvas.design
@@ -61,6 +62,7 @@ def draw(canvas, stage, startup):
             x = end + pitch // 40 * 10
         canvas.label(cell, "Metal2", f"p{k}", x, t1)
         canvas.label(cell, "Metal2", f"n{k}", x, t2)
+    canvas.label(cell, "Metal4", "stall", left + canvas.stall_x, canvas.stall_y)
     canvas.label(cell, "Metal1", "vss", left // 2, RAIL // 2)
     canvas.label(cell, "Metal1", "vctl", left // 2, canvas.height - RAIL // 2)
     return cell
