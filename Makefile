@@ -1,4 +1,5 @@
 export PDK_ROOT ?= /opt/pdk
+space := $(subst ,, )
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 TEST_PACKAGES := build/python
 DESIGN ?= designs/vco_adc.toml
@@ -11,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
+.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
 
 all: netlist gds
 
@@ -73,6 +74,51 @@ corner-%: benches/%.sp
 	cd $(CORNER_RUN) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	$(if $(POST),python3 -m terraphase.$(POST) $(CORNER_RUN) | tee $(CORNER_RUN)/post.log)
 
+# START-UP FLOOR
+# The tuning deck at the cold corners and at the crossing of ss transistors,
+# -40 C and bcs resistors, with the lowest input moved down to place fmin near
+# 11 to 15 MHz, on the extracted netlists of the last signoff run. The search
+# stays at the design's mid-scale input, so that each run holds the design's
+# code, and the start allowance grows so that the first plateau still holds
+# its periods.
+FLOOR_RUNS := ss:-40:wcs:1.08:0.687 ss:-40:wcs:1.08:0.697 ss:-40:wcs:1.08:0.711 ss:-40:wcs:1.08:0.724 ss:-40:wcs:1.08:0.737 ss:-40:wcs:1.08:0.750 \
+  ff:-40:bcs:1.32:0.714 ff:-40:bcs:1.32:0.729 ff:-40:bcs:1.32:0.743 ff:-40:bcs:1.32:0.757 ff:-40:bcs:1.32:0.771 ff:-40:bcs:1.32:0.785 \
+  ss:-40:bcs:1.08:0.703 ss:-40:bcs:1.08:0.716 ss:-40:bcs:1.08:0.729 ss:-40:bcs:1.08:0.742 ss:-40:bcs:1.08:0.755
+FLOOR_EDIT = -e 's/^.param vlow=\([0-9.]*\) vhigh=\([0-9.]*\)/.param vlow=LOW vhigh=\2 vmid={(\1+\2)\/2}/' \
+  -e 's/base={vlow+search\*(vhigh-vlow)\/2}/base={search*vmid+(1-search)*vlow}/' \
+  -e 's/flo=13e6/flo=9e6/' -e 's/startup=300n/startup=600n/'
+floor:
+	for run in $(FLOOR_RUNS); do \
+	  set -- $$(echo $$run | tr ':' ' '); \
+	  $(MAKE) -s corner-tuning NAME=floor_$$5 PROCESS=$$1 TEMP=$$2 RES=$$3 VDD=$$4 EDIT="$(subst LOW,$$5,$(FLOOR_EDIT))" & \
+	done; wait
+
+# The five mismatch samples at ss_cold, each with its own code, through
+# signoff with a copy of the configuration that points at the edited deck.
+FLOOR_SAMPLE_INPUT := 0.697
+floor-samples:
+	mkdir -p build/floor
+	sed $(subst LOW,$(FLOOR_SAMPLE_INPUT),$(FLOOR_EDIT)) benches/tuning.sp > build/floor/tuning.sp
+	sed -e 's|deck = "benches/tuning.sp"|deck = "build/floor/tuning.sp"|' signoff/vco_adc.toml > build/floor/vco_adc.toml
+	signoff sim build/floor/vco_adc.toml tuning --corner ss_cold --samples 5 --out build/signoff/floor_samples
+
+# R1 SLIPS
+# The tuning bench at the five corners on copies of the design with R1 at a
+# slipped segment count, each rebuilt and extracted in a folder of its own:
+# a dropped digit of 15 (1 and 5) or of the earlier 13 (1 and 3), a digit too
+# many (150 and 130), and the 11 of an earlier try.
+SLIPS := 1 3 5 11 130 150
+SLIP_VIEWS = build/views/r1_$$count
+slips:
+	for count in $(SLIPS); do \
+	  mkdir -p $(SLIP_VIEWS) && cp -R $(filter-out build .git,$(wildcard * .[!.]*)) $(SLIP_VIEWS)/ && \
+	  sed -i '/^\[control.r1\]/{n;s/^segments = .*/segments = '$$count'/}' $(SLIP_VIEWS)/designs/vco_adc.toml && \
+	  $(MAKE) -s -C $(SLIP_VIEWS) all > /dev/null && \
+	  (cd $(SLIP_VIEWS) && signoff run signoff/vco_adc.toml --only drc,lvs,pex > /dev/null; \
+	   signoff sim signoff/vco_adc.toml tuning --out build/signoff/slip > slip.log 2>&1) & \
+	done; wait
+	for count in $(SLIPS); do echo "R1 $$count"; grep -E '^(tuning|row tuning_error)' $(SLIP_VIEWS)/slip.log; done
+
 # SNDR OUTSIDE THE SIGN-OFF
 # The sndr command at one corner on the extracted half of the last signoff run,
 # with a named setting of terraphase.sndr, and with CODE held in place of the
@@ -105,8 +151,13 @@ characteristic:
 	  $(MAKE) -s corner-characteristic PROCESS=$${pair%%:*} TEMP=$${pair##*:} RES=typ VDD=1.2 & \
 	done; wait
 
+# Start-up floors as CORNER=MHZ, for instance FLOORS="ss_cold=12.5 ff_cold=12.5".
+# SIZING holds more options of the study, for instance SIZING="--target-max 27.5 --odd 0.1"
+# or a trap ceiling, SIZING="--ceiling ss_hot=38.4".
+FLOORS ?=
+SIZING ?=
 sizing:
-	python3 -m terraphase.sizing build/benches --design $(DESIGN)
+	python3 -m terraphase.sizing build/benches --design $(DESIGN) $(addprefix --floor ,$(FLOORS)) $(SIZING) | tee build/benches/sizing$(subst $(space),,$(subst -,_,$(SIZING))).log
 
 # PHASE-DOMAIN STUDY
 # Model SNDR by number of phases and sine amplitude on the tuning curves of the
@@ -119,6 +170,43 @@ $(PLOT_PACKAGES)/matplotlib:
 study: $(PLOT_PACKAGES)/matplotlib
 	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.study build/signoff/vco_adc/spec/tuning --design $(DESIGN) --plot doc/model_sndr.png
 
+# PHASE SPACING AND START NODES
+# One extracted core at a corner, on the netlists of the last signoff run or of
+# CORE_NETLISTS, with CODE and VIN in place of the decks' 45 and 0.88 V when
+# given. A core from before the stall node's sense devices has no stall node: NO_STALL=1.
+# make core-phase_spacing CODE=45 VIN=0.88
+# make core-start_nodes PROCESS=ss TEMP=-40 RES=wcs VDD=1.08 CODE=17 VIN=0.70
+# STOPPED=1 starts from the stopped pattern, LATE=100n brings the input after
+# the supply, and DIP="dip_from=500n dip_back=600n dip_to=0" drops it for a while; AFTER
+# gives the ns from which the escape counts.
+CORE_NETLISTS ?= build/signoff/vco_adc/netlists
+CORE_EDIT = $(if $(CODE),-e 's/^.param code=[0-9]*/.param code=$(CODE)/') \
+  $(if $(STOPPED),-e 's/^.param stopped=0/.param stopped=1/') \
+  $(if $(LATE),-e 's/^.param late=0/.param late=$(LATE)/') \
+  $(if $(DIP),-e 's/dip_from=10u dip_back=11u dip_to=0/$(DIP)/') \
+  $(if $(VIN),-e 's/^.param vin=[0-9.]*/.param vin=$(VIN)/') \
+  $(if $(NO_STALL),-e 's/^.param stall_node=1/.param stall_node=0/')
+CORE_RUN = build/benches/$(or $(NAME),$*)_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)$(if $(CODE),_$(CODE))$(if $(VIN),_$(VIN))$(if $(STOPPED),_stopped)$(if $(LATE),_late)$(if $(DIP),_dip)
+core-%: benches/%.sp
+	test -n "$(wildcard $(CORE_NETLISTS)/*.spice)"
+	mkdir -p $(CORE_RUN)
+	{ echo "set num_threads=1"; cat $(KIT_NGSPICE)/.spiceinit; } > $(CORE_RUN)/.spiceinit
+	cat $(CORE_NETLISTS)/*.spice > $(CORE_RUN)/cells.spice
+	{ echo '* $* at $(PROCESS), $(VDD) V, $(TEMP) C, $(RES) resistors'; \
+	  echo '.lib $(MODELS)/cornerMOSlv.lib mos_$(PROCESS)'; \
+	  echo '.lib $(MODELS)/cornerRES.lib res_$(RES)'; \
+	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; echo '.include cells.spice'; \
+	  tail -n +2 $< | sed -e '' $(CORE_EDIT); } > $(CORE_RUN)/run.sp
+	cd $(CORE_RUN) && PDK=ihp-sg13g2 env time -f '%U %S %e' -o run.time ngspice -b run.sp > run.log 2>&1
+	$(if $(filter phase_spacing,$*),python3 -m terraphase.spacing $(CORE_RUN),python3 -m terraphase.escape figures $(CORE_RUN) $(if $(NO_STALL),--no-stall) $(if $(AFTER),--after $(AFTER)) $(if $(STOPPED)$(DIP),--kick-optional)) | tee $(CORE_RUN)/post.log
+
+# The ring's escape from its symmetric point, two start-node runs side by side:
+# make start-picture BEFORE=run AFTER=run PICTURE=doc/startup.png
+BEFORE_LABEL ?= before
+AFTER_LABEL ?= after
+start-picture: $(PLOT_PACKAGES)/matplotlib
+	PYTHONPATH=$(PLOT_PACKAGES) python3 -m terraphase.escape plot $(BEFORE) $(AFTER) --label "$(BEFORE_LABEL)" --label "$(AFTER_LABEL)" --picture $(PICTURE)
+
 # SNDR SPECTRUM
 # The spectrum at tt in the sndr note, from the last signoff run.
 sndr-picture: $(PLOT_PACKAGES)/matplotlib
@@ -130,6 +218,17 @@ sndr-picture: $(PLOT_PACKAGES)/matplotlib
 readout-crossings:
 	signoff sim signoff/vco_adc.toml readout --corner ff_hot --at vdd=1.08 --out build/signoff/readout_ff_hot_low
 	signoff sim signoff/vco_adc.toml readout --corner ss_cold --at vdd=1.32 --out build/signoff/readout_ss_cold_high
+
+# TUNING AT THE CROSSINGS
+# The tuning bench at the six crossings of the tuning note, on the extracted
+# netlists of the last signoff run, each with its code searched at 1.2 V and
+# 27 C with its own process and resistors and held.
+TUNING_CROSSINGS := ff:125:bcs:1.08 ss:-40:wcs:1.32 ss:-40:bcs:1.08 ss:125:bcs:1.08 ff:-40:wcs:1.32 ff:125:wcs:1.32
+tuning-crossings:
+	for crossing in $(TUNING_CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':' ' '); \
+	  $(MAKE) -s corner-tuning NAME=crossing PROCESS=$$1 TEMP=$$2 RES=$$3 VDD=$$4 & \
+	done; wait
 
 # CURRENT AT THE CROSSINGS
 # The current bench at the four crossings of the corners, on the extracted

@@ -4,11 +4,11 @@ vco_core at the lowest, middle and highest input, schematic netlist
 .include vco_core.spice
 .temp 27
 
-.param vdd=1.2 vin=0.88
+.param vdd=1.2 vin=0.8875
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=45
+.param code=41
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * SUPPLY AND INPUT
@@ -48,7 +48,7 @@ Cn7 n7 0 {load}
 .control
 set num_threads=1
 option reltol=1e-4
-foreach level 0.785 0.88 0.975
+foreach level 0.775 0.8875 1.0
   alterparam vin=$level
   reset
   tran 50p 1200n uic

@@ -1,6 +1,6 @@
-ring start-up from the stopped pattern and from a late input, with and without the start-up device
+ring start-up from the stopped pattern and from a late input, with and without the start-up circuit
 .lib cornerMOSlv.lib mos_tt
-.include vco_ring.spice
+.include vco_core.spice
 .temp 27
 
 .param vc=0.7 late=0 settled={vc*(1-late)}
@@ -13,8 +13,21 @@ Cdecap vctl 0 1p
 Rbare vin vctl_bare 20k
 Cbare vctl_bare 0 1p
 
-* RING WITH THE START-UP DEVICE
-Xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vctl 0 vco_ring
+* RING WITH THE START-UP CIRCUIT
+Xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 stall vctl 0 vco_ring
+
+* PHASE BUFFERS AND THE STALL NODE'S LOAD
+* Placed as in vco_core, because the stall node's sense devices sit in the buffers.
+* Their inputs load the ring's nodes, a load the bare stages do not carry.
+Xbuffer0 p0 n0 buffered_p0 buffered_n0 stall vctl 0 vco_buffer
+Xbuffer1 p1 n1 buffered_p1 buffered_n1 stall vctl 0 vco_buffer
+Xbuffer2 p2 n2 buffered_p2 buffered_n2 stall vctl 0 vco_buffer
+Xbuffer3 p3 n3 buffered_p3 buffered_n3 stall vctl 0 vco_buffer
+Xbuffer4 p4 n4 buffered_p4 buffered_n4 stall vctl 0 vco_buffer
+Xbuffer5 p5 n5 buffered_p5 buffered_n5 stall vctl 0 vco_buffer
+Xbuffer6 p6 n6 buffered_p6 buffered_n6 stall vctl 0 vco_buffer
+Xbuffer7 p7 n7 buffered_p7 buffered_n7 stall vctl 0 vco_buffer
+Xstall stall vctl 0 vco_stall
 
 * THE SAME STAGES WITHOUT IT
 Xbare0 m7 q7 q0 m0 vctl_bare 0 vco_stage

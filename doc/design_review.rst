@@ -142,7 +142,7 @@ Findings of the review of the frequency trim and the swing
      - Escape from the stopped pattern slows as the ring slows, and the first try's start from 0 V at 14.2 MHz ran 76 ns past its three periods.
      - medium
      - The window takes 13.5 MHz at the slowest corner until the start is measured at ss_cold from both start states with the lowest input near 11, 12 and 13 MHz.
-     - The start at ss_cold from both start states with fmin near 11, 12 and 13 MHz, recorded in the tuning note's section Start-up floor. The start from 0 V is the slow one, and the window's floor became about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold.
+     - The start at ss_cold from both start states with fmin near 11, 12 and 13 MHz, recorded in the tuning note's section Start-up floor. The start from 0 V was the slow one, and the window's floor became about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold. With the stall sense (ring note, section Start-up circuit) ``make floor`` measured it again at ss_cold, ff_cold and the crossing of ss, -40 C and bcs resistors from 11 to 16 MHz, and the floor is now 12.5 MHz at ss_cold and 12.0 MHz at ff_cold.
 
 Findings of the review of the budgets after the trim
 ----------------------------------------------------
@@ -174,16 +174,60 @@ Findings of the review of the budgets after the trim
      - The table's 1st percentiles do not rise smoothly with N, and offsets between the halves' centres moved the worst 1st percentile by up to 3 dB.
      - high
      - N and span are chosen on a table where each half's centre is drawn over its expected spread and the amplitude one step either side, 300 start phases each, with the 56 dB target held on it.
-     - Not built yet. Build step 9 (the choice of N) brings the table. This work measured the residual load error that the table draws over, 0.05 to 0.38% (finding 17).
+     - ``terraphase.spread`` builds the table: each half's centre drawn over its corner's trim step, 0.3% of mismatch and 0.5% of load error, twelve draws at the amplitude and 10 mV either side, 300 start phases each (model note, section The spread table). ``make sizing`` prints it at N = 8, 12 and 16 for each candidate of the swing study (tuning note, section Candidates). The choice of N (build step 13) takes it.
    * - 19
      - The expected start-up floor of 12 MHz drops the window's own margin.
      - A start as quick as the stopped pattern's took 276 ns at 11.9 MHz, and four periods in 275 ns put the floor near 14.5 MHz.
      - medium
      - The floor is taken as about 14.5 MHz with room for an uncounted period, and 12 MHz only once every start's first period is shown at full swing at ss_cold, at the crossing and on the mismatch samples.
-     - Not built yet. Build step 8 (the start-up circuit) brings those runs.
+     - The stall sense frees the ring from its symmetric point (ring note). ``make floor`` and ``make floor-samples`` ran the starts at ss_cold, ff_cold, the crossing and the five samples at ss_cold (tuning note, section Start-up floor). Every first counted period at the cold corners reached 0.83 to 1.05 of the settled swing, so the window drops the spare period there and takes 12.5 MHz at ss_cold and 12.0 MHz at ff_cold. One sample at 11.7 MHz read 303.8 ns, over the row, which that floor keeps clear of.
    * - 20
      - At the N the rows need, the pair reaches the area row.
      - At N = 16 the half is about 148 by 65 um and the mirrored pair about 19500 um2 before the start-up circuit, the clock and trim wiring and the pins.
      - medium
      - The area per N from the measured cells enters the choice of N, and the half's generator draws N = 8 and 16 so that its floorplan keeps margin at N = 16.
-     - The generator draws the half and the pair for any N. The pair measures 13014 um2 at N = 8, 16196 at N = 12 and 19378 at N = 16 in ``signoff run --only drc,lvs,pex``, all three clean in drc and lvs (half note, section Area per N). A test holds the drawn pair at N = 8 and 16 under 20000 um2. N = 16 keeps only 3% of margin, and the empty corner above each control network is where the floorplan can give more.
+     - The generator draws the half and the pair for any N. The pair measures 13014 um2 at N = 8, 16196 at N = 12 and 19378 at N = 16 in ``signoff run --only drc,lvs,pex``, all three clean in drc and lvs (half note, section Area per N). A test holds the drawn pair at N = 8 and 16 under 20000 um2. N = 16 keeps only 3% of margin, and the empty corner above each control network is where the floorplan can give more. With the stall sense the pair measures 13158, 16340 and 19521 um2 at N = 8, 12 and 16, all three clean in drc and lvs (``make views`` and ``signoff run --only drc,lvs,pex``), which leaves 2.4% at N = 16.
+
+Findings of the review of the drift, the trap and the cost
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 7 22 21
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - 21
+     - The trap at the hot corners, not 45 MHz, may set the top of the window.
+     - vco_core at ss_hot sticks from the stopped pattern at an input of 1.1 V, and widening the span raises vctl at the top input towards the trap.
+     - high
+     - The input at which a start from the stopped pattern sticks is measured at every corner, the full scale keeps 50 mV below it, and the span is sized on the floor, the ceiling and the drift together.
+     - In part. ``make core-start_nodes STOPPED=1`` starts one extracted core from the stopped pattern. At ss_hot the swing study's widest candidate stuck at the top of its own full scale, so the study bounds the ring's frequency 50 mV above the top at 38.1 MHz at ss_hot and its crossing with bcs resistors, and the design's core ran from the stopped pattern at 1.05 V at ss_hot, ss with bcs resistors at 125 C, tt at 125 C and ff_hot (tuning note, section Candidates). The trap at every corner, crossing and sample comes with build step 10.
+   * - 22
+     - The rppd segment length cannot halve the drift alone.
+     - Long bodies and short segments shift the ring by 5 to 9% over 165 K against the 14% that halving the ff drift needs.
+     - high
+     - The study takes the rest from the operating point and the degeneration.
+     - Not built yet. Build step 10.
+   * - 23
+     - The mid-period read turns a slow sampler into unshaped errors.
+     - One read on the wrong side takes a 56 dB design to about 52.3 dB.
+     - high
+     - The counter bits are read 1 ns before the next edge, with y's valid time from the readout bench's worst decision at the five corners.
+     - Not built yet. Build step 9.
+   * - 24
+     - CI was projected for the 54 dB row, not for the 56 dB target.
+     - The target needs N of 13 to 16 at the spans the window allows, about 102 to 123 minutes of CI even after the cost cuts.
+     - high
+     - The choice of N takes the row as its floor and the target as far as CI allows, on the cost measured at the chosen N.
+     - Not built yet. Build steps 11 and 13.
+   * - 25
+     - The build order fixed N before the facts that move CI and the span.
+     - A crossing that misses a row becomes a locked corner worth two more half runs, and the span was sized before the ceiling was known.
+     - medium
+     - The trap, the read instant and the sndr bench's crossings come before the choice of N.
+     - The order holds so far: build step 8 sized the span on the measured floor with a first trap ceiling, and the full trap, the read instant and the crossings come in steps 9 to 12, before the choice of N in step 13.

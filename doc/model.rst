@@ -151,3 +151,12 @@ The trimmed design
 ------------------
 
 The frequency trim and the swing study (tuning note) replaced the first design's network and input range. The full scale is now 0.785 to 0.975 V, so the 80 mV sine spans 84% of the half-range, and the tt span is 12.8 MHz. The ``signoff run`` on the sources of commit c7b5a12 gave a model SNDR at N = 8 of 49.04 dB at tt, 54.21 dB at ss_cold, 51.45 dB at ss_hot, 50.38 dB at ff_cold and 49.56 dB at ff_hot, and 48.99 to 51.85 dB over the five mismatch samples, against the 54 dB rows. We did not run ``make study`` on these curves, so the sine amplitude stays at 80 mV and the choice of N and of the amplitude is the next build step. The model check of ``.ci/run`` read 19.73 dB per decade on the tt curves of that run, inside 19 to 21.
+
+The spread table
+----------------
+
+Review finding 18 asks that N and the span be chosen on a table in which each half's centre is drawn over its expected spread, because one corner's 1st percentile moves by 2 to 3 dB with the centre alone. ``terraphase.spread`` builds that table for one corner's pair of curves. Each half's curve is scaled by one plus the sum of three draws: a landing error uniform within half the corner's trim step, a mismatch term of 0.3% sigma, and a load error uniform within 0.5%, the residual of the tuning bench's load against the half. For each of twelve draws, at the sine and one 10 mV step either side, the model runs its 300 start phases, and the table keeps the worst 1st percentile and the worst median of those 36 cells. Scaling multiplies the cubic fit's coefficients, which is exact, and a draw that takes a curve past fs/2 or under 0 within the sine's reach stops the table with the draw and the half named. The seed is fixed (20261221). ``make sizing`` prints the table at N = 8, 12 and 16 for each reported candidate and for the design, about 80 s of one core per candidate.
+
+``tests/test_spread.py`` holds a draw within its bounds, a zero spread against the model's own figure, the same table twice from the same seed, the worst as the minimum over the cells, and a draw past fs/2 that fails. The tuning note's swing study gives the tables of its candidates.
+
+The sine amplitude is now 95 mV, the same 84% of the half-range on the full scale of 0.775 to 1.000 V. We did not run ``make study`` on the new curves to move it to the peak at tt.

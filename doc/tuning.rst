@@ -14,15 +14,17 @@ Design
    * - unit segment
      - rppd, W 0.5 um, L 1.5 um, 902 Ohm at typ (kit model)
    * - R1, from vin
-     - 13 segments, 11.7 kOhm at typ
+     - 15 segments, 13.5 kOhm at typ
    * - R2, into vctl
      - 12 segments, 10.8 kOhm at typ, returned to vss through the trim bank
    * - trim bank
      - chains of 1, 2, 4, 8, 16 and 32 segments in series with R2, each shorted by an NMOS switch (W 40 um in 5 fingers) when its trim bit is high
    * - trim target
-     - 27.0 MHz at mid-scale, 1.2 V and 27 C, window 3%
+     - 25.0 MHz at mid-scale, 1.2 V and 27 C, window 3%
    * - full-scale input of one half
-     - 0.785 to 0.975 V (0.88 V common mode, 0.095 V either side)
+     - 0.775 to 1.000 V (0.8875 V common mode, 0.1125 V either side)
+
+The swing study of this note chose R1, the full scale and the target after the stall sense lowered the start-up floor (sections Start-up floor and Swing study). Until then R1 held 13 segments, the full scale ran from 0.785 to 0.975 V and the target was 27.0 MHz, which the sections below that name earlier commits describe.
 
 The code n takes n segments off the bank's 63, so R2 and the bank together run from 75 segments at code 0 to 12 segments at code 63, and the frequency falls as the code rises. The core note describes the bank's netlist, its switch and its layout.
 
@@ -61,7 +63,7 @@ The bank sits at R2's vss end, where the switches' sources are nearest vss, with
 Bits and step
 ~~~~~~~~~~~~~
 
-We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. The model puts the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stay free above the fastest and ten below the slowest for mismatch and for the model's error. The ``signoff run`` below chose 10, 42 and 55 at the locked corners and 41 or 42 in every mismatch sample, and the crossings chose 24 (ss, bcs) and 53 (ff, wcs). Every held code landed within 0.73% of the target (sample 5 at tt, -0.729%).
+We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. For the first trimmed network the model put the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stayed free above the fastest and ten below the slowest for mismatch and for the model's error. For today's network it puts them at 14, 25, 41, 51 and 53, and the swing study now demands four free codes at each end at every corner and crossing. The tuning run below chose 14, 41 and 53 at the locked corners and 40 or 41 in every mismatch sample. Every held code landed within 1.6% of the target (ff, +1.586%).
 
 Search
 ~~~~~~
@@ -77,7 +79,7 @@ As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale freq
 Tuning bench
 ------------
 
-``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with a capacitor on every buffered phase for a sampler input and its wire. It was 10 fF in every run of this note, and is 2.5 fF since the half note measured the extracted slice's input, which moved the codes and the curves (half note, section Load of the tuning bench). After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 13 to 30 MHz, below the slowest corner. A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal.
+``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with a capacitor on every buffered phase for a sampler input and its wire. It was 10 fF in every run of this note, and is 2.5 fF since the half note measured the extracted slice's input, which moved the codes and the curves (half note, section Load of the tuning bench). After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 12 to 28 MHz, below the slowest corner (13 to 30 MHz until the swing study widened the span). A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal.
 
 The post script ``python3 -m terraphase.tuning`` prints, for each instance:
 
@@ -96,17 +98,21 @@ The post script ``python3 -m terraphase.tuning`` prints, for each instance:
      - the odd part of the curve about its middle point, (f(u) - f(-u)) / 2, and its largest distance from its own least-squares line through the middle, in percent of fmax - fmin
    * - start_ns
      - the worse of the two starts, from the supply at 90% to the end of the third full period
+   * - start_zero_ns, start_stopped_ns
+     - each start on its own, from 0 V and from the stopped pattern
+   * - first_swing_zero, first_swing_stopped
+     - the swing of each start's first counted period over the settled swing
    * - curves.data
      - both tuning curves, for the phase-domain model
 
-The rest of the analysis is unchanged from the first design. A missing or garbled file, a plateau count other than 11, a falling curve, a ring that never makes three full periods, a search of the wrong length, a code out of range, a held code that is not the nearest and a held code outside the window all fail the run. ``tests/test_tuning.py`` covers each of these, with cases just inside and just past the window, the nearest code with its neighbours in both orders, and the odd part of a pure quadratic (none), a pure cubic (against its hand value) and a curve with both.
+The rest of the analysis is unchanged from the first design. A missing or garbled file, a plateau count other than 11, a falling curve, a ring that never makes three full periods, a search of the wrong length, a code out of range, a held code that is not the nearest and a held code outside the window all fail the run. ``tests/test_tuning.py`` covers each of these, with cases just inside and just past the window, the nearest code with its neighbours in both orders, the odd part of a pure quadratic (none), a pure cubic (against its hand value) and a curve with both, each start on its own, and a first counted period grown to 0.55 and 0.95 of its swing against one of 0.45, which does not count.
 
 The time step stays at 200 ps, as chosen for the first design. In the ``signoff run`` below the spec check's 20 runs (ten of this bench, ten of the readout bench) took 1056 s on the 8 cores. That run used 139 core-minutes of user time, and with ten readout runs at 3.7 core-minutes each, one tuning run with its search comes to about 6.8 core-minutes over the 15 tuning runs of the spec and fault checks. The search is 1.69 us of the deck's 4.54 us of simulated time, about a third. Two runs of the deck on the 6-bit try, side by side on the shared machine, took 435 s at tt and 449 s at ss_cold, the search 164 and 160 s of them. The first design's deck took 2.3 core-minutes.
 
 Results at the locked corners
 -----------------------------
 
-These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of commit c7b5a12, at the 200 ps step limit. Both instances gave the same figures at each corner, as they should without mismatch.
+These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5`` on the extracted netlists of this design, the tuning bench as the sign-off runs it, at the 200 ps step limit. Both instances gave the same figures at each corner, as they should without mismatch. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
 
 .. list-table:: Tuning of the extracted, trimmed vco_core
    :header-rows: 1
@@ -114,66 +120,59 @@ These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of 
    * - corner
      - code
      - search (MHz)
-     - fmin (MHz)
-     - fmid (MHz)
-     - fmax (MHz)
+     - fmin / fmid / fmax (MHz)
      - error (%)
      - odd part (%)
-     - start (ns)
+     - start from 0 V / stopped (ns)
+     - model 1st percentile / median (dB)
    * - tt
-     - 42
-     - 26.97
-     - 20.49
-     - 26.97
-     - 33.29
-     - 0.388
-     - 0.029
-     - 162.4
+     - 41
+     - 25.01
+     - 17.73 / 24.99 / 32.07
+     - 0.435
+     - 0.049
+     - 161.4 / 185.3
+     - 53.8 / 58.5
    * - ss_cold
-     - 10
-     - 26.98
-     - 18.50
-     - 25.36
-     - 32.03
-     - 0.437
-     - 0.026
-     - 183.6
+     - 14
+     - 24.97
+     - 15.51 / 23.24 / 30.73
+     - 0.500
+     - 0.045
+     - 210.6 / 211.8
+     - 54.4 / 57.4
    * - ss_hot
-     - 10
-     - 26.98
-     - 25.09
-     - 30.45
-     - 35.61
-     - 0.564
-     - 0.006
-     - 147.9
+     - 14
+     - 24.97
+     - 22.49 / 28.53 / 34.31
+     - 0.660
+     - 0.010
+     - 120.8 / 160.1
+     - 50.4 / 55.4
    * - ff_cold
-     - 55
-     - 26.83
-     - 16.02
-     - 23.28
-     - 30.54
-     - 0.086
-     - 0.077
-     - 201.8
+     - 53
+     - 25.40
+     - 13.75 / 21.84 / 29.96
+     - 0.176
+     - 0.116
+     - 229.1 / 231.1
+     - 51.7 / 54.3
    * - ff_hot
-     - 55
-     - 26.83
-     - 27.21
-     - 32.71
-     - 38.08
-     - 0.400
-     - 0.016
-     - 128.3
+     - 53
+     - 25.40
+     - 24.99 / 31.18 / 37.19
+     - 0.486
+     - 0.026
+     - 100.0 / 129.9
+     - 53.4 / 57.3
    * - row
      -
-     - within 3% of 27
-     - at least 5
-     - 22.5 to 27.5 at tt (stretch)
-     - at most 45
+     - within 3% of 25
+     - at least 5 / 22.5 to 27.5 at tt (stretch) / at most 45
      - at most 0.75
      - budget 0.15
      - at most 300
+     - at least 54
 
 .. list-table:: Five mismatch samples at tt, instance a / instance b
    :header-rows: 1
@@ -184,80 +183,209 @@ These are the figures of ``signoff run signoff/vco_adc.toml`` on the sources of 
      - fmax (MHz)
      - error (%)
      - start (ns)
+     - model (dB)
    * - 1
-     - 42 / 42
-     - 20.53 / 20.44
-     - 33.34 / 33.15
-     - 0.394 / 0.394
-     - 160.0 / 164.4
+     - 40 / 41
+     - 17.76 / 17.74
+     - 32.00 / 32.01
+     - 0.445 / 0.431
+     - 187.8 / 181.3
+     - 52.5
    * - 2
      - 41 / 41
-     - 20.70 / 20.71
-     - 33.46 / 33.49
-     - 0.405 / 0.404
-     - 172.1 / 165.2
+     - 17.56 / 17.61
+     - 31.86 / 31.86
+     - 0.429 / 0.432
+     - 181.4 / 211.7
+     - 48.0
    * - 3
-     - 42 / 42
-     - 20.54 / 20.42
-     - 33.31 / 33.15
-     - 0.394 / 0.384
-     - 182.0 / 172.1
+     - 40 / 41
+     - 17.83 / 17.84
+     - 32.10 / 32.16
+     - 0.447 / 0.436
+     - 186.3 / 187.5
+     - 53.8
    * - 4
-     - 42 / 42
-     - 20.55 / 20.42
-     - 33.32 / 33.18
-     - 0.390 / 0.388
-     - 164.9 / 170.8
+     - 40 / 40
+     - 17.73 / 17.87
+     - 32.01 / 32.12
+     - 0.444 / 0.453
+     - 182.7 / 186.6
+     - 53.5
    * - 5
-     - 42 / 42
-     - 20.36 / 20.39
-     - 33.09 / 33.11
-     - 0.389 / 0.392
-     - 189.6 / 173.2
+     - 40 / 40
+     - 17.86 / 17.92
+     - 32.14 / 32.22
+     - 0.443 / 0.454
+     - 188.7 / 184.1
+     - 52.8
 
-Every tuning row is met. The tt span is 12.80 MHz. The binding figures are the error at ss_hot (0.19 points from the row), the start at ff_cold (98 ns from it) and fmax at ff_hot (6.9 MHz from it). The trim takes the spread of the free-running frequency at 1.2 V and 27 C down to the landing of 0.73% at most, and what remains at the locked corners is the drift over supply and temperature, fmid from 23.28 MHz (ff_cold) to 32.71 MHz (ff_hot). Mismatch moves the code by one at most, fmin and fmax by under 1% and the error by under 0.02 points.
-
-The model SNDR at N = 8 is 49.0 to 54.2 dB at the locked corners and 49.0 to 51.9 dB over the mismatch samples, under the 54 dB rows, which stay open for the choice of N.
+Every tuning row is met. The spans are 14.34 MHz at tt, 15.21 at ss_cold, 11.82 at ss_hot, 16.20 at ff_cold and 12.20 at ff_hot, against 13.15, 14.05, 10.78, 14.86 and 11.03 MHz for the network before on the same core (sizing model), and 13.4 and 11.0 MHz at tt and ss_hot in CI on b23ef91. The binding figures are the error at ss_hot (0.09 points from the row) and the start at ff_cold (69 ns from it). The centres drift from 21.84 MHz (ff_cold) to 31.18 MHz (ff_hot) at held codes. The model reaches 54 dB at ss_cold only, 50.4 to 54.4 dB over the corners and 48.0 to 53.8 dB over the samples at N = 8, against 44.6 to 52.2 dB and 49.5 to 51.9 dB before, so sndr_model and sndr_mismatch stay open for the choice of N.
 
 Start-up floor
 --------------
 
-The architecture's window budget took 13.5 MHz as the floor at the slowest corner until the start was measured (review finding 15). We ran the tuning deck at ss_cold with the lowest input moved down to place fmin near 11, 12 and 13 MHz, with ``make corner-tuning NAME=floor_13 PROCESS=ss TEMP=-40 RES=wcs VDD=1.08`` and sed edits of the lowest input, the plateau guess, the start-up allowance (600 ns, so that the first plateau holds three periods) and the search's input, which stays at the design's 0.88 V so that the code is the design's. The runs used the netlists of the ``signoff run`` above. Both instances gave the same figures.
+The start-up row sets the lowest frequency of the window: three full ring periods at the lowest input must end within 300 ns of the supply reaching 90%. Before the stall sense the start from 0 V waited 103 to 178 ns at the ring's symmetric point at ss_cold, which put the floor at about 18.5 MHz there and 15.5 MHz at ff_cold (review finding 15, and the ring note for the circuit that frees the ring now).
 
-.. list-table:: Start at ss_cold, code 10, extracted core
+We measured the floor again on the extracted netlists of commit b294084, which brought the stall sense and still held the network of commit b23ef91 (R1 of 13 segments, 0.785 to 0.975 V, 27 MHz). ``make floor`` runs the tuning deck with ``make corner-tuning`` at ss_cold, at ff_cold and at the crossing of ss transistors, -40 C and bcs resistors, with the lowest input moved down to place fmin near 11 to 15 MHz. Its sed edits keep the search at the design's mid-scale input, so that each run holds the design's code, lower the plateau guess to 9 MHz and give 600 ns of start-up allowance, so that the first plateau still holds its periods. The tuning post now prints each start on its own (start_zero_ns, start_stopped_ns) and the swing of each start's first counted period over the settled swing (first_swing_zero, first_swing_stopped). Both instances gave the same figures at every corner.
+
+.. list-table:: Start at the cold corners, extracted core of commit b294084
    :header-rows: 1
 
-   * - lowest input (V)
+   * - corner, code
+     - lowest input (V)
      - fmin (MHz)
      - three periods (ns)
      - start from 0 V (ns)
      - start from the stopped pattern (ns)
-   * - 0.680
-     - 10.89
-     - 275.6
-     - 453.3
-     - 300.5
-   * - 0.694
-     - 11.89
-     - 252.4
-     - 387.7
-     - 276.1
-   * - 0.708
-     - 12.89
-     - 232.7
-     - 335.5
-     - 255.5
-   * - 0.785 (design, ``signoff run``)
-     - 18.50
-     - 162.2
-     - 183.6
-     - 181.4
+     - first counted period, from 0 V / stopped
+   * - ss_cold, 17
+     - 0.687
+     - 10.91
+     - 275.1
+     - 317.0
+     - 296.0
+     - 1.05 / 1.05
+   * - ss_cold, 17
+     - 0.697
+     - 11.64
+     - 257.7
+     - 293.9
+     - 277.9
+     - 1.05 / 1.05
+   * - ss_cold, 17
+     - 0.711
+     - 12.68
+     - 236.6
+     - 266.5
+     - 255.9
+     - 1.00 / 1.00
+   * - ss_cold, 17
+     - 0.724
+     - 13.65
+     - 219.7
+     - 245.1
+     - 238.4
+     - 1.00 / 1.00
+   * - ss_cold, 17
+     - 0.737
+     - 14.63
+     - 205.1
+     - 226.8
+     - 223.1
+     - 1.00 / 1.00
+   * - ss_cold, 17
+     - 0.750
+     - 15.61
+     - 192.2
+     - 211.0
+     - 209.8
+     - 1.00 / 1.00
+   * - ff_cold, 55
+     - 0.714
+     - 10.95
+     - 273.9
+     - 292.9
+     - 288.6
+     - 1.00 / 1.00
+   * - ff_cold, 55
+     - 0.729
+     - 12.04
+     - 249.1
+     - 265.2
+     - 263.0
+     - 1.00 / 1.00
+   * - ff_cold, 55
+     - 0.743
+     - 13.08
+     - 229.4
+     - 243.3
+     - 242.6
+     - 1.00 / 1.00
+   * - ff_cold, 55
+     - 0.757
+     - 14.13
+     - 212.3
+     - 224.3
+     - 225.0
+     - 1.00 / 1.00
+   * - ff_cold, 55
+     - 0.771
+     - 15.20
+     - 197.4
+     - 207.9
+     - 209.6
+     - 1.00 / 1.00
+   * - ss, -40 C, bcs, 1.08 V, 28
+     - 0.703
+     - 10.84
+     - 276.7
+     - 327.5
+     - 296.4
+     - 1.00 / 1.00
+   * - ss, -40 C, bcs, 1.08 V, 28
+     - 0.716
+     - 11.86
+     - 253.0
+     - 294.8
+     - 271.8
+     - 1.00 / 1.00
+   * - ss, -40 C, bcs, 1.08 V, 28
+     - 0.729
+     - 12.88
+     - 232.9
+     - 267.6
+     - 250.9
+     - 1.00 / 1.00
+   * - ss, -40 C, bcs, 1.08 V, 28
+     - 0.742
+     - 13.91
+     - 215.6
+     - 244.8
+     - 232.9
+     - 1.00 / 1.00
+   * - ss, -40 C, bcs, 1.08 V, 28
+     - 0.755
+     - 14.96
+     - 200.6
+     - 225.4
+     - 217.3
+     - 1.05 / 1.05
 
-The start from the stopped pattern leaves that pattern in 23 to 25 ns at all three frequencies, as the first design's did. The start from 0 V is the slow one. It spends 103 ns at 12.9 MHz and 178 ns at 10.9 MHz before its three full periods, so every one of the three misses the row, and 13.5 MHz would too. Interpolated between 12.9 and 18.5 MHz, the start from 0 V reaches 300 ns near 14 MHz.
+The start less its three periods is the escape. From the stopped pattern it takes 18 to 21 ns at ss_cold and 12 to 15 ns at ff_cold, as before. From 0 V it now takes 19 to 42 ns at ss_cold, 9 to 19 ns at ff_cold and 25 to 51 ns at the crossing, against 103 to 178 ns at ss_cold without the stall sense. The crossing runs about 8% under ss_cold at the same input and escapes 4 to 6 ns later than ss_cold at the same frequency. So the start from 0 V is still the slower one at the cold corners, by at most 31 ns.
 
-Both starts are measured from the supply at 90% to the end of the third full period, a full period being one whose swing reaches half the settled swing. From 0 V every node of the ring first settles near half of vctl, where every inverter sits at its switching point, and at the cold corners the ring grows out of that point slowly. We read this from the node voltages of one run at ss_cold on the 6-bit try with R1 at 11 segments and the input from 0.75 V. The first period after that escape grows from small, and its swing can land near half the settled swing, so whether it counts as full moves the start by a whole period. The bench read 245.1 ns at ss_cold on the 2.5 um-segment try (fmin 16.3 MHz) and 306.5 ns on the 6-bit try (fmin 16.2 MHz), with the ring's zero crossings within 0.4 ns of each other in the two runs. The first period's swing read 0.501 and 0.499 of the settled swing.
+``make floor-samples`` ran the five mismatch samples at ss_cold with the lowest input at 0.697 V, through ``signoff sim`` with a copy of the configuration that points at the edited deck. Each sample searched its own codes, 15 to 17, and fmin came to 11.64 to 11.78 MHz. The start from 0 V took 283.8 to 303.8 ns and the start from the stopped pattern 273.4 to 282.5 ns. Instance a of sample 2 read 303.8 ns, over the row, and its first counted period reached 0.83 of the settled swing. Every other first counted period of the cold runs, nominal or sampled, reached 0.99 of the settled swing or more.
 
-We therefore sized the window so that the start stays under the row with margin for a period that does not count. A short deck of one extracted core of the design from 0 V put the ring's rising zero crossings at 15, 76, 131, 185, 239 and 293 ns at ss_cold (18.5 MHz), where the bench read 183.6 ns, and at 6, 62, 124, 186, 249 and 311 ns at ff_cold (16.0 MHz), where the bench read 201.8 ns. One period that did not count would leave 239 and 249 ns, under the row. Two would leave 293 ns at ss_cold and 311 ns at ff_cold, the latter over it. The window's floor is therefore about 18.5 MHz at ss_cold and 15.5 MHz at ff_cold, not the 13.5 MHz of the budget. The lever is a start-up device that frees the ring from its symmetric point faster at the cold corners, which we did not try.
+A first counted period at 0.83 to 1.05 of the settled swing lies far from the half swing that decides whether it counts, so a small change cannot move a start by a whole period at the cold corners. The window therefore drops the spare period there. At the hot corners the first period from 0 V reached only 0.50 to 0.53 of the settled swing in the tuning run below, but those starts end 70 ns or more before the row, so the spare period costs nothing there.
+
+We take the floor as 12.5 MHz at ss_cold and at its crossing and 12.0 MHz at ff_cold and its crossing. At 12.5 MHz the interpolated start from 0 V is about 271 ns at ss_cold and 278 ns at the crossing, and at 12.0 MHz at ff_cold about 266 ns, which leaves room for the 10 to 20 ns that the samples added at 11.7 MHz. The architecture expected about 12 MHz once every first period is shown at full swing.
+
+``make core-start_nodes`` runs ``benches/start_nodes.sp`` on one extracted core and prints, through ``terraphase.escape``, when |p0 - n0| first reaches half its settled swing (the escape) and when the stall node first passes half of vctl. On this design at ss_cold, code 14 and 0.735 V (about 13 MHz) the ring escapes 48.6 ns after the supply and the stall node passes half of vctl at 16.4 ns. The core of commit b23ef91 at code 21 and 0.720 V, near the same frequency, escapes only at 173.1 ns. ``make start-picture`` draws both from the node voltages, the symmetric point and the escape.
+
+.. image:: startup.png
+
+The stall sense is level-sensitive, so the same deck tried the late input and the dip on this design at ss_cold, code 14 and 0.735 V, with the escape counted from the input's arrival or return (``LATE``, ``DIP`` and ``AFTER`` of ``make core-start_nodes``).
+
+.. list-table:: Escape at ss_cold, extracted cores, one thread each
+   :header-rows: 1
+
+   * - start
+     - this design: escape / stall node at half of vctl (ns)
+     - commit b23ef91, code 21, 0.720 V: escape (ns)
+   * - supply and input from 0 V together
+     - 48.6 / 16.4
+     - 173.1
+   * - input 100 ns after the supply
+     - 48.7 / 16.5
+     - 173.8
+   * - input down to 0 V from 500 to 600 ns, escape after its return
+     - 2.5 / no pass
+     - 6.0
+   * - input down to 0.3 V from 500 to 600 ns
+     - 0 / no pass
+     -
+
+With the input late, the ring meets the symmetric point just as from 0 V, and the kick frees it as quickly. After a dip of 100 ns the ring's nodes keep the charge of the running ring, so it resumes within a few ns without the kick, with or without the stall sense. After the dip to 0.3 V the pair already stands at more than half its swing when the input returns.
 
 Swing study
 -----------
@@ -265,11 +393,13 @@ Swing study
 Method
 ~~~~~~
 
-The figures of this section come from ``make characteristic`` and ``make sizing`` on the netlists that the ``signoff run`` above extracted, except where they name the first design's core. ``benches/characteristic.sp`` runs the extracted core with code 0, which leaves every switch open, over a wide input at tt and at ss and ff at -40, 27 and 125 C, and records on each plateau the ring's current, vctl and frequency. The ring's current is the input's less what R2 and the bank take to vss, vctl over 75 segments of a lone unit segment in the same deck. Measured this way at tt on the schematic, vctl against the ring current agreed within 5 mV with the first design's extracted run, where R2 returned to vdd and the input's current was the ring's.
+The figures of this section come from ``make characteristic`` and ``make sizing`` on the extracted netlists of commit b294084, the first with the stall sense, except where they name an earlier core. ``benches/characteristic.sp`` runs the extracted core with code 0, which leaves every switch open, over a wide input at tt and at ss and ff at -40, 27 and 125 C, and records on each plateau the ring's current, vctl and frequency. The ring's current is the input's less what R2 and the bank take to vss, vctl over 75 segments of a lone unit segment in the same deck, so it holds the stall node's load too. Measured this way at tt on the schematic, vctl against the ring current agreed within 5 mV with the first design's extracted run, where R2 returned to vdd and the input's current was the ring's.
 
-``terraphase.sizing`` interpolates those characteristics and solves the network at every corner and crossing with the kit model's segment resistance. For each candidate it chooses the code at the corner's trim point (its process and resistors at 27 C and 1.2 V) nearest the target at mid-scale, holds it, and computes the curve at the corner's own temperature and supply. It reports the tt span, each corner's code, step, fmin and fmax, error and odd part, the odd part per MHz of span, and the model SNDR at N = 8 with both halves on that corner's curve. The scan covers R1 of 8 to 16 segments, inputs from 0.5 V on a 25 mV grid with ranges of 0.15 to 0.3 V and at most 1.0 V at the top, and targets of 25 to 27 MHz. A candidate must keep fmin at least 13.5 MHz and fmax at most 42.5 MHz at every corner and crossing, every error at most 0.75% (or 0.65%), every odd part at most 0.15%, every code within 3% of the target and every step under 6%, and for the start-up floor fmin at least 18.5 MHz at ss_cold and 15.5 MHz at ff_cold.
+``terraphase.sizing`` interpolates those characteristics and solves the network at every corner and crossing with the kit model's segment resistance. For each candidate it chooses the code at the corner's trim point (its process and resistors at 27 C and 1.2 V) nearest the target at mid-scale, holds it, and computes the curve at the corner's own temperature and supply. The scan covers R1 of 8 to 16 segments, inputs from 0.5 V on a 25 mV grid with ranges of 0.15 to 0.3 V and at most 1.0 V at the top, and targets of 24 to 30 MHz with 27.5 MHz among them. A candidate must keep, at every corner and crossing, fmin at least 13.5 MHz or the start-up floor where one is given, fmax at most 42.5 MHz, every error at most 0.75% and every odd part at most 0.15% (``--odd`` tightens it), every code within 3% of the target, every step under 6%, and four codes free at each end of the bank for parts slower or faster than the corner's models. Where a trap ceiling is given (``--ceiling``), the ring's frequency 50 mV above the top of the full scale must stay under it. The choice is the widest smallest span over the five locked corners. The report gives every corner's and crossing's code, step, span, fmin, fmid, fmax, error and odd part, and the three figures nearest their limits.
 
-The model and the bench agree closely. For the design the model put the codes at 42, 10 and 55 (tt, ss_cold, ff_cold), as the bench chose, fmin and fmax within 0.1 MHz of the bench at all three, the error within 0.003 points and the odd part within 0.002 points. For the fault below, R1 at 9 segments, it put the error at ff_cold at 0.625% against the bench's 0.611%. This is the second calculation behind the bench's tuning figures.
+Each reported candidate also carries the spread table of review finding 18 (``terraphase.spread``). At each locked corner both halves start on that corner's curve and are then drawn apart: each half's centre is scaled by the sum of a landing error uniform within half the corner's trim step, a mismatch term of 0.3% sigma and a load error uniform within 0.5% (the half note put the half within 0.5% of the tuning bench). For twelve such draws, at the sine and 10 mV either side, the model runs 300 start phases, and the table gives the worst 1st percentile and the worst median over those 36 cells, at N = 8, 12 and 16 with the measured curves. The sine keeps the design's share of the half-range, 84%.
+
+The model and the bench agree closely. For this design the model put the codes at 41, 14 and 53 (tt, ss, ff), as the bench chose, fmin and fmax within 0.03 MHz of the bench at tt and every span within 0.02 MHz, the error within 0.02 points and the odd part within 0.005 points at every locked corner. This is the second calculation behind the bench's tuning figures.
 
 R2's return
 ~~~~~~~~~~~
@@ -279,136 +409,84 @@ With R2 to vdd the code chosen at 1.2 V does not follow the supply, and the supp
 Candidates
 ~~~~~~~~~~
 
-.. list-table:: Widest tt span per limit, R2 to vss, six-bit bank, sizing model
+We ran ``make sizing`` with the floors of the section above, ``FLOORS="ss_cold=12.5 ss_cold_low_resistors=12.5 ss_cold_high_supply=12.5 ff_cold=12.0 ff_cold_high_resistors=12.0"``, first with no other bound. Its best candidate, R1 of 10 segments, 0.750 to 0.975 V and a 29 MHz target, spans 14.55 MHz at ss_hot and 17.74 MHz at tt, bound by fmax at ff_hot and by the ff codes at four from the top of the bank. The start-up floor no longer binds: its lowest fmin is 15.58 MHz at ff_cold.
+
+That candidate puts the top of its full scale inside the hot corners' trap. ``make core-start_nodes STOPPED=1`` starts one extracted core from the stopped pattern (``benches/start_nodes.sp``) and ``terraphase.escape`` fails a run whose ring never escapes. On a core built with that network (outside the repository, code 30 at ss_hot) the ring escaped at 0.900, 0.925 and 0.950 V and stayed stuck at 0.975 V. The core of commit b294084 at code 17 escaped at 1.025 and 1.050 V and stayed stuck at 1.075 and 1.100 V. In the sizing model's frequencies the last runs fell at 38.15 MHz (code 30) and 39.78 MHz (code 17), and the first stuck ones at 39.71 and 41.09 MHz, so the trap depends on the code as well as on the frequency. We bound the ring's frequency 50 mV above the top of the full scale at 38.1 MHz at ss_hot and at its crossing with bcs resistors, the lowest frequency at which a ring ran, with ``SIZING="--ceiling ss_hot=38.1 --ceiling ss_hot_low_resistors=38.1"``. The drift issue measures the trap in full.
+
+.. list-table:: Candidates of the swing study, sizing model on the characteristics of commit b294084
    :header-rows: 1
 
-   * - limits
-     - network and input
+   * - bounds beyond the floors
+     - network, input, target
+     - smallest span (MHz)
      - tt span (MHz)
      - fmin / fmax (MHz)
-     - worst error (%)
-     - worst odd part (%)
-   * - error 0.75%, odd 0.15%, floor 13.5 MHz
-     - R1 13, 0.750 to 1.000 V, 27 MHz
-     - 16.87
-     - 14.30 / 40.19
-     - 0.747
-     - 0.137
-   * - error 0.65%, odd 0.15%, floor 13.5 MHz
-     - R1 11, 0.750 to 0.975 V, 27 MHz
-     - 16.48
-     - 14.20 / 40.20
-     - 0.612
-     - 0.149
-   * - error 0.75%, odd 0.15%, start-up floor
-     - R1 14, 0.800 to 1.000 V, 27 MHz
-     - 12.88
-     - 16.07 / 38.01
-     - 0.613
-     - 0.082
-   * - design, start-up floor
+     - worst error / odd part (%)
+     - spread table, worst 1st percentile / worst median at N = 8, 12, 16 (dB)
+   * - none
+     - R1 10, 0.750 to 0.975 V, 29 MHz
+     - 14.55 (ss_hot)
+     - 17.74
+     - 15.58 / 42.30
+     - 0.624 / 0.135
+     - 48.3 / 53.1, 50.0 / 53.4, 51.5 / 53.6
+   * - trap ceiling (the design)
+     - R1 15, 0.775 to 1.000 V, 25 MHz
+     - 11.82 (ss_hot)
+     - 14.34
+     - 13.69 / 37.13
+     - 0.664 / 0.121
+     - 47.9 / 52.1, 49.8 / 53.7, 51.4 / 54.4
+   * - trap ceiling, odd part 0.10%
+     - R1 15, 0.775 to 0.975 V, 25 MHz
+     - 10.59 (ss_hot)
+     - 12.85
+     - 14.57 / 36.51
+     - 0.608 / 0.097
+     - 44.9 / 50.0, 49.8 / 54.8, 51.4 / 55.5
+   * - the design before (commit b23ef91's network)
      - R1 13, 0.785 to 0.975 V, 27 MHz
-     - 12.80
-     - 15.93 / 38.02
-     - 0.567
-     - 0.077
+     - 10.78 (ss_hot)
+     - 13.15
+     - 16.18 / 38.35
+     - 0.567 / 0.077
+     - DESIGN_SPREAD
 
-Before the start-up floor was measured, the odd part at ff_cold and the error at ss_hot bound the span near 16.5 MHz, and the window did not. The start-up floor now binds and takes about 3.7 MHz of it. We chose the design row over the 12.88 MHz one, because it keeps the input at or under 0.975 V and the error 0.18 points from the row.
-
-.. list-table:: The design at every locked corner, sizing model
+.. list-table:: Span, error and odd part at the locked corners, sizing model
    :header-rows: 1
 
    * - corner
-     - code
-     - step (%)
-     - fmin / fmid / fmax (MHz)
-     - error (%)
-     - odd part (%)
-     - odd part per MHz of span
-     - model SNDR, N = 8 (dB)
+     - R1 10, 29 MHz: span (MHz) / error / odd (%)
+     - R1 15, 0.775 to 1.000 V, 25 MHz
+     - R1 15, 0.775 to 0.975 V, 25 MHz
+     - R1 13, 0.785 to 0.975 V, 27 MHz
    * - tt
-     - 42
-     - 1.6
-     - 20.46 / 26.94 / 33.26
-     - 0.387
-     - 0.031
-     - 0.0024
-     - 52.1
+     - 17.74 / 0.375 / 0.068
+     - 14.34 / 0.433 / 0.049
+     - 12.85 / 0.401 / 0.037
+     - 13.15 / 0.387 / 0.034
    * - ss_cold
-     - 10
-     - 0.4
-     - 18.49 / 25.35 / 32.03
-     - 0.439
-     - 0.026
-     - 0.0019
-     - 54.2
+     - 19.32 / 0.448 / 0.071
+     - 15.21 / 0.496 / 0.046
+     - 13.62 / 0.465 / 0.034
+     - 14.05 / 0.438 / 0.032
    * - ss_hot
-     - 10
-     - 0.4
-     - 25.09 / 30.45 / 35.61
-     - 0.567
-     - 0.006
-     - 0.0006
-     - 51.7
+     - 14.55 / 0.624 / 0.023
+     - 11.82 / 0.664 / 0.011
+     - 10.59 / 0.608 / 0.008
+     - 10.78 / 0.567 / 0.009
    * - ff_cold
-     - 55
-     - 3.9
-     - 15.93 / 23.19 / 30.44
-     - 0.088
-     - 0.077
-     - 0.0053
-     - 50.2
+     - 19.98 / 0.304 / 0.135
+     - 16.19 / 0.191 / 0.121
+     - 14.54 / 0.127 / 0.097
+     - 14.86 / 0.090 / 0.077
    * - ff_hot
-     - 55
-     - 3.9
-     - 27.15 / 32.65 / 38.02
-     - 0.398
-     - 0.014
-     - 0.0012
-     - 52.1
+     - 14.63 / 0.415 / 0.029
+     - 12.19 / 0.483 / 0.023
+     - 10.94 / 0.444 / 0.017
+     - 11.03 / 0.405 / 0.017
 
-Across the crossings the model puts the codes at 24 (ss with bcs) and 53 (ff with wcs), the error at most 0.498% and the odd part at most 0.053%. The error per MHz of tt span is 0.044 points at the worst corner, against 0.06 to 0.09 for the first design, and the odd part stays under 0.08%, half the linearity budget.
-
-.. list-table:: Across the codes at tt, sizing model
-   :header-rows: 1
-
-   * - code
-     - fmid (MHz)
-     - tt span (MHz)
-     - error (%)
-     - odd part (%)
-   * - 0
-     - 34.89
-     - 13.15
-     - 0.622
-     - 0.001
-   * - 10
-     - 33.89
-     - 13.12
-     - 0.602
-     - 0.002
-   * - 24
-     - 31.87
-     - 13.06
-     - 0.558
-     - 0.011
-   * - 42
-     - 26.94
-     - 12.80
-     - 0.387
-     - 0.031
-   * - 55
-     - 18.76
-     - 11.86
-     - 0.363
-     - 0.097
-   * - 58
-     - 15.53
-     - 11.20
-     - 0.853
-     - 0.132
-
-Over the codes that the corners choose the tt ring's span stays within 11.9 to 13.2 MHz, while its shape moves, the error falling and the odd part rising as the code slows the ring. A fast part runs at the code of a slow tt ring, which is why the odd part is largest at ff_cold.
+The design takes the second row. It is the widest smallest span that keeps every tuning row at every corner and crossing in the model and stays clear of the trap, and at N = 8 its spread table sits 2 to 3 dB over the tighter odd part's. Its crossings keep their codes at 25 (ss with bcs resistors) and 51 (ff with wcs resistors), the error at most 0.578% and the odd part at most 0.092%. On the spread table no candidate reaches 54 dB at N = 8 or 12. At N = 16 the design's worst 1st percentile is 51.4 dB at ff_cold, where the odd part is largest, and its worst median 54.4 dB.
 
 The ring's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -423,7 +501,7 @@ We kept the ring as it is. More phases at the same frequency are the next issue'
 Where the study stops
 ~~~~~~~~~~~~~~~~~~~~~
 
-The study reaches a tt span of 12.8 MHz in the design, against the target of 20 MHz. Without the start-up floor the network reached 16.5 to 16.9 MHz, where the odd part at ff_cold and the error at ss_hot stopped it. With the floor measured, the slow escape of the cold ring from 0 V sets the lowest input, and the span follows. Neither the network, the bank's place, nor the two channel lengths we tried moved the ring's bend enough to win that back. A start-up device that frees the cold ring faster would return up to about 3.7 MHz, and more phases at the same frequency may straighten the ring. The model SNDR of the design at N = 8 is 49.0 to 54.2 dB at the locked corners in the ``signoff run``.
+The study reaches a smallest corner span of 11.82 MHz at ss_hot and 14.34 MHz at tt, against 10.78 and 13.15 MHz for the network before it on the same characteristics, about a tenth more. The stall sense lowered the start-up floor from about 18.5 to 12.5 MHz at ss_cold, and the floor no longer binds. What binds now is the trap at the hot corners: the ring's frequency 50 mV above the top of the full scale at ss_hot with bcs resistors lies 0.7% under the ceiling, and the top input at 1.0 V. Without the trap the network would reach 14.55 MHz, bound by fmax at ff_hot, the ff codes and the odd part at ff_cold. The drift over temperature, which spreads the corners' centres from 21.8 to 31.2 MHz at a held code, and the trap are the next levers (the drift issue).
 
 Crossings
 ---------

@@ -376,6 +376,10 @@ def _input(table):
 
 LOAD_MARGIN = 2.0
 
+# Ratios of drawn sizes compare within this tolerance, so that equal
+# strengths at other lengths read equal.
+RATIO_TOLERANCE = 1e-9
+
 
 def strength(device):
     return device.w / device.l
@@ -385,7 +389,7 @@ def _stopped_pattern(table, main):
     startup = _inverter(table, "startup")
     for side in ("nmos", "pmos"):
         own, other = getattr(startup, side), getattr(main, side)
-        if strength(own) < strength(other):
+        if strength(own) < strength(other) * (1 - RATIO_TOLERANCE):
             raise ParameterError(
                 f"startup.{side}.w",
                 f"W/L {strength(own):.3g} is under the main inverter's {strength(other):.3g}, "
@@ -398,7 +402,7 @@ def _escape(table):
     sense = _device(table, "startup.sense", "nmos")
     load = _device(table, "startup.load", "pmos")
     kick = _device(table, "startup.kick", "nmos")
-    if strength(load) * LOAD_MARGIN > strength(sense):
+    if strength(load) * LOAD_MARGIN > strength(sense) * (1 + RATIO_TOLERANCE):
         raise ParameterError(
             "startup.load.l",
             f"W/L {strength(load):.3g} is over half a sense device's {strength(sense):.3g}, "

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from terraphase import model, network, params, tuning
+from terraphase import model, network, params, spread, tuning
 
 # One rppd unit segment (W 0.5 um, L 1.5 um) in the kit's model, from the
 # segment line of benches/control_pole.sp, by resistor corner and temperature.
@@ -78,10 +78,12 @@ CORNERS = {
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # WINDOW
-# fmin at 13.5 MHz is the start-up floor of the architecture's window budget;
-# the bench's start from 0 V raised it at the cold corners (tuning note,
-# section Start-up floor). fmax at 42.5 MHz keeps 2.5 MHz from the row. The
-# odd part's 0.15% of span is the linearity budget.
+# fmin at 13.5 MHz is the start-up floor of the architecture's window budget.
+# A corner or crossing given its own floor takes it in place of FMIN. The
+# default floors are those of the start from 0 V before the start-up circuit
+# freed the ring (tuning note, section Start-up floor), and --floor replaces
+# them all. fmax at 42.5 MHz keeps 2.5 MHz from the row. The odd part's 0.15%
+# of span is the linearity budget.
 FMIN = 13.5
 START_FLOORS = {"ss_cold": 18.5, "ff_cold": 15.5}
 FMAX = 42.5
@@ -91,6 +93,30 @@ ODD = 0.15
 # The search must land within the window at every trim point, and a step of
 # twice the window lets it land there wherever the target falls.
 WINDOW = 3.0
+
+# Codes left free at each end of the bank at every corner and crossing, for
+# parts slower or faster than the corner's models.
+CODE_MARGIN = 4
+
+# Highest input of a candidate's full scale.
+TOP = 1.0
+
+# TRAP
+# A ring started from the stopped pattern sticks at the hot corners once its
+# input, and so its frequency, is high enough (architecture, section Delay
+# stage and ring). A ceiling at a corner bounds the frequency that the ring
+# would run at TRAP_MARGIN above the top of the full scale.
+TRAP_MARGIN = 0.05
+
+# Trim targets of the scan. The stretch row fvco_mid asks for 22.5 to 27.5 MHz
+# at tt, which --target-max 27.5 keeps.
+TARGETS = [24.0, 25.0, 26.0, 27.0, 27.5, 28.0, 29.0, 30.0]
+
+# SPREAD TABLE
+# Phases of the reported candidates' tables, and the amplitude grid's step of
+# terraphase.study. The sine keeps the design's share of the half-range.
+PHASES = [8, 12, 16]
+AMPLITUDE_STEP = 0.01
 
 
 @dataclass(frozen=True)
@@ -130,6 +156,7 @@ class Trimmed:
     trimmed_mhz: float
     curve: np.ndarray
     step_pct: float = 0.0
+    above_mhz: float = np.nan
 
     @property
     def span(self):
@@ -184,8 +211,13 @@ class Study:
         for name, corner in corners.items():
             code, frequency = self.code(corner, net, (low + high) / 2, target)
             curve = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, inputs)
-            result[name] = Trimmed(code, frequency, curve, self.step(corner, net, (low + high) / 2, code))
+            above = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, [high + TRAP_MARGIN])[0]
+            result[name] = Trimmed(code, frequency, curve, self.step(corner, net, (low + high) / 2, code), above)
         return result
+
+
+class SizingError(ValueError):
+    pass
 
 
 def line_errors(curves):
@@ -211,6 +243,25 @@ def odd_errors(curves):
         return 100 * np.max(np.abs(odd - slope[:, None] * u), axis=1) / np.where(span > 0, span, np.nan)
 
 
+@dataclass(frozen=True)
+class Check:
+    figure: str
+    corner: str
+    value: float
+    limit: float
+    upper: bool
+
+    @property
+    def met(self):
+        # NaN, a ring outside its measured range, meets nothing.
+        return bool(self.value <= self.limit if self.upper else self.value >= self.limit)
+
+    @property
+    def margin(self):
+        """Distance from the limit as a share of it, negative when missed."""
+        return (self.limit - self.value if self.upper else self.value - self.limit) / abs(self.limit)
+
+
 @dataclass
 class Candidate:
     net: Network
@@ -223,6 +274,13 @@ class Candidate:
     def span(self):
         return self.corners["tt"].span
 
+    @property
+    def smallest_span(self):
+        missing = [name for name in LOCKED if name not in self.corners]
+        if missing:
+            raise SizingError(f"the candidate has no curve at {', '.join(missing)}")
+        return min(self.corners[name].span for name in LOCKED)
+
     def worst(self, figure):
         curves = np.array([trimmed.curve for trimmed in self.corners.values()])
         if figure == "fmin":
@@ -231,17 +289,32 @@ class Candidate:
             return np.max(curves[:, -1])
         return np.max((line_errors if figure == "error" else odd_errors)(curves))
 
-    def fits(self, fmin=FMIN, fmax=FMAX, error=ERROR, odd=ODD, window=WINDOW, floors=None):
-        curves = np.array([trimmed.curve for trimmed in self.corners.values()])
-        if not np.all(np.isfinite(curves)):
-            return False
-        for name, floor in (floors or {}).items():
-            if self.corners[name].curve[0] < floor:
-                return False
-        for trimmed in self.corners.values():
-            if abs(trimmed.trimmed_mhz - self.target) > window / 100 * self.target or trimmed.step_pct > 2 * window:
-                return False
-        return bool(self.worst("fmin") >= fmin and self.worst("fmax") <= fmax and self.worst("error") <= error and self.worst("odd") <= odd)
+    def checks(self, fmin=FMIN, fmax=FMAX, error=ERROR, odd=ODD, window=WINDOW, floors=None, ceilings=None):
+        """Every figure against its limit at every corner and crossing of the candidate."""
+        floors = floors or {}
+        ceilings = ceilings or {}
+        unknown = sorted((set(floors) | set(ceilings)) - set(self.corners))
+        if unknown:
+            raise SizingError(f"a floor or ceiling is given at {', '.join(unknown)}, where the candidate has no curve")
+        found = []
+        for name, trimmed in self.corners.items():
+            curve = trimmed.curve
+            with np.errstate(invalid="ignore"):
+                found += [
+                    Check("fmin", name, curve[0], floors.get(name, fmin), False),
+                    Check("fmax", name, curve[-1], fmax, True),
+                    Check("error", name, line_errors(curve)[0], error, True),
+                    Check("odd", name, odd_errors(curve)[0], odd, True),
+                    Check("landing", name, 100 * abs(trimmed.trimmed_mhz - self.target) / self.target, window, True),
+                    Check("step", name, trimmed.step_pct, 2 * window, True),
+                    Check("codes", name, min(trimmed.code, self.net.codes - 1 - trimmed.code), CODE_MARGIN, False),
+                ]
+                if name in ceilings:
+                    found.append(Check("trap", name, trimmed.above_mhz, ceilings[name], True))
+        return found
+
+    def fits(self, fmin=FMIN, fmax=FMAX, error=ERROR, odd=ODD, window=WINDOW, floors=None, ceilings=None):
+        return all(check.met for check in self.checks(fmin, fmax, error, odd, window, floors, ceilings))
 
 
 def scan(study, weights, r1_range, r2_range, grid, widths, targets, r2_return="vss"):
@@ -273,6 +346,87 @@ def model_sndr(candidate, stages, amplitude, corners=LOCKED):
     return result
 
 
+def spread_tables(candidate, amplitude, amplitude_step=AMPLITUDE_STEP, phases=PHASES, count=spread.DRAWS, corners=LOCKED):
+    """The spread table per corner and number of phases, both halves on that corner's curve before the draws."""
+    inputs = np.linspace(candidate.low, candidate.high, tuning.STEPS)
+    tables = {}
+    for name in corners:
+        trimmed = candidate.corners[name]
+        curve = model.Curve(inputs, trimmed.curve * 1e6)
+        for stages in phases:
+            tables[name, stages] = spread.table(curve, curve, stages, amplitude, amplitude_step, trimmed.step_pct, count)
+    return tables
+
+
+# CHOICE
+
+def choose(found, floors, span="smallest", top=TOP, odd=ODD, ceilings=None):
+    """The fitting candidate of the widest smallest locked-corner span, or of the widest tt span; None if none fits."""
+    if span not in ("smallest", "tt"):
+        raise SizingError(f"no choice by the {span} span")
+    fitting = [candidate for candidate in found if candidate.high <= top + 1e-9 and candidate.fits(odd=odd, floors=floors, ceilings=ceilings)]
+    if not fitting:
+        return None
+    return max(fitting, key=lambda candidate: candidate.smallest_span if span == "smallest" else candidate.span)
+
+
+def tightest(candidate, floors, count=3, odd=ODD, ceilings=None):
+    """The figures nearest their limits, each margin a share of its limit."""
+    return sorted(candidate.checks(odd=odd, floors=floors, ceilings=ceilings), key=lambda check: check.margin)[:count]
+
+
+def blockers(found, best, floors, top=TOP, odd=ODD, ceilings=None):
+    """The misses of the candidates wider than the best that miss the fewest figures, counted per figure and corner."""
+    wider = [candidate for candidate in found
+             if candidate.high <= top + 1e-9 and (best is None or candidate.smallest_span > best.smallest_span)]
+    misses = [[check for check in candidate.checks(odd=odd, floors=floors, ceilings=ceilings) if not check.met] for candidate in wider]
+    misses = [missed for missed in misses if missed]
+    if not misses:
+        return 0, []
+    fewest = min(len(missed) for missed in misses)
+    tally = {}
+    for missed in misses:
+        if len(missed) == fewest:
+            for check in missed:
+                tally[check.figure, check.corner] = tally.get((check.figure, check.corner), 0) + 1
+    return fewest, sorted(tally.items(), key=lambda item: (-item[1], item[0]))
+
+
+def grid_edges(candidate, axes):
+    """The scanned axes on whose first or last value the candidate sits."""
+    values = {"R1": candidate.net.r1, "R2": candidate.net.r2, "lowest input": candidate.low,
+              "input range": candidate.high - candidate.low, "target": candidate.target}
+    found = []
+    for name, axis in axes.items():
+        if len(axis) > 1 and np.isclose(values[name], min(axis)):
+            found.append(f"{name} at the grid's least, {min(axis):g}")
+        elif len(axis) > 1 and np.isclose(values[name], max(axis)):
+            found.append(f"{name} at the grid's greatest, {max(axis):g}")
+    return found
+
+
+# INPUT AND REPORT
+
+def read_floors(texts, option="--floor", high=FMAX):
+    """Floors, or ceilings, given as CORNER=MHZ, one per corner or crossing."""
+    floors = {}
+    for text in texts:
+        name, sign, value = text.partition("=")
+        name = name.strip()
+        if not sign or name not in CORNERS:
+            raise SizingError(f"{option} {text!r} is not CORNER=MHZ with a corner or crossing of {', '.join(CORNERS)}")
+        if name in floors:
+            raise SizingError(f"{option} gives {name} twice")
+        try:
+            floor = float(value)
+        except ValueError:
+            raise SizingError(f"{option} {text!r} holds no frequency in MHz") from None
+        if not 0 < floor < high:
+            raise SizingError(f"{option} {text!r} lies outside 0 to {high} MHz")
+        floors[name] = floor
+    return floors
+
+
 def read_rings(folders):
     rings = {}
     for name, folder in folders.items():
@@ -284,31 +438,62 @@ def read_rings(folders):
 
 def describe(candidate):
     net = candidate.net
+    smallest = min(LOCKED, key=lambda name: candidate.corners[name].span)
     lines = [f"R1 {net.r1} R2 {net.r2} segments, bank {list(net.weights)}, R2 to {net.r2_return}, "
              f"input {candidate.low:.3f} to {candidate.high:.3f} V, target {candidate.target:g} MHz: "
-             f"tt span {candidate.span:.2f} MHz, fmin {candidate.worst('fmin'):.2f}, fmax {candidate.worst('fmax'):.2f}, "
+             f"tt span {candidate.span:.2f} MHz, smallest span {candidate.smallest_span:.2f} MHz at {smallest}, "
+             f"fmin {candidate.worst('fmin'):.2f}, fmax {candidate.worst('fmax'):.2f}, "
              f"error {candidate.worst('error'):.3f} %, odd {candidate.worst('odd'):.3f} %"]
     for name, trimmed in candidate.corners.items():
         curve = trimmed.curve
-        lines.append(f"  {name}: code {trimmed.code} at {trimmed.trimmed_mhz:.2f} MHz, step {trimmed.step_pct:.1f} %, fmin {curve[0]:.2f} fmid {curve[tuning.STEPS // 2]:.2f} "
-                     f"fmax {curve[-1]:.2f} MHz, error {line_errors(curve)[0]:.3f} %, odd {odd_errors(curve)[0]:.3f} %, "
+        lines.append(f"  {name}: code {trimmed.code} at {trimmed.trimmed_mhz:.2f} MHz, step {trimmed.step_pct:.1f} %, span {trimmed.span:.2f} MHz, "
+                     f"fmin {curve[0]:.2f} fmid {curve[tuning.STEPS // 2]:.2f} fmax {curve[-1]:.2f} MHz, "
+                     f"error {line_errors(curve)[0]:.3f} %, odd {odd_errors(curve)[0]:.3f} %, "
                      f"odd per MHz {odd_errors(curve)[0] / trimmed.span:.4f}")
     return "\n".join(lines)
+
+
+def describe_tables(tables, phases=PHASES, corners=LOCKED):
+    lines = []
+    for stages in phases:
+        worst = min(tables[name, stages].worst_first_db for name in corners)
+        median = min(tables[name, stages].worst_median_db for name in corners)
+        lines.append(f"  spread at N = {stages}: " + ", ".join(
+            f"{name} {tables[name, stages].worst_first_db:.1f} / {tables[name, stages].worst_median_db:.1f}" for name in corners)
+            + f", worst {worst:.1f} / {median:.1f} dB")
+    return "\n".join(lines)
+
+
+def describe_check(check):
+    unit = {"fmin": " MHz", "fmax": " MHz", "trap": " MHz", "codes": " codes"}.get(check.figure, " %")
+    return (f"{check.figure} at {check.corner} {check.value:.3f}{unit} against {check.limit:g}{unit}, "
+            f"margin {100 * check.margin:.1f} % of the limit")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="terraphase.sizing")
     parser.add_argument("runs", help="folder holding one characteristic run per process and temperature")
     parser.add_argument("--design", default="designs/vco_adc.toml")
-    parser.add_argument("--stages", type=int, default=8, help="phases of the model SNDR")
+    parser.add_argument("--stages", type=int, default=8, help="phases of the design's model SNDR")
+    parser.add_argument("--floor", action="append", default=[], metavar="CORNER=MHZ",
+                        help="fmin floor at one corner or crossing; any --floor replaces every default floor")
+    parser.add_argument("--draws", type=int, default=spread.DRAWS, help="draws of the halves' centres in each spread table")
+    parser.add_argument("--target-max", type=float, default=TARGETS[-1], help="highest trim target of the scan, in MHz")
+    parser.add_argument("--odd", type=float, default=ODD, help="bound on every odd part, in percent of span")
+    parser.add_argument("--ceiling", action="append", default=[], metavar="CORNER=MHZ",
+                        help="bound on the ring's frequency 50 mV above the top of the full scale at one corner or crossing")
     args = parser.parse_args(argv)
     folders = {name: Path(args.runs) / f"characteristic_{process}_{temp}_typ_1.2" for name, (process, temp) in RINGS.items()}
     try:
+        if not (TARGETS[0] <= args.target_max and 0 < args.odd <= ODD):
+            raise SizingError(f"--target-max {args.target_max} MHz under {TARGETS[0]} MHz, or --odd {args.odd} % outside 0 to {ODD} %")
+        floors = read_floors(args.floor) if args.floor else dict(START_FLOORS)
+        ceilings = read_floors(args.ceiling, "--ceiling", params.FS_MHZ / 2)
         design = params.load(args.design)
         if (design.control.segment.w, design.control.segment.l) != SEGMENT:
             raise params.ParameterError("control.segment", f"the study holds the resistance of a {SEGMENT[0]} by {SEGMENT[1]} um segment only")
         rings = read_rings(folders)
-    except (tuning.TuningError, network.NetworkError, params.ParameterError) as error:
+    except (SizingError, tuning.TuningError, network.NetworkError, params.ParameterError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     for name, ring in rings.items():
@@ -323,6 +508,13 @@ def main(argv=None):
     print(describe(chosen))
     print("  model SNDR at N = %d: " % args.stages + ", ".join(
         f"{name} {value:.1f} dB" for name, value in model_sndr(chosen, args.stages, design.input.sine_amplitude).items()))
+    try:
+        print(f"  sine {design.input.sine_amplitude * 1e3:.1f} mV, {AMPLITUDE_STEP * 1e3:g} mV either side, {args.draws} draws of each half's centre, "
+              f"worst 1st percentile / worst median")
+        print(describe_tables(spread_tables(chosen, design.input.sine_amplitude, count=args.draws)))
+    except model.ModelError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
 
     print("ACROSS THE CODES AT TT")
     inputs = np.linspace(design.input.lowest, design.input.highest, tuning.STEPS)
@@ -333,18 +525,50 @@ def main(argv=None):
                   f"error {line_errors(curve)[0]:.3f} %, odd {odd_errors(curve)[0]:.3f} %")
 
     print("SCAN")
-    grid = np.round(np.arange(0.5, 0.9001, 0.025), 3)
-    widths = np.round(np.arange(0.15, 0.3001, 0.025), 3)
-    found = scan(study, weights, range(8, 17), [12], grid, widths, [25.0, 26.0, 27.0])
-    for limit in (0.75, 0.65):
-        for floors in ({}, START_FLOORS):
-            fitting = [c for c in found if c.high <= 1.0 + 1e-9 and c.fits(error=limit, floors=floors)]
-            title = f"error {limit} %, odd {ODD} %, floor {FMIN} MHz" + "".join(f", {name} at least {floor} MHz" for name, floor in floors.items()) + ", input at most 1.0 V"
-            if not fitting:
-                print(f"{title}: none")
+    axes = {"R1": list(range(8, 17)), "R2": [control.r2_segments], "lowest input": np.round(np.arange(0.5, 0.9001, 0.025), 3),
+            "input range": np.round(np.arange(0.15, 0.3001, 0.025), 3), "target": [t for t in TARGETS if t <= args.target_max + 1e-9]}
+    found = scan(study, weights, axes["R1"], axes["R2"], axes["lowest input"], axes["input range"], axes["target"])
+    print(f"  {len(found)} candidates inside the measured rings; limits fmin {FMIN} MHz"
+          + "".join(f", {name} at least {floor:g} MHz" for name, floor in floors.items())
+          + "".join(f", {name} at most {ceiling:g} MHz {TRAP_MARGIN * 1e3:g} mV above the top" for name, ceiling in ceilings.items())
+          + f", fmax {FMAX} MHz, error {ERROR} %, odd {args.odd} %, landing {WINDOW} %, step {2 * WINDOW} %, input at most {TOP} V, target at most {args.target_max:g} MHz")
+
+    # Both choices keep the design's sine as a share of the half-range.
+    share = design.input.sine_amplitude / design.input.swing
+    best = choose(found, floors, "smallest", odd=args.odd, ceilings=ceilings)
+    widest = choose(found, floors, "tt", odd=args.odd, ceilings=ceilings)
+    try:
+        for title, candidate in (("WIDEST SMALLEST CORNER SPAN", best), ("WIDEST TT SPAN", widest)):
+            print(title)
+            if candidate is None:
+                print("  none fits")
                 continue
-            best = max(fitting, key=lambda c: c.span)
-            print(f"{title}: {describe(best).splitlines()[0]}")
+            if title == "WIDEST TT SPAN" and candidate is best:
+                print("  the same candidate")
+                continue
+            amplitude = share * (candidate.high - candidate.low) / 2
+            print(describe(candidate))
+            print(f"  sine {amplitude * 1e3:.1f} mV, {AMPLITUDE_STEP * 1e3:g} mV either side, {args.draws} draws of each half's centre, "
+                  f"worst 1st percentile / worst median")
+            print(describe_tables(spread_tables(candidate, amplitude, count=args.draws)))
+    except model.ModelError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    print("WHAT BINDS")
+    if best is not None:
+        for check in tightest(best, floors, odd=args.odd, ceilings=ceilings):
+            print(f"  nearest its limit: {describe_check(check)}")
+        if np.isclose(best.high, TOP):
+            print(f"  at its limit: the highest input, {TOP} V")
+        for edge in grid_edges(best, axes):
+            print(f"  on the grid's edge: {edge}")
+    fewest, tally = blockers(found, best, floors, odd=args.odd, ceilings=ceilings)
+    if not tally:
+        print("  no wider candidate on the grid")
+    else:
+        print(f"  wider candidates missing {fewest} figure{'s' if fewest > 1 else ''}: "
+              + ", ".join(f"{figure} at {corner} in {count}" for (figure, corner), count in tally))
     return 0
 
 

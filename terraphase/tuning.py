@@ -158,17 +158,22 @@ def supply_time(time, supply):
 
 def start_time(time, supply, phase, settled_swing):
     """From the supply at 90% to the end of the third full ring period."""
+    return counted_periods(time, supply, phase, settled_swing)[0]
+
+
+def counted_periods(time, supply, phase, settled_swing):
+    """The start, and the first counted period's swing over the settled swing."""
     origin = supply_time(time, supply)
     crossings = rising_crossings(time, phase)
     crossings = crossings[crossings >= origin]
-    full = []
+    swings = []
     for begin, end in zip(crossings[:-1], crossings[1:]):
         inside = (time >= begin) & (time <= end)
-        swing = np.ptp(phase[inside]) if np.any(inside) else 0.0
-        full.append(swing >= FULL_SWING * settled_swing)
+        swings.append(np.ptp(phase[inside]) if np.any(inside) else 0.0)
+    full = [swing >= FULL_SWING * settled_swing for swing in swings]
     for k in range(len(full) - MIN_PERIODS + 1):
         if all(full[k:k + MIN_PERIODS]):
-            return crossings[k + MIN_PERIODS] - origin
+            return crossings[k + MIN_PERIODS] - origin, swings[k] / settled_swing
     raise TuningError(f"the ring made no {MIN_PERIODS} full periods after the supply reached 90%")
 
 
@@ -302,8 +307,8 @@ def analyse(folder, trim):
     for name in INSTANCES:
         phase = column(table, f"phase_{name}", staircase)
         swing = settled_swing(time, phase, first_end - 3 * SETTLE, first_end)
-        from_zero = start_time(time, supply, phase, swing)
-        from_stopped = start_time(
+        from_zero, first_zero = counted_periods(time, supply, phase, swing)
+        from_stopped, first_stopped = counted_periods(
             column(restart, "time", stopped), column(restart, "vdd", stopped), column(restart, f"phase_{name}", stopped), swing
         )
         start = max(from_zero, from_stopped)
@@ -321,6 +326,10 @@ def analyse(folder, trim):
             ("error_pct", result.error_pct()),
             ("odd_pct", result.odd_pct()),
             ("start_ns", start * 1e9),
+            ("start_zero_ns", from_zero * 1e9),
+            ("start_stopped_ns", from_stopped * 1e9),
+            ("first_swing_zero", first_zero),
+            ("first_swing_stopped", first_stopped),
         ]
     return figures, curves
 

@@ -143,7 +143,7 @@ def test_buffers_keep_the_sense_of_each_phase(design):
     assert "XMNP p phase_n vss" in text
     assert "XMNN n phase_p vss" in text
     core = netlist.text(design, "vco_core")
-    assert "Xbuffer3 ring_p3 ring_n3 p3 n3 vctl vss vco_buffer" in core
+    assert "Xbuffer3 ring_p3 ring_n3 p3 n3 stall vctl vss vco_buffer" in core
 
 
 # LAYOUT
@@ -226,7 +226,23 @@ def test_phase_risers_are_one_length(design, tiled):
     core = tiled.cells["vco_core"]
     # The trim wires leave on Metal4 too, left of the ring.
     ring = db.Box(tiled.canvas.control_width, core.bbox().bottom, core.bbox().right, core.bbox().top)
-    metal4 = db.Region(core.shapes(layout.layer(*kit.LAYERS["Metal4"]))) & db.Region(ring)
-    heights = {polygon.bbox().height() for polygon in metal4.each_merged()}
-    assert len(list(metal4.each_merged())) == 2 * design.stages
+    metal4 = (db.Region(core.shapes(layout.layer(*kit.LAYERS["Metal4"]))) & db.Region(ring)).merged()
+
+    # The stall drop is Metal4 too, on the kick's gate pad below the tracks.
+    pin = stall_pin(tiled)
+    drop = metal4.interacting(db.Region(db.Box(pin, pin).enlarged(1, 1)))
+    risers = metal4 - drop
+    assert drop.count() == 1
+    heights = {polygon.bbox().height() for polygon in risers.each()}
+    assert risers.count() == 2 * design.stages
     assert len(heights) == 1
+
+
+def stall_pin(tiled):
+    """The ring's stall pin in the core, where the drop meets the kick's gate."""
+    layout = tiled.canvas.layout
+    ring = next(inst for inst in tiled.cells["vco_core"].each_inst() if inst.cell.name == "vco_ring")
+    labels = tiled.cells["vco_ring"].shapes(layout.layer(*kit.LAYERS["Metal4.text"]))
+    found = [shape.text.trans.disp for shape in labels.each() if shape.text_string == "stall"]
+    assert len(found) == 1
+    return ring.trans * db.Point(found[0].x, found[0].y)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -117,7 +119,8 @@ def test_main_prints_the_median_beside_the_first_percentile(tmp_path, capsys):
     lines = ["vin f_a_mhz f_b_mhz"] + [f"{v:.4f} {25 + 28.4 * (v - 0.475):.6f} {25.5 + 28.4 * (v - 0.475):.6f}" for v in INPUTS]
     (tmp_path / "curves.data").write_text("\n".join(lines) + "\n")
     design = tmp_path / "design.toml"
-    design.write_text((CASES.parent.parent / "designs" / "vco_adc.toml").read_text().replace("common_mode = 0.88", "common_mode = 0.475"))
+    text = (CASES.parent.parent / "designs" / "vco_adc.toml").read_text()
+    design.write_text(re.sub(r"(?m)^common_mode = .*$", "common_mode = 0.475", text))
     assert model.main([str(tmp_path / "curves.data"), "--design", str(design)]) == 0
     found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(found["model_median_db"]) >= float(found["model_sndr_db"])

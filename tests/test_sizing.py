@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from conftest import DESIGN
-from terraphase import network, params, sizing, tuning
+from terraphase import model, network, params, sizing, spread, tuning
 
 WEIGHTS = (1, 2, 4, 8, 16)
+# A code with the bank's margin free on either side.
+MIDDLE_CODE = 16
 
 
 def rings(bend=0.0, names=sizing.RINGS):
@@ -111,7 +113,7 @@ def test_worst_corner_sets_the_figures(first):
     curves = {"tt": np.linspace(20, 30, 11), "ss_cold": np.linspace(14, 25, 11) + 0.2 * np.sin(np.linspace(0, np.pi, 11))}
     order = [first] + [name for name in curves if name != first]
     candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0,
-                                 {name: sizing.Trimmed(0, 27.0, curves[name]) for name in order})
+                                 {name: sizing.Trimmed(MIDDLE_CODE, 27.0, curves[name]) for name in order})
     assert candidate.worst("fmin") == 14
     assert candidate.worst("fmax") == 30
     assert candidate.worst("error") == pytest.approx(sizing.line_errors(curves["ss_cold"])[0])
@@ -120,7 +122,7 @@ def test_worst_corner_sets_the_figures(first):
 @pytest.mark.parametrize("fmin, fits", [(sizing.FMIN, True), (sizing.FMIN - 0.01, False)])
 def test_window_floor_just_past_the_limit(fmin, fits):
     curve = np.linspace(fmin, 30, 11)
-    candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, {"tt": sizing.Trimmed(0, 27.0, curve)})
+    candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, {"tt": sizing.Trimmed(MIDDLE_CODE, 27.0, curve)})
     assert candidate.fits() is fits
 
 
@@ -131,7 +133,7 @@ def test_odd_part_just_past_the_budget(odd, fits):
     # The cubic coefficient that puts the odd part at the given percentage of a span of about 2.
     c = odd / 100 * 2 / (1 - slope - 2 * odd / 100)
     curve = 25 + 5 * (u + c * u ** 3)
-    candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, {"tt": sizing.Trimmed(0, 27.0, curve)})
+    candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, {"tt": sizing.Trimmed(MIDDLE_CODE, 27.0, curve)})
     assert sizing.odd_errors(curve)[0] == pytest.approx(odd, rel=1e-6)
     assert candidate.fits() is fits
 
@@ -184,7 +186,188 @@ def test_start_floor_holds_at_its_own_corner_only(first):
     # ss_cold just under its floor fails; ff_cold at the same fmin passes its lower floor.
     curves = {"ss_cold": np.linspace(18.49, 30, 11), "ff_cold": np.linspace(18.49, 30, 11)}
     order = [first] + [name for name in curves if name != first]
-    corners = {name: sizing.Trimmed(0, 27.0, curves[name]) for name in order}
+    corners = {name: sizing.Trimmed(MIDDLE_CODE, 27.0, curves[name]) for name in order}
     candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, corners)
     assert candidate.fits(floors=sizing.START_FLOORS) is False
     assert candidate.fits(floors={"ff_cold": sizing.START_FLOORS["ff_cold"]}) is True
+
+
+# CHOICE BY THE SMALLEST CORNER SPAN
+
+def candidate(spans=None, fmin=18.0, r1=13, changed=None):
+    # Straight curves from fmin at every corner and crossing, 14 MHz wide unless named.
+    spans = spans or {}
+    corners = {name: sizing.Trimmed(MIDDLE_CODE, 27.0, np.linspace(fmin, fmin + spans.get(name, 14.0), 11), 1.6) for name in sizing.CORNERS}
+    for name, curve in (changed or {}).items():
+        corners[name] = sizing.Trimmed(MIDDLE_CODE, 27.0, curve, 1.6)
+    return sizing.Candidate(sizing.Network(r1, 12, WEIGHTS), 0.8, 1.0, 27.0, corners)
+
+
+@pytest.mark.parametrize("first", ["ss_hot", "ff_hot"])
+def test_smallest_span_over_the_locked_corners(first):
+    spans = {first: 11.0, "ff_hot" if first == "ss_hot" else "ss_hot": 12.0, "ff_hot_low_supply": 9.0}
+    assert candidate(spans).smallest_span == 11.0
+
+
+def test_smallest_span_needs_every_locked_corner():
+    partial = candidate()
+    del partial.corners["ss_hot"]
+    with pytest.raises(sizing.SizingError, match="ss_hot"):
+        partial.smallest_span
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_smallest_and_tt_span_disagree_in_both_orders(order):
+    # The first is wider at tt, the second at its smallest corner.
+    wide_tt = candidate({"tt": 20.0, "ss_hot": 12.0}, r1=11)
+    wide_smallest = candidate({"tt": 18.0, "ss_hot": 14.0}, r1=12)
+    found = [wide_tt, wide_smallest] if order == 0 else [wide_smallest, wide_tt]
+    assert sizing.choose(found, {}, "smallest") is wide_smallest
+    assert sizing.choose(found, {}, "tt") is wide_tt
+
+
+def test_choice_by_an_unknown_span_fails():
+    with pytest.raises(sizing.SizingError, match="middle"):
+        sizing.choose([candidate()], {}, "middle")
+
+
+@pytest.mark.parametrize("fmin, fits", [(14.5, True), (14.49, False)])
+def test_given_floor_just_met_and_just_missed(fmin, fits):
+    chosen = candidate(changed={"ss_cold": np.linspace(fmin, 28.0, 11)})
+    assert chosen.fits(floors={"ss_cold": 14.5}) is fits
+    assert (sizing.choose([chosen], {"ss_cold": 14.5}) is chosen) is fits
+
+
+@pytest.mark.parametrize("corner, fits", [("ss_cold", True), ("tt", False)])
+def test_floor_under_fmin_holds_at_its_own_corner_only(corner, fits):
+    # 13.0 MHz meets a floor of 12 at ss_cold, but FMIN (13.5) everywhere else.
+    chosen = candidate(changed={corner: np.linspace(13.0, 28.0, 11)})
+    assert chosen.fits(floors={"ss_cold": 12.0}) is fits
+
+
+def test_floor_at_a_corner_the_candidate_lacks_fails():
+    partial = candidate()
+    del partial.corners["ff_cold_high_resistors"]
+    with pytest.raises(sizing.SizingError, match="ff_cold_high_resistors"):
+        partial.fits(floors={"ff_cold_high_resistors": 14.0})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_crossing_that_misses_a_row_excludes_the_candidate(order):
+    # The wider candidate runs over fmax at one crossing only.
+    over = candidate({name: 16.0 for name in sizing.LOCKED}, changed={"ss_hot_low_resistors": np.linspace(26.6, 42.6, 11)})
+    kept = candidate({name: 15.0 for name in sizing.LOCKED})
+    found = [over, kept] if order == 0 else [kept, over]
+    missed = [check for check in over.checks() if not check.met]
+    assert [(check.figure, check.corner) for check in missed] == [("fmax", "ss_hot_low_resistors")]
+    assert sizing.choose(found, {}) is kept
+    assert sizing.choose(found, {}, "tt") is kept
+
+
+def test_input_over_the_top_excludes_the_candidate():
+    high = candidate({name: 16.0 for name in sizing.LOCKED})
+    high.high = sizing.TOP + 0.025
+    kept = candidate()
+    assert sizing.choose([high, kept], {}) is kept
+    assert sizing.choose([high], {}) is None
+
+
+# WHAT BINDS
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tightest_figure_first_in_both_orders(order):
+    # fmax at ss_hot sits 0.1 MHz from its limit, the floor at ss_cold 0.2 MHz.
+    chosen = candidate(changed={"ss_hot": np.linspace(28.4, 42.4, 11), "ss_cold": np.linspace(14.7, 28.7, 11)})
+    if order:
+        chosen.corners = dict(reversed(chosen.corners.items()))
+    first, second = sizing.tightest(chosen, {"ss_cold": 14.5}, count=2)
+    assert (first.figure, first.corner) == ("fmax", "ss_hot")
+    assert (second.figure, second.corner) == ("fmin", "ss_cold")
+    assert first.margin == pytest.approx(0.1 / 42.5)
+
+
+def test_blockers_count_the_misses_of_wider_candidates():
+    best = candidate()
+    low = candidate({name: 15.0 for name in sizing.LOCKED}, changed={"ff_cold": np.linspace(13.0, 28.0, 11)})
+    twice = candidate({name: 16.0 for name in sizing.LOCKED},
+                      changed={"ff_cold": np.linspace(13.0, 29.0, 11), "tt": np.linspace(18.0, 42.6, 11)})
+    narrow = candidate({name: 13.0 for name in sizing.LOCKED}, changed={"tt": np.linspace(18.0, 42.6, 11)})
+    fewest, tally = sizing.blockers([best, low, twice, narrow], best, {"ff_cold": 14.0})
+    assert fewest == 1
+    assert tally == [(("fmin", "ff_cold"), 1)]
+
+
+def test_grid_edges_name_the_first_and_last_values():
+    axes = {"R1": [11, 12, 13], "lowest input": [0.75, 0.8], "input range": [0.15, 0.2, 0.25], "target": [26.0, 27.0, 28.0]}
+    edges = sizing.grid_edges(candidate(r1=11), axes)
+    assert edges == ["R1 at the grid's least, 11", "lowest input at the grid's greatest, 0.8"]
+    axes["lowest input"] = [0.75, 0.8, 0.85]
+    assert sizing.grid_edges(candidate(r1=12), axes) == []
+
+
+def test_curve_outside_the_measured_ring_fits_nothing():
+    curve = np.linspace(18.0, 32.0, 11)
+    curve[0] = np.nan
+    assert candidate(changed={"ss_hot": curve}).fits() is False
+
+
+# FLOORS ON THE COMMAND LINE
+
+def test_floors_read_per_corner_and_crossing():
+    floors = sizing.read_floors(["ss_cold=14.5", "ff_cold=14.0", "ss_cold_low_resistors=13.9"])
+    assert floors == {"ss_cold": 14.5, "ff_cold": 14.0, "ss_cold_low_resistors": 13.9}
+
+
+@pytest.mark.parametrize("texts, message", [
+    (["ss_cold"], "CORNER=MHZ"),
+    (["ss_cold="], "no frequency"),
+    (["ss_cold=fast"], "no frequency"),
+    (["ss_warm=14.5"], "CORNER=MHZ"),
+    (["=14.5"], "CORNER=MHZ"),
+    (["ss_cold=0"], "outside"),
+    (["ss_cold=-14.5"], "outside"),
+    (["ss_cold=nan"], "outside"),
+    (["ss_cold=42.5"], "outside"),
+    (["ss_cold=14.5", "ss_cold=14.0"], "twice"),
+])
+def test_garbled_floors_are_refused(texts, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_floors(texts)
+
+
+def test_garbled_floor_fails_the_command(tmp_path, capsys):
+    assert sizing.main([str(tmp_path), "--design", str(DESIGN), "--floor", "ss_cold:14.5"]) == 1
+    assert "--floor" in capsys.readouterr().err
+
+
+# SPREAD TABLES
+
+def test_spread_table_of_a_candidate_runs_on_its_corner_curve_and_step():
+    chosen = candidate()
+    chosen.corners["tt"].step_pct = 2.5
+    tables = sizing.spread_tables(chosen, 0.08, phases=[8], count=1, corners=["tt"])
+    curve = model.Curve(np.linspace(0.8, 1.0, 11), chosen.corners["tt"].curve * 1e6)
+    assert tables["tt", 8] == spread.table(curve, curve, 8, 0.08, sizing.AMPLITUDE_STEP, 2.5, 1)
+
+
+@pytest.mark.parametrize("code, fits", [(4, True), (3, False), (27, True), (28, False)])
+def test_code_keeps_its_margin_at_both_ends_of_the_bank(code, fits):
+    curve = np.linspace(18.0, 32.0, 11)
+    candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, {"tt": sizing.Trimmed(code, 27.0, curve)})
+    assert candidate.fits() is fits
+
+
+@pytest.mark.parametrize("above, fits", [(38.09, True), (38.11, False), (float("nan"), False)])
+def test_trap_ceiling_just_met_and_just_missed(above, fits):
+    # A ring outside its measured range above the full scale meets no ceiling.
+    curve = np.linspace(24.0, 36.0, 11)
+    corners = {"ss_hot": sizing.Trimmed(MIDDLE_CODE, 27.0, curve, 1.0, above)}
+    candidate = sizing.Candidate(sizing.Network(7, 6, WEIGHTS), 0.75, 0.975, 27.0, corners)
+    assert candidate.fits(ceilings={"ss_hot": 38.1}) is fits
+    assert candidate.fits() is True
+
+
+@pytest.mark.parametrize("text", ["ss_hot", "ss_hot=fast", "nokit=38", "ss_hot=60", "ss_hot=0"])
+def test_garbled_ceiling_is_refused(text):
+    with pytest.raises(sizing.SizingError, match="--ceiling"):
+        sizing.read_floors([text], "--ceiling", 50.0)

@@ -200,6 +200,26 @@ def test_small_swing_periods_do_not_count():
     assert start > 250e-9 + 300e-9 - 100e-9
 
 
+@pytest.mark.parametrize("grown", [0.55, 0.95])
+def test_first_counted_period_reports_its_swing(grown):
+    # The first period after the delay grows to a fraction of the settled swing of 0.8 V peak to peak.
+    time, supply, level, phase = staircase([10e6] * 11, delay=120e-9)
+    first = tuning.rising_crossings(time, phase)[0]
+    phase = np.where(time < first + 100e-9, phase * grown, phase)
+    start, swing = tuning.counted_periods(time, supply, phase, 0.8)
+    assert swing == pytest.approx(grown, abs=0.02)
+    assert start == pytest.approx(first + 300e-9 - 0.9e-9, abs=1e-9)
+
+
+def test_period_under_half_swing_is_not_the_first_counted():
+    time, supply, level, phase = staircase([10e6] * 11, delay=120e-9)
+    first = tuning.rising_crossings(time, phase)[0]
+    phase = np.where(time < first + 100e-9, phase * 0.45, phase)
+    start, swing = tuning.counted_periods(time, supply, phase, 0.8)
+    assert swing == pytest.approx(1.0, abs=0.02)
+    assert start == pytest.approx(first + 400e-9 - 0.9e-9, abs=1e-9)
+
+
 def test_ring_that_never_starts_fails():
     time, supply, level, phase = staircase([10e6] * 11)
     with pytest.raises(tuning.TuningError, match="no 3 full periods"):
@@ -217,6 +237,10 @@ def test_the_worse_start_is_taken(tmp_path, zero, stopped):
     from_stopped = (np.ceil(stopped / period) + 3) * period
     starts = [value for name, value in figures if name == "start_ns"]
     assert starts == pytest.approx([max(from_zero, from_stopped) * 1e9] * 2, abs=0.5)
+    zero_starts = [value for name, value in figures if name == "start_zero_ns"]
+    stopped_starts = [value for name, value in figures if name == "start_stopped_ns"]
+    assert zero_starts == pytest.approx([from_zero * 1e9] * 2, abs=0.5)
+    assert stopped_starts == pytest.approx([from_stopped * 1e9] * 2, abs=0.5)
 
 
 # FILES

@@ -44,6 +44,15 @@ def test_netlist_and_layout_agree_on_ports(built, cell):
     assert len(set(labels)) == len(labels)
 
 
+# Neither cell has a file of its own, so both are read from the core's.
+@pytest.mark.parametrize("cell", ["vco_startup", "vco_stall"])
+def test_start_up_cells_agree_on_ports(built, cell):
+    ports = subckt_ports((built / "vco_core.spice").read_text(), cell)
+    labels = layout_ports(built / "vco_core.gds", cell)
+    assert sorted(labels) == sorted(ports)
+    assert len(set(labels)) == len(labels)
+
+
 def test_ring_netlist_holds_every_stage_and_one_start_up_device():
     design = params.load(DESIGN)
     text = netlist.text(design, "vco_ring")

@@ -1,0 +1,2 @@
+[startup]
+kick = "0.5 by 0.13"

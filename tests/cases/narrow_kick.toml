@@ -1,0 +1,3 @@
+[startup.kick]
+w = 0.14
+l = 0.13

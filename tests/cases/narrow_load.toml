@@ -1,0 +1,3 @@
+[startup.load]
+w = 0.14
+l = 0.5

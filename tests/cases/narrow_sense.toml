@@ -1,0 +1,3 @@
+[startup.sense]
+w = 0.14
+l = 0.13

@@ -1,0 +1,2 @@
+[startup.sense]
+w = "0.15"

@@ -1,0 +1,3 @@
+[startup.kick]
+w = 0.5
+l = 0.12

@@ -1,0 +1,3 @@
+[startup.sense]
+w = 0.15
+l = 0.12

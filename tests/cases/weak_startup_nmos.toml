@@ -1,0 +1,3 @@
+[startup.nmos]
+w = 1.49
+l = 0.5

@@ -1,0 +1,3 @@
+[startup.pmos]
+w = 2.99
+l = 0.5
