@@ -13,7 +13,7 @@ phase spacing of one vco_core with its input held
 
 * TIMING
 * settle covers the start from 0 V and the control pole. Only the hold is
-* written, 29 periods of the ring at tt and code 45 (26.3 MHz) and 22 at 20 MHz.
+* written, 27 periods of the ring at tt and code 41 (25.0 MHz) and 22 at 20 MHz.
 .param ramp=1n settle=300n hold=1.1u
 
 * SUPPLY AND INPUT

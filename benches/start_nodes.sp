@@ -12,7 +12,7 @@ ring nodes of one vco_core in its start from 0 V
 
 * TIMING
 * The last 400 ns give the settled swing of the pair, three whole periods
-* down to 10 MHz. The ring at ss, -40 C, code 21 and 0.70 V runs at 11 MHz.
+* down to 10 MHz. The ring at ss, -40 C, code 14 and 0.735 V runs near 13 MHz.
 .param ramp=1n stop=1.5u
 
 * STALL NODE

@@ -173,11 +173,11 @@ The same runs give the spacing of the sixteen edges of the buffered phases, each
 Start-up check
 --------------
 
-The deck ``benches/ring_start.sp`` puts the ring beside eight bare stages closed the same way without the start-up device. Each is fed through 20 kOhm with 1 pF on its vctl. The deck starts both from the stopped pattern with vctl held (late = 0), and from 0 V on every node with the input rising from 0 V between 20 and 60 ns (late = 1), at three input levels. It prints the peak-to-peak differential swing of stage 3 between 0.5 and 1 us. ``make ring-start CORNER=ss TEMP=-40`` runs one process corner and temperature.
+The deck ``benches/ring_start.sp`` puts the ring beside eight bare stages closed the same way without the start-up circuit. The ring has its eight phase buffers and the stall node's load, as vco_core has them, so its stall sense works, and the bare stages carry no buffers. Each is fed through 20 kOhm with 1 pF on its vctl. The deck starts both from the stopped pattern with vctl held (late = 0), and from 0 V on every node with the input rising from 0 V between 20 and 60 ns (late = 1), at three input levels. It prints the peak-to-peak differential swing of stage 3 between 0.5 and 1 us. ``make ring-start CORNER=ss TEMP=-40`` runs one process corner and temperature.
 
-We ran it with ``make ring-start`` on the schematic netlist at five process and temperature pairs, with the deck and the generator of commit 852b340. The ring with its start-up device ran in all 30 starts. The bare stages stayed stopped in four of them, all at the ss corner.
+With the stall sense we ran ``make ring-start`` at tt and 27 C only, on the schematic netlist of the commit that brought it. The ring ran in all six starts, with a swing of 0.834, 0.935 and 1.051 V at 0.45, 0.55 and 0.7 V from either start, against 0.845, 0.952 and 1.076 V for the bare stages, whose nodes carry no buffer inputs. The table below holds the earlier runs, with the C-element alone, at five process and temperature pairs, with the deck and the generator of commit 852b340. The ring with its start-up device ran in all 30 starts. The bare stages stayed stopped in four of them, all at the ss corner. We did not run the other four pairs again.
 
-.. list-table:: Swing of stage 3, peak to peak (V), ring with start-up device and bare stages
+.. list-table:: Swing of stage 3, peak to peak (V), ring with the C-element alone and bare stages, commit 852b340
    :header-rows: 1
 
    * - corner
@@ -238,4 +238,4 @@ We ran it with ``make ring-start`` on the schematic netlist at five process and 
 
 A running ring swings each output between vss and vctl, so the differential swing should be a little under twice vctl, and vctl a little under the input. The 0.844 V at tt and a 0.45 V input fits a vctl of 0.42 V after the drop across the feed resistor. Every running entry lies between 1.3 and 2.0 times its input level, the lowest ratio at ff and 125 C and 0.7 V, where the ring draws the most current through the feed resistor.
 
-The check is not yet on the extracted netlist and not a specification row. The startup row of the tuning bench takes it over in step 2 of the build order, with a start from the stopped pattern and one with the supply settled and the input stepping up from 0 V.
+The check runs on the schematic netlist and is no specification row. The startup row of the tuning bench takes the starts on the extracted core, and the tuning note's section Start-up floor gives the escape from the symmetric point on the node voltages of the extracted core.
