@@ -148,8 +148,10 @@ set numdgt=10
 * plot. reset brings back the corner's .temp, so temp is set after each.
 * The search runs at the sndr bench's relaxed setting, which chose the same
 * code as reltol 1e-4 and 200 ps at every corner and sample (sndr note,
-* section Trim search). reset also drops these options again, so the starts
-* and the staircase run at the card's reltol.
+* section Trim search), and integrates with gear like the sndr bench's search,
+* whose trapezoidal run stopped in the trim bank at tt and code 41. reset also
+* drops these options again, so the starts and the staircase run at the
+* card's reltol and the trapezoidal rule.
 set supply = "$&corner_vdd"
 alterparam vdd=1.2
 alterparam search=1
@@ -179,7 +181,7 @@ foreach weight 32 16 8 4 2 1 0
   alterparam code_b=$trial_b
   reset
   option temp=27
-  option reltol=1e-3 abstol=1e-10 itl4=100
+  option reltol=1e-3 abstol=1e-10 itl4=100 method=gear
   run
 
   * three periods after lead, or 0 Hz

@@ -113,7 +113,7 @@ Each stage has a vss rail with a substrate tap row at the bottom, an NMOS row, a
 
 The start-up cell sits between the left closure and stage 0, with a and b running through it: the C-element's two columns and the kick, whose drain lands on a's track. The two return wires of the closure run on Metal3, the one into a below the tracks and the one into b above them, so that neither crosses the other. Their vertical legs stand 0.65 um apart, which keeps them clear of the last stage's phase tap in the core. The lead of the C-element runs on Metal3 between the returns and takes n5 where the core's riser for that phase leaves the track.
 
-Each phase buffer holds its two sense devices at the top of its NMOS row, right of the buffer's inverters, each with its gate pad on the Metal2 wire that brings its ring node into the buffer. Their drains rise to a Metal4 bus that runs low through the buffer row and abuts from buffer to buffer. The load sits in a cell of its own, drawn like a buffer and placed mirrored left of buffer 0, above the start-up cell. A Metal4 drop takes the stall node from the bus down across the ring's rail to the kick's gate, which lies below the tracks so that neither the kick's poly nor its pads pass under a or b. On Metal2 the bus held three times the capacitance to vss, which the load has to charge.
+Each phase buffer holds its two sense devices at the top of its NMOS row, right of the buffer's inverters, each with its gate pad on the Metal2 wire that brings its ring node into the buffer. Their drains rise to a Metal4 bus that runs low through the buffer row and abuts from buffer to buffer. The load sits in a cell of its own, drawn like a buffer and placed mirrored left of buffer 0, above the start-up cell. A Metal4 drop takes the stall node from the bus down across the ring's rail to the kick's gate, which lies below the tracks so that neither the kick's poly nor its pads pass under a or b. The extraction puts 12.0 fF of wiring on the stall node, 8.3 fF of it to vss.
 
 .. list-table:: Layout figures
    :header-rows: 1

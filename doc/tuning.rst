@@ -70,7 +70,7 @@ Search
 
 ``benches/tuning.sp`` chooses each instance's code before it runs the staircase. It sets the supply to 1.2 V and the temperature to 27 C with ``alterparam vdd=1.2`` and ``option temp=27``, keeps the corner's process and resistor models, and holds the input at mid-scale. Each instance searches its own code in the same runs, so a mismatch sample keeps its devices throughout. The search is a successive approximation from the highest bit. Each run starts the ring from 0 V, waits 60 ns and times three periods, and a ring under 22 MHz makes no three periods in the run and reads 0 Hz. A bit stays set while the ring is not below the target. A seventh run measures whichever of the code and the code plus one the last bit left out, and the nearer of the two is held. The search therefore always takes seven runs of 242 ns, 1.69 us of simulated time against 2.85 us for the two starts and the staircase. Then the deck returns the supply to the corner's value with ``alterparam`` and ``reset``, which also restores the corner's temperature, and runs the starts and the staircase with the code held.
 
-Two ngspice details shape the deck. ``reset`` brings back the deck's ``.temp``, so the search sets ``option temp=27`` after every reset. An ``option`` given in the control section also falls back to its default at ``reset``, so reltol 1e-4 is now a card of the deck. In the first design's deck it was set in the control section, so its start from the stopped pattern, which followed a reset, ran at the default reltol. We did not rerun those starts. The search itself now uses that fall-back. It sets reltol 1e-3, abstol 1e-10 and itl4 100 in the control section after each reset and a 500 ps step limit, the sndr bench's setting, while the starts and the staircase run at the card's reltol 1e-4 and 200 ps. At tt, ss_cold and ff_hot it chose the same codes as before, and the curves came out to the last printed digit (sndr note, section Trim search).
+Two ngspice details shape the deck. ``reset`` brings back the deck's ``.temp``, so the search sets ``option temp=27`` after every reset. An ``option`` given in the control section also falls back to its default at ``reset``, so reltol 1e-4 is now a card of the deck. In the first design's deck it was set in the control section, so its start from the stopped pattern, which followed a reset, ran at the default reltol. We did not rerun those starts. The search itself now uses that fall-back. It sets reltol 1e-3, abstol 1e-10 and itl4 100 in the control section after each reset and a 500 ps step limit, the sndr bench's setting, while the starts and the staircase run at the card's reltol 1e-4 and 200 ps. At tt, ss_cold and ff_hot it chose the same codes as before, and the curves came out to the last printed digit (sndr note, section Trim search). In CI on commit 08d993b the sndr bench's search on the half stopped on a time step too small in the trim bank at tt and code 41, 0.3 ns after the end of the supply's ramp. On that run's deck, the gear rule, reltol 1e-4 or a 2 ns ramp each ran through (25.02, 25.01 and 25.05 MHz), so both searches now integrate with gear, which reset drops again before the starts and the staircase.
 
 The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. A run in which no search measure found three periods (every code 0 Hz) still reaches the post script, because the bench lists those two measures as ``may_fail``, and the post script fails it on the window.
 

@@ -3,8 +3,8 @@ from terraphase.tiler.canvas import (
 )
 
 # The stall bus runs on Metal4 through the NMOS row, where no riser reaches,
-# and abuts from buffer to buffer. On Metal4 it holds a third of the
-# capacitance it held on Metal2, which the stall node's load has to charge.
+# and abuts from buffer to buffer. It crosses the buffers' Metal2 inputs and
+# Metal3 outputs there without meeting them.
 STALL_BUS = 1200
 STALL_WIDTH = 200
 
