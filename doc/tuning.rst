@@ -397,7 +397,7 @@ The figures of this section come from ``make characteristic`` and ``make sizing`
 
 ``terraphase.sizing`` interpolates those characteristics and solves the network at every corner and crossing with the kit model's segment resistance. For each candidate it chooses the code at the corner's trim point (its process and resistors at 27 C and 1.2 V) nearest the target at mid-scale, holds it, and computes the curve at the corner's own temperature and supply. The scan covers R1 of 8 to 16 segments, inputs from 0.5 V on a 25 mV grid with ranges of 0.15 to 0.3 V and at most 1.0 V at the top, and targets of 24 to 30 MHz with 27.5 MHz among them. A candidate must keep, at every corner and crossing, fmin at least 13.5 MHz or the start-up floor where one is given, fmax at most 42.5 MHz, every error at most 0.75% and every odd part at most 0.15% (``--odd`` tightens it), every code within 3% of the target, every step under 6%, and four codes free at each end of the bank for parts slower or faster than the corner's models. Where a trap ceiling is given (``--ceiling``), the ring's frequency 50 mV above the top of the full scale must stay under it. The choice is the widest smallest span over the five locked corners. The report gives every corner's and crossing's code, step, span, fmin, fmid, fmax, error and odd part, and the three figures nearest their limits.
 
-Each reported candidate also carries the spread table of review finding 18 (``terraphase.spread``). At each locked corner both halves start on that corner's curve and are then drawn apart: each half's centre is scaled by the sum of a landing error uniform within half the corner's trim step, a mismatch term of 0.3% sigma and a load error uniform within 0.5% (the half note put the half within 0.5% of the tuning bench). For twelve such draws, at the sine and 10 mV either side, the model runs 300 start phases, and the table gives the worst 1st percentile and the worst median over those 36 cells, at N = 8, 12 and 16 with the measured curves. The sine keeps the design's share of the half-range, 84%.
+Each reported candidate also carries the spread table of review finding 18 (``terraphase.spread``). At each locked corner both halves start on that corner's curve and are then drawn apart: each half's centre is scaled by the sum of a landing error uniform within half the corner's trim step, a mismatch term of 0.3% sigma and a load error uniform within 0.5% (the half note put the half within 0.5% of the tuning bench). For twelve such draws, at the sine and 10 mV either side, the model runs 300 start phases, and the table gives the worst 1st percentile and the worst median over those 36 cells, at N = 8, 12 and 16 with the measured curves. The sine keeps the design's share of the half-range, 84%, and the network before ran its 80 mV sine.
 
 The model and the bench agree closely. For this design the model put the codes at 41, 14 and 53 (tt, ss, ff), as the bench chose, fmin and fmax within 0.03 MHz of the bench at tt and every span within 0.02 MHz, the error within 0.02 points and the odd part within 0.005 points at every locked corner. This is the second calculation behind the bench's tuning figures.
 
@@ -409,7 +409,7 @@ With R2 to vdd the code chosen at 1.2 V does not follow the supply, and the supp
 Candidates
 ~~~~~~~~~~
 
-We ran ``make sizing`` with the floors of the section above, ``FLOORS="ss_cold=12.5 ss_cold_low_resistors=12.5 ss_cold_high_supply=12.5 ff_cold=12.0 ff_cold_high_resistors=12.0"``, first with no other bound. Its best candidate, R1 of 10 segments, 0.750 to 0.975 V and a 29 MHz target, spans 14.55 MHz at ss_hot and 17.74 MHz at tt, bound by fmax at ff_hot and by the ff codes at four from the top of the bank. The start-up floor no longer binds: its lowest fmin is 15.58 MHz at ff_cold.
+We ran ``make sizing`` with the floors of the section above, ``FLOORS="ss_cold=12.5 ss_cold_low_resistors=12.5 ss_cold_high_supply=12.5 ff_cold=12.0 ff_cold_high_resistors=12.0"``, first with no other bound. Its best candidate, R1 of 10 segments, 0.750 to 0.975 V and a 29 MHz target, spans 14.55 MHz at ss_hot and 17.74 MHz at tt. Its ff codes sit four from the top of the bank and its fmax at ff_hot 0.2 MHz under 42.5 MHz, and every wider candidate misses the odd part at ff_cold or, once, the error at ss_hot. The start-up floor no longer binds: its lowest fmin is 15.58 MHz at ff_cold.
 
 That candidate puts the top of its full scale inside the hot corners' trap. ``make core-start_nodes STOPPED=1`` starts one extracted core from the stopped pattern (``benches/start_nodes.sp``) and ``terraphase.escape`` fails a run whose ring never escapes. On a core built with that network (outside the repository, code 30 at ss_hot) the ring escaped at 0.900, 0.925 and 0.950 V and stayed stuck at 0.975 V. The core of commit b294084 at code 17 escaped at 1.025 and 1.050 V and stayed stuck at 1.075 and 1.100 V. In the sizing model's frequencies the last runs fell at 38.15 MHz (code 30) and 39.78 MHz (code 17), and the first stuck ones at 39.71 and 41.09 MHz, so the trap depends on the code as well as on the frequency. We bound the ring's frequency 50 mV above the top of the full scale at 38.1 MHz at ss_hot and at its crossing with bcs resistors, the lowest frequency at which a ring ran, with ``SIZING="--ceiling ss_hot=38.1 --ceiling ss_hot_low_resistors=38.1"``. The drift issue measures the trap in full. On the extracted core of this design, 50 mV above the top of its full scale (``make core-start_nodes STOPPED=1 VIN=1.05`` with each corner's code), the ring left the stopped pattern in 60.2 ns at ss_hot (code 14), 73.1 ns at ss with bcs resistors at 125 C (code 25), 30.3 ns at tt and 125 C (code 41) and 17.6 ns at ff_hot (code 53).
 
@@ -429,21 +429,21 @@ That candidate puts the top of its full scale inside the hot corners' trap. ``ma
      - 17.74
      - 15.58 / 42.30
      - 0.624 / 0.135
-     - 48.3 / 53.1, 50.0 / 53.4, 51.5 / 53.6
+     - 48.1 / 53.0, 50.1 / 53.2, 51.5 / 53.5
    * - trap ceiling (the design)
      - R1 15, 0.775 to 1.000 V, 25 MHz
      - 11.82 (ss_hot)
      - 14.34
      - 13.69 / 37.13
      - 0.664 / 0.121
-     - 47.9 / 52.1, 49.8 / 53.7, 51.4 / 54.4
+     - 47.6 / 52.1, 50.0 / 53.5, 51.6 / 54.4
    * - trap ceiling, odd part 0.10%
      - R1 15, 0.775 to 0.975 V, 25 MHz
      - 10.59 (ss_hot)
      - 12.85
      - 14.57 / 36.51
      - 0.608 / 0.097
-     - 44.9 / 50.0, 49.8 / 54.8, 51.4 / 55.5
+     - 44.6 / 49.8, 49.2 / 54.9, 51.3 / 55.6
    * - the design before (commit b23ef91's network)
      - R1 13, 0.785 to 0.975 V, 27 MHz
      - 10.78 (ss_hot)
@@ -486,7 +486,7 @@ That candidate puts the top of its full scale inside the hot corners' trap. ``ma
      - 10.94 / 0.444 / 0.017
      - 11.03 / 0.405 / 0.017
 
-The design takes the second row. It is the widest smallest span that keeps every tuning row at every corner and crossing in the model and stays clear of the trap, and at N = 8 its spread table sits 2 to 3 dB over the tighter odd part's. Its crossings keep their codes at 25 (ss with bcs resistors) and 51 (ff with wcs resistors), the error at most 0.578% and the odd part at most 0.092%. On the spread table no candidate reaches 54 dB at N = 8 or 12. Against the network before, the design's worst 1st percentile rises by 2.2, 2.0 and 0.6 dB at N = 8, 12 and 16, while its worst median moves by +0.9, -0.3 and -2.1 dB. At N = 16 its worst 1st percentile is 51.4 dB at ff_cold, where the odd part is largest, and its worst median 54.4 dB, also at ff_cold. The network before lost most at ff_hot, whose centre sat near a notch of the quantizer's pattern (architecture, section Budgets: SNDR).
+The design takes the second row. It is the widest smallest span that keeps every tuning row at every corner and crossing in the model and stays clear of the trap, and at N = 8 its spread table sits 2 to 3 dB over the tighter odd part's. Its crossings keep their codes at 25 (ss with bcs resistors) and 51 (ff with wcs resistors), the error at most 0.578% and the odd part at most 0.092%. On the spread table no candidate reaches 54 dB at N = 8 or 12. Against the network before, the design's worst 1st percentile rises by 1.9, 2.2 and 0.8 dB at N = 8, 12 and 16, while its worst median moves by +0.9, -0.5 and -2.1 dB. At N = 16 its worst 1st percentile is 51.6 dB at ff_cold, where the odd part is largest, and its worst median 54.4 dB, also at ff_cold. The network before lost most at ff_hot, whose centre sat near a notch of the quantizer's pattern (architecture, section Budgets: SNDR).
 
 The ring's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
