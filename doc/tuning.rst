@@ -63,7 +63,7 @@ The bank sits at R2's vss end, where the switches' sources are nearest vss, with
 Bits and step
 ~~~~~~~~~~~~~
 
-We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. For the first trimmed network the model put the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stayed free above the fastest and ten below the slowest for mismatch and for the model's error. For today's network it puts them at 14, 25, 41, 51 and 53, and the swing study now demands four free codes at each end at every corner and crossing. The tuning run below chose 14, 41 and 53 at the locked corners and 40 or 41 in every mismatch sample. Every held code landed within 1.6% of the target (ff, +1.586%).
+We sized the bank on the sizing model's prediction of the code that each process and resistor corner chooses at 1.2 V and 27 C. The six bits span R2 and the bank from 12 to 75 segments. For the first trimmed network the model put the chosen codes at 10 (ss, wcs), 24 (ss, bcs), 42 (tt, typ), 53 (ff, wcs) and 55 (ff, bcs), so eight codes stayed free above the fastest and ten below the slowest for mismatch and for the model's error. For today's network it puts them at 14, 25, 41, 51 and 53, and the swing study now demands four free codes at each end at every corner and crossing. The tuning run below chose 14, 41 and 53 at the locked corners and 40 or 41 in every mismatch sample. Every held code landed within 1.7% of the target (ff, +1.62%).
 
 Search
 ~~~~~~
@@ -112,7 +112,7 @@ The time step stays at 200 ps, as chosen for the first design. In the ``signoff 
 Results at the locked corners
 -----------------------------
 
-These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5`` on the extracted netlists of this design, the tuning bench as the sign-off runs it, at the 200 ps step limit. Both instances gave the same figures at each corner, as they should without mismatch. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
+These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5`` on the extracted netlists of this design, the tuning bench as the sign-off runs it, at the 200 ps step limit. The search then still integrated with the trapezoidal rule. With gear (section Search) the tuning bench of the interrupted CI run on commit f35756f chose the same codes at every corner and sample and gave the same curves to the last printed digit, and its search read 25.02 MHz at tt and 25.41 MHz at ff, the figures given here. Both instances gave the same figures at each corner, as they should without mismatch. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
 
 .. list-table:: Tuning of the extracted, trimmed vco_core
    :header-rows: 1
@@ -127,7 +127,7 @@ These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5``
      - model 1st percentile / median (dB)
    * - tt
      - 41
-     - 25.01
+     - 25.02
      - 17.73 / 24.99 / 32.07
      - 0.435
      - 0.049
@@ -151,7 +151,7 @@ These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5``
      - 50.4 / 55.4
    * - ff_cold
      - 53
-     - 25.40
+     - 25.41
      - 13.75 / 21.84 / 29.96
      - 0.176
      - 0.116
@@ -159,7 +159,7 @@ These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5``
      - 51.7 / 54.3
    * - ff_hot
      - 53
-     - 25.40
+     - 25.41
      - 24.99 / 31.18 / 37.19
      - 0.486
      - 0.026

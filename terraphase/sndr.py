@@ -16,6 +16,7 @@ SIGNAL_BIN = 3
 PERIOD = 10e-9
 START = 300e-9
 FIRST_EDGE = PERIOD / 2
+RAMP = 5e-9
 LOAD = 5e-15
 SHARPNESS = 35
 HALVES = {"p": 1, "n": -1}
@@ -99,7 +100,7 @@ def deck(design, sign, settings=SETTINGS["bench"], code=None, record=RECORD, sea
         "* whole periods of the record. search=1 holds the input at common_mode.",
         f".param record={record} signal_bin={SIGNAL_BIN} period={PERIOD:g} start={START:g}",
         f".param common_mode={design.input.common_mode:g} amplitude={design.input.sine_amplitude:g} sign={sign}",
-        f".param first_edge={FIRST_EDGE:g} ramp=1n search=0 clocked=1",
+        f".param first_edge={FIRST_EDGE:g} ramp={RAMP:g} search=0 clocked=1",
         ".param frequency={signal_bin/(record*period)}",
         f".param stop={record_end(record):g}",
     ]
@@ -118,7 +119,9 @@ def deck(design, sign, settings=SETTINGS["bench"], code=None, record=RECORD, sea
         "",
         "* SUPPLY AND INPUT",
         "* The sine source sits on the ramped common mode, so that Vin carries the",
-        "* whole input current.",
+        "* whole input current. The supply and the input rise in 5 ns: with 1 ns the",
+        "* run at tt and code 41 stopped on a time step too small in the trim bank",
+        "* just after the ramp, and 2 or 5 ns ran through.",
         "Vdd vdd 0 pwl(0 0 {ramp} {vdd})",
         "Vbase base 0 pwl(0 0 {ramp} {common_mode})",
         "Vin vin base sin(0 {(1-search)*sign*amplitude} {frequency} {start})",
