@@ -100,9 +100,9 @@ The stall sense watches every ring node. While the ring runs, about half of the 
 
 We sense all 2N nodes rather than a few. A stage's two nodes switch through the middle together, so a sense on one pair lifts the stall node at every edge of that stage. In our probes on the extracted core of commit b23ef91 with the devices added to its netlist (outside the repository), a sense on one pair let the stall node reach up to 66% of vctl at ff_cold while the ring ran, and a sense on two pairs half a ring apart up to 25% at ss_cold. With all 2N nodes one node is always firmly high, and every node carries the same sense load.
 
-The load takes its current from vctl, about 0.1 uA while the ring runs, which the trim takes out with the rest of the network. It also sets how fast the stall node rises at the symmetric point: the node carries 12 fF, most of it the Metal4 bus along the buffer row. At ss_cold the stall node passes half of vctl 16 ns after the supply (section Start-up check). A longer load would take less current and start the cold ring later.
+The load takes its current from vctl while the ring runs, 0.12 uA at ss_cold, 0.39 uA at tt and 0.62 uA at ff_hot (an operating point of the device alone with its drain near vss and vctl at 0.53, 0.52 and 0.45 V), a few percent of the ring's current, which the trim takes out with the rest of the network. It also sets how fast the stall node rises at the symmetric point: the node carries 12 fF of wiring, most of it the Metal4 bus along the buffer row. At ss_cold the stall node passes half of vctl 16 ns after the supply (tuning note, section Start-up floor). A longer load would take less current and start the cold ring later.
 
-The kick only pulls a down, which the ring's own next state at the symmetric point agrees with, and it lets go as soon as the ring's nodes leave the middle. Tying the load's gate to vss rather than to a ring node keeps it independent of the ring's state.
+The kick lets go as soon as the ring's nodes leave the middle and one of them holds the stall node low again. Tying the load's gate to vss rather than to a ring node keeps it independent of the ring's state.
 
 The parameter set gives the sizes as ``[startup.nmos]``, ``[startup.pmos]`` (the C-element), ``[startup.sense]``, ``[startup.load]`` and ``[startup.kick]``. The build refuses a C-element weaker than the main inverter it must overpower (W/L of either device under the main inverter's) and a load stronger than half of one sense device's W/L, because a running ring could then not hold the kick off. Each refusal names the parameter, as does a device under the kit's minimum of 0.15 um width or 0.13 um length.
 

@@ -14,7 +14,7 @@ The bench
    * - item
      - value
    * - supply and input
-     - ramped from 0 V together in 1 ns, every node from 0 V
+     - ramped from 0 V together in 5 ns (1 ns until the re-sized network), every node from 0 V
    * - trim code
      - the half's own search at 1.2 V and 27 C, then held (section Trim search)
    * - start
@@ -424,7 +424,7 @@ Open
 - sndr_extremes is missed at ss_cold (49.65 dB), and stays open with the model's figures beside it. The row sndr at tt passes by 0.26 dB on one draw.
 - At ss_cold three counter bits were between the rails at their reads. In the one we traced, the sampler took 4.8 ns to decide when its pair crossed just after the clock edge, and followed the input while it decided (section Figures). The readout slice and its bench have to take this up.
 - The bench's setting misses the settings check on shaping_db by 2.35 dB against the reference record, a listed miss in the tests. One record of each setting cannot separate the setting from the draw (section Simulator settings).
-- The relaxed setting still stops in the trim bank in some runs: the half at N = 12 with its supply stepped up at t = 0, and the 2 ns step limit without abstol. The sndr bench ramps its supply and ran through at its three corners, but a new corner or N may stop it.
+- The relaxed setting still stops in the trim bank in some runs: the half at N = 12 with its supply stepped up at t = 0, and the 2 ns step limit without abstol. With the network re-sized for the stall sense (tuning note, section Swing study), the half at tt and code 41 stopped 0.3 ns after a 1 ns ramp, in its search and in its record (CI on 08d993b and on f35756f). The search now integrates with gear and the supply and input rise in 5 ns, which ran through the first 200 ns at that code on the deck of the second run. A new corner, code or N may still stop it.
 - The current bench keeps reltol 1e-4, 500 ps and trtol 20. At reltol 1e-3 with itl4 100 it ran through at tt and ff_hot and read idd_ua within 0.8% of its CI figures, which would save a quarter to a third of its time, but it has not been compared at every corner.
 - The sndr bench is not run at the crossings (release1:crossings) and not in its 8192-point form (release1:full_form_sndr). Both follow the same command with another header or record length.
 - The open_phase_flop and open_phase_input faults, which this bench must catch, come with the model agreement check (build step 10), because each fault run adds a half run pair to the critical path of CI.

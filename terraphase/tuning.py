@@ -260,19 +260,32 @@ def trim_codes(values, trim, path):
     return values.astype(int)
 
 
+def last_readings(search):
+    """Each measured code with the frequency of its last run."""
+    # The search's last run measures a code again when the code plus one was
+    # measured before, and the two readings of one code differ by a few kHz
+    # with the other instance's time steps. The deck holds the last reading,
+    # so every code counts by its last one.
+    found = {}
+    for code, frequency in zip(search.codes, search.frequencies):
+        found[int(code)] = frequency
+    return found
+
+
 def trim_offset(name, search, trim):
     """The held code's distance from the target in percent, after checking that
-    no measured code came nearer and that it lies in the window."""
+    no other measured code came nearer and that it lies in the window."""
     target = trim.target_mhz * 1e6
     if search.held not in search.codes:
         raise TuningError(f"instance {name}: the held code {search.held} was not measured in the search")
-    gaps = np.abs(search.frequencies - target)
-    nearest = np.argmin(gaps)
-    held = search.held_frequency
-    if abs(held - target) > gaps[nearest] * (1 + 1e-9):
+    readings = last_readings(search)
+    held = readings[search.held]
+    others = {code: frequency for code, frequency in readings.items() if code != search.held}
+    nearest = min(others, key=lambda code: abs(others[code] - target), default=None)
+    if nearest is not None and abs(held - target) > abs(others[nearest] - target) * (1 + 1e-9):
         raise TuningError(
-            f"instance {name}: the held code {search.held} runs at {held / 1e6:.4f} MHz, code {search.codes[nearest]} "
-            f"at {search.frequencies[nearest] / 1e6:.4f} MHz is nearer the target of {trim.target_mhz} MHz"
+            f"instance {name}: the held code {search.held} runs at {held / 1e6:.4f} MHz, code {nearest} "
+            f"at {others[nearest] / 1e6:.4f} MHz is nearer the target of {trim.target_mhz} MHz"
         )
     offset = 100 * (held - target) / target
     if abs(offset) > trim.window_pct:

@@ -354,6 +354,23 @@ def test_farther_code_fails(tmp_path, code_a, code_b, wrong):
         search_case(tmp_path, "search_nearest.data", code_a, code_b)
 
 
+def test_code_read_twice_counts_by_its_last_reading(tmp_path):
+    # Code 20 reads 27.03 then 27.08 MHz for instance a and the other way for
+    # b; the held code's own earlier reading is no rival.
+    offsets = search_case(tmp_path, "search_read_twice.data", 20, 20)
+    assert offsets == pytest.approx([100 * 0.08 / 27, 100 * 0.03 / 27], rel=1e-6)
+
+
+def test_other_code_nearer_than_a_code_read_twice_fails(tmp_path):
+    text = (CASES / "search_read_twice.data").read_text().replace("5 21 2.65000E+07 21", "5 21 2.70500E+07 21")
+    (tmp_path / "search.data").write_text(text)
+    write_held(tmp_path, 20, 20)
+    searches = tuning.read_search(tmp_path, TRIM)
+    with pytest.raises(tuning.TuningError, match="a: the held code 20 runs at 27.0800 MHz, code 21 at 27.0500 MHz is nearer"):
+        tuning.trim_offset("a", searches["a"], TRIM)
+    assert tuning.trim_offset("b", searches["b"], TRIM) == pytest.approx(100 * 0.03 / 27, rel=1e-6)
+
+
 def test_held_code_that_was_never_measured_fails(tmp_path):
     with pytest.raises(tuning.TuningError, match="held code 19 was not measured"):
         search_case(tmp_path, "search_nearest.data", 19, 21)
