@@ -417,11 +417,34 @@ Hand checks
 - The power. The current bench on the same half at tt and zero input reads 131.63 uA from VDD and 63.36 uA from the inputs for the pair (half note, section Supply current), so 1.2 V x 131.63 uA + 0.88 V x 63.36 uA = 213.8 uW, against 213.7 uW here. A test of the FOM against a hand calculation catches a single half's power, which reads 3 dB higher.
 - The ring frequency, against the tuning bench, is in section Trim search.
 
+Re-sized network
+~~~~~~~~~~~~~~~~
+
+CI on 19b6209 ran the bench on the network re-sized for the stall sense (tuning note, section Swing study), at code 41 in both halves at tt. It stopped on an error in the tuning post before the fault check, so these are the spec check's figures only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR (dB)
+     - 57.31
+     - 46.52
+     - 56.44
+   * - Trim code (p, n)
+     - 41, 41
+     - 14, 14
+     - 53, 53
+
+At tt the SFDR read 59.59 dB, the shaping 22.10 dB, the FOM 154.16 dB, the power 206.4 uW, and HD2 and HD3 -59.6 and -61.9 dBc. The ss_cold run held two reads of the p half between the rails, the event described above. The highest supply current, 160.46 uA, was at ff_hot. Each half run took 16.3 to 17.6 CPU minutes, against 38 to 43 before the change. We have not traced why.
+
 Open
 ----
 
-- A half run costs 38 to 43 core-minutes at N = 8, about twice the architecture's budget of 20, and CI with the bench took 66 minutes on 8 cores and was not timed on 2 (section CI time). No clock stimulus or setting we tried came near the budget, and a leaner core is bounded at 20 to 24% by the architecture's probe. The choice of N (build step 9) has to take these costs, about 62 and 83 core-minutes a half run at N = 12 and 16.
-- sndr_extremes is missed at ss_cold (49.65 dB), and stays open with the model's figures beside it. The row sndr at tt passes by 0.26 dB on one draw.
+- A half run cost 38 to 43 core-minutes at N = 8 before the re-sized network and 16.3 to 17.6 after it (section Re-sized network), against the architecture's budget of 20. The drop is not traced, so we keep the earlier costs for planning. CI with the bench took 66 minutes on 8 cores before the change and was not timed on 2 (section CI time). A leaner core is bounded at 20 to 24% by the architecture's probe. The choice of N (build step 9) has to take these costs, about 62 and 83 core-minutes a half run at N = 12 and 16 on the earlier figures.
+- sndr_extremes is missed at ss_cold, 49.65 dB before the re-sized network and 46.52 dB after it with two unsettled reads, and stays open with the model's figures beside it. The row sndr at tt passed by 0.26 dB on one draw before the change and by 3.31 dB after it (CI on 19b6209).
 - At ss_cold three counter bits were between the rails at their reads. In the one we traced, the sampler took 4.8 ns to decide when its pair crossed just after the clock edge, and followed the input while it decided (section Figures). The readout slice and its bench have to take this up.
 - The bench's setting misses the settings check on shaping_db by 2.35 dB against the reference record, a listed miss in the tests. One record of each setting cannot separate the setting from the draw (section Simulator settings).
 - The relaxed setting still stops in the trim bank in some runs: the half at N = 12 with its supply stepped up at t = 0, and the 2 ns step limit without abstol. With the network re-sized for the stall sense (tuning note, section Swing study), the half at tt and code 41 stopped 0.3 ns after a 1 ns ramp, in its search and in its record (CI on 08d993b and on f35756f). The search now integrates with gear and the supply and input rise in 5 ns, which ran through the first 200 ns at that code on the deck of the second run. A new corner, code or N may still stop it.
