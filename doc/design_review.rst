@@ -45,7 +45,7 @@ Findings of the first review
      - Four sndr runs with everything else came to 65 to 78 minutes.
      - high
      - The budget is kept in wall-clock minutes on 2 cores and brought down by a leaner slice and simulator settings, never by dropping a corner, row, record or fault.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The readout slice counts 40 transistors, so a half holds 421 before its clock buffer against the 380 of the estimate (readout note). With the sndr bench at three corners, ``.ci/run`` took 65.7 minutes on 8 cores on commit 98d11f6, and a half run costs 38 to 41 core-minutes at N = 8 (sndr note, sections CI time and Cost of a half run). The 2-core run was not timed with it, and its user time puts it near 3.5 to 4 hours. The figure stands as the open item ``release1:ci_time``.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at every step. The readout slice counts 40 transistors, so a half holds 421 before its clock buffer against the 380 of the estimate (readout note). With the sndr bench at three corners, ``.ci/run`` took 65.7 minutes on 8 cores on commit 98d11f6, and a half run costs 38 to 41 core-minutes at N = 8 (sndr note, sections CI time and Cost of a half run). The 2-core run was not timed with it, and its user time puts it near 3.5 to 4 hours. After the network was re-sized for the stall sense, CI on 50528f2 took 30.4 minutes on 8 cores with 214 minutes of user time (sndr note, section CI time). The 2-core run is still not timed, and the figure stands as the open item ``release1:ci_time``.
    * - 6
      - The crossed ring has a stable stopped state, and crossing an odd ring latches it.
      - For odd N a crossed loop has positive gain and never runs. For even N the pattern with each stage's two outputs equal holds itself.

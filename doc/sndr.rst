@@ -342,6 +342,8 @@ CI time
 
 ``.ci/run`` on a clean clone of commit 98d11f6 with an empty HOME took 3941 s (65.7 minutes) on the 8-core machine and ended with SIGNOFF OPEN, all that failed being on the pending list. The spec check took 3494 s and the faults 415 s, with 425.7 minutes of user time, against 2496 s and 236.5 minutes before the sndr bench (half note, section CI time). The two reference runs of section Simulator settings held cores 0 and 1 for the first 30 and 32 minutes of it. The spec check's work is about 390 core-minutes, six sndr half runs of 38 to 41 and ten tuning, five readout and five current runs, so on 8 cores it cannot end much under 50 minutes whatever the order. The sndr bench stands first in the configuration so that its runs, the longest, start at once.
 
+On the re-sized network (section Re-sized network), CI on 50528f2 took 1825 s (30.4 minutes) on the same machine and ended with SIGNOFF OPEN. The spec check took 1612 s and the faults 180 s, with 214.1 minutes of user time.
+
 We did not time the run under ``taskset -c 0,1`` in this work. Its user time puts it near 3.5 to 4 hours, past the 120 minutes at which a run lands. So release1:ci_time stays open with these figures, and the choice of N (build step 9) takes the half run's cost per N from section Cost of a half run.
 
 Figures
@@ -420,7 +422,7 @@ Hand checks
 Re-sized network
 ~~~~~~~~~~~~~~~~
 
-CI on 19b6209 ran the bench on the network re-sized for the stall sense (tuning note, section Swing study), at code 41 in both halves at tt. It stopped on an error in the tuning post before the fault check, so these are the spec check's figures only.
+CI on 19b6209 ran the bench on the network re-sized for the stall sense (tuning note, section Swing study), at code 41 in both halves at tt. It stopped on an error in the tuning post before the fault check. CI on 50528f2 ran it again through the fault check and read the same figures.
 
 .. list-table::
    :header-rows: 1
