@@ -52,10 +52,6 @@ class Search:
     frequencies: np.ndarray
     held: int
 
-    @property
-    def held_frequency(self):
-        return self.frequencies[self.codes == self.held][-1]
-
 
 # READING
 
@@ -260,15 +256,25 @@ def trim_codes(values, trim, path):
     return values.astype(int)
 
 
-def last_readings(search):
-    """Each measured code with the frequency of its last run."""
-    # The search's last run measures a code again when the code plus one was
-    # measured before, and the two readings of one code differ by a few kHz
-    # with the other instance's time steps. The deck holds the last reading,
-    # so every code counts by its last one.
+# Two readings of one code differ by the time steps that the deck's other
+# instance forces: 1.4 kHz (0.0052%) in sample 18 of the 20-sample run on
+# b23ef91 and in CI on 19b6209. The bound is four times that and still under a
+# hundredth of a code step, so a spread past it points at the deck.
+SPREAD_PCT = 0.02
+
+
+def nearest_readings(name, search, target):
+    """Each measured code with its reading nearest the target, after checking the spread of a code read twice."""
     found = {}
-    for code, frequency in zip(search.codes, search.frequencies):
-        found[int(code)] = frequency
+    for code in np.unique(search.codes):
+        readings = search.frequencies[search.codes == code]
+        spread = 100 * np.ptp(readings) / target
+        if spread > SPREAD_PCT:
+            raise TuningError(
+                f"instance {name}: code {code} reads {readings.min() / 1e6:.4f} to {readings.max() / 1e6:.4f} MHz, "
+                f"a spread of {spread:.4f}% over the bound of {SPREAD_PCT}%"
+            )
+        found[int(code)] = (readings[np.argmin(np.abs(readings - target))], spread)
     return found
 
 
@@ -278,9 +284,9 @@ def trim_offset(name, search, trim):
     target = trim.target_mhz * 1e6
     if search.held not in search.codes:
         raise TuningError(f"instance {name}: the held code {search.held} was not measured in the search")
-    readings = last_readings(search)
-    held = readings[search.held]
-    others = {code: frequency for code, frequency in readings.items() if code != search.held}
+    readings = nearest_readings(name, search, target)
+    held = readings[search.held][0]
+    others = {code: frequency for code, (frequency, _) in readings.items() if code != search.held}
     nearest = min(others, key=lambda code: abs(others[code] - target), default=None)
     if nearest is not None and abs(held - target) > abs(others[nearest] - target) * (1 + 1e-9):
         raise TuningError(
@@ -331,7 +337,8 @@ def analyse(folder, trim):
         offset = trim_offset(name, search, trim)
         figures += [
             ("trim_code", search.held),
-            ("trim_mhz", search.held_frequency / 1e6),
+            ("trim_mhz", trim.target_mhz * (1 + offset / 100)),
+            ("trim_spread_pct", max(spread for _, spread in nearest_readings(name, search, trim.target_mhz * 1e6).values())),
             ("trim_offset_pct", offset),
             ("fmin_mhz", result.fmin / 1e6),
             ("fmax_mhz", result.fmax / 1e6),

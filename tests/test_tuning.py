@@ -354,21 +354,48 @@ def test_farther_code_fails(tmp_path, code_a, code_b, wrong):
         search_case(tmp_path, "search_nearest.data", code_a, code_b)
 
 
-def test_code_read_twice_counts_by_its_last_reading(tmp_path):
-    # Code 20 reads 27.03 then 27.08 MHz for instance a and the other way for
-    # b; the held code's own earlier reading is no rival.
-    offsets = search_case(tmp_path, "search_read_twice.data", 20, 20)
-    assert offsets == pytest.approx([100 * 0.08 / 27, 100 * 0.03 / 27], rel=1e-6)
+def test_code_read_twice_past_the_spread_bound_fails(tmp_path):
+    with pytest.raises(tuning.TuningError, match=r"instance a: code 20 reads 27\.0300 to 27\.0800 MHz, a spread of 0\.1852%"):
+        search_case(tmp_path, "search_read_twice.data", 20, 20)
 
 
-def test_other_code_nearer_than_a_code_read_twice_fails(tmp_path):
-    text = (CASES / "search_read_twice.data").read_text().replace("5 21 2.65000E+07 21", "5 21 2.70500E+07 21")
+@pytest.mark.parametrize("name", tuning.INSTANCES)
+def test_code_read_twice_just_past_the_spread_bound_fails_in_either_order(tmp_path, name):
+    # Code 20 reads 27.0300 then 27.0355 MHz for instance a and the other way for b.
+    shutil.copy(CASES / "search_spread_past.data", tmp_path / "search.data")
+    write_held(tmp_path, 20, 20)
+    searches = tuning.read_search(tmp_path, TRIM)
+    with pytest.raises(tuning.TuningError, match=rf"instance {name}: code 20 reads 27\.0300 to 27\.0355 MHz, a spread of 0\.0204%"):
+        tuning.trim_offset(name, searches[name], TRIM)
+
+
+def test_code_read_twice_inside_the_bound_counts_by_its_nearer_reading(tmp_path):
+    # Code 20 reads 27.0300 then 27.0353 MHz for instance a and the other way
+    # for b; the held code's own other reading is no rival.
+    offsets = search_case(tmp_path, "search_spread_inside.data", 20, 20)
+    assert offsets == pytest.approx([100 * 0.03 / 27] * 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", tuning.INSTANCES)
+def test_other_code_nearer_than_a_code_read_twice_fails(tmp_path, name):
+    text = (CASES / "search_spread_inside.data").read_text().replace("5 21 2.65000E+07 21 2.65000E+07", "5 21 2.70290E+07 21 2.70290E+07")
     (tmp_path / "search.data").write_text(text)
     write_held(tmp_path, 20, 20)
     searches = tuning.read_search(tmp_path, TRIM)
-    with pytest.raises(tuning.TuningError, match="a: the held code 20 runs at 27.0800 MHz, code 21 at 27.0500 MHz is nearer"):
-        tuning.trim_offset("a", searches["a"], TRIM)
-    assert tuning.trim_offset("b", searches["b"], TRIM) == pytest.approx(100 * 0.03 / 27, rel=1e-6)
+    with pytest.raises(tuning.TuningError, match=f"{name}: the held code 20 runs at 27.0300 MHz, code 21 at 27.0290 MHz is nearer"):
+        tuning.trim_offset(name, searches[name], TRIM)
+
+
+def test_sample_18_search_holds_its_code(tmp_path):
+    # Runs 4 to 7 of instance a as issue 26 gives them for sample 18 on
+    # b23ef91, with b reading code 44 in the other order. Runs 1 to 3 keep the
+    # codes that the search order fixes, with frequencies written here.
+    trim = SimpleNamespace(weights=(1, 2, 4, 8, 16, 32), bits=6, codes=64, target_mhz=27.0, window_pct=3.0)
+    shutil.copy(CASES / "search_sample18.data", tmp_path / "search.data")
+    write_held(tmp_path, 44, 44)
+    searches = tuning.read_search(tmp_path, trim)
+    offsets = [tuning.trim_offset(name, searches[name], trim) for name in tuning.INSTANCES]
+    assert offsets == pytest.approx([100 * 0.0699 / 27] * 2, rel=1e-6)
 
 
 def test_held_code_that_was_never_measured_fails(tmp_path):
