@@ -344,7 +344,7 @@ CI time
 
 On the re-sized network (section Re-sized network), CI on 50528f2 took 1825 s (30.4 minutes) on the same machine and ended with SIGNOFF OPEN. The spec check took 1612 s and the faults 180 s, with 214.1 minutes of user time.
 
-We did not time the run under ``taskset -c 0,1`` in this work. Its user time puts it near 3.5 to 4 hours, past the 120 minutes at which a run lands. So release1:ci_time stays open with these figures, and the choice of N (build step 9) takes the half run's cost per N from section Cost of a half run.
+We did not time the run under ``taskset -c 0,1`` in this work. The user time of CI on 98d11f6 put it near 3.5 to 4 hours, and that of CI on 50528f2 puts it near 110 minutes, close to the 120 minutes at which a run lands. So release1:ci_time stays open with these figures, and the choice of N (build step 9) takes the half run's cost per N from section Cost of a half run.
 
 Figures
 -------

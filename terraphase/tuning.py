@@ -263,35 +263,42 @@ def trim_codes(values, trim, path):
 SPREAD_PCT = 0.02
 
 
-def nearest_readings(name, search, target):
-    """Each measured code with its reading nearest the target, after checking the spread of a code read twice."""
-    found = {}
-    for code in np.unique(search.codes):
-        readings = search.frequencies[search.codes == code]
-        spread = 100 * np.ptp(readings) / target
-        if spread > SPREAD_PCT:
-            raise TuningError(
-                f"instance {name}: code {code} reads {readings.min() / 1e6:.4f} to {readings.max() / 1e6:.4f} MHz, "
-                f"a spread of {spread:.4f}% over the bound of {SPREAD_PCT}%"
-            )
-        found[int(code)] = (readings[np.argmin(np.abs(readings - target))], spread)
-    return found
+@dataclass
+class Held:
+    frequency: float
+    offset_pct: float
+    spread_pct: float
 
 
-def trim_offset(name, search, trim):
-    """The held code's distance from the target in percent, after checking that
-    no other measured code came nearer and that it lies in the window."""
+def held_reading(name, search, trim):
+    """The held code's reading and distance from the target, after checking the
+    spread of each code read twice, that no other measured code came nearer and
+    that it lies in the window. spread_pct is the largest spread of any code."""
     target = trim.target_mhz * 1e6
     if search.held not in search.codes:
         raise TuningError(f"instance {name}: the held code {search.held} was not measured in the search")
-    readings = nearest_readings(name, search, target)
-    held = readings[search.held][0]
-    others = {code: frequency for code, (frequency, _) in readings.items() if code != search.held}
-    nearest = min(others, key=lambda code: abs(others[code] - target), default=None)
-    if nearest is not None and abs(held - target) > abs(others[nearest] - target) * (1 + 1e-9):
+
+    # nearest reading of each code
+    readings = {}
+    spreads = []
+    for code in np.unique(search.codes):
+        values = search.frequencies[search.codes == code]
+        spread = 100 * np.ptp(values) / target
+        if spread > SPREAD_PCT:
+            raise TuningError(
+                f"instance {name}: code {code} reads {values.min() / 1e6:.4f} to {values.max() / 1e6:.4f} MHz, "
+                f"a spread of {spread:.4f}% over the bound of {SPREAD_PCT}%"
+            )
+        readings[int(code)] = values[np.argmin(np.abs(values - target))]
+        spreads.append(spread)
+
+    # nearer code and window
+    held = readings.pop(search.held)
+    nearest = min(readings, key=lambda code: abs(readings[code] - target), default=None)
+    if nearest is not None and abs(held - target) > abs(readings[nearest] - target) * (1 + 1e-9):
         raise TuningError(
             f"instance {name}: the held code {search.held} runs at {held / 1e6:.4f} MHz, code {nearest} "
-            f"at {others[nearest] / 1e6:.4f} MHz is nearer the target of {trim.target_mhz} MHz"
+            f"at {readings[nearest] / 1e6:.4f} MHz is nearer the target of {trim.target_mhz} MHz"
         )
     offset = 100 * (held - target) / target
     if abs(offset) > trim.window_pct:
@@ -299,7 +306,7 @@ def trim_offset(name, search, trim):
             f"instance {name}: code {search.held} runs at {held / 1e6:.4f} MHz, {offset:+.2f}% from the target of "
             f"{trim.target_mhz} MHz, outside control.trim.window_pct of {trim.window_pct}%"
         )
-    return offset
+    return Held(held, offset, max(spreads))
 
 
 def settled_swing(time, phase, start, end):
@@ -334,12 +341,12 @@ def analyse(folder, trim):
         result = curve(time, level, phase, supply_time(time, supply) + from_zero + SETTLE)
         curves[name] = result
         search = searches[name]
-        offset = trim_offset(name, search, trim)
+        held = held_reading(name, search, trim)
         figures += [
             ("trim_code", search.held),
-            ("trim_mhz", trim.target_mhz * (1 + offset / 100)),
-            ("trim_spread_pct", max(spread for _, spread in nearest_readings(name, search, trim.target_mhz * 1e6).values())),
-            ("trim_offset_pct", offset),
+            ("trim_mhz", held.frequency / 1e6),
+            ("trim_offset_pct", held.offset_pct),
+            ("trim_spread_pct", held.spread_pct),
             ("fmin_mhz", result.fmin / 1e6),
             ("fmax_mhz", result.fmax / 1e6),
             ("fmid_mhz", result.fmid / 1e6),

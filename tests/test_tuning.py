@@ -281,7 +281,7 @@ def test_command_prints_figures_and_writes_curves(tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     figures = [line.split(" = ") for line in printed]
     names = [name for name, value in figures]
-    for name in ("trim_code", "trim_mhz", "trim_offset_pct", "fmin_mhz", "error_pct", "odd_pct", "start_ns"):
+    for name in ("trim_code", "trim_mhz", "trim_offset_pct", "trim_spread_pct", "fmin_mhz", "error_pct", "odd_pct", "start_ns"):
         assert names.count(name) == 2
     assert [float(value) for name, value in figures if name == "trim_mhz"] == pytest.approx([design.control.trim.target_mhz] * 2)
     curves = (tmp_path / "curves.data").read_text().splitlines()
@@ -321,7 +321,7 @@ def search_case(folder, case, code_a, code_b):
     shutil.copy(CASES / case, folder / "search.data")
     write_held(folder, code_a, code_b)
     searches = tuning.read_search(folder, TRIM)
-    return [tuning.trim_offset(name, searches[name], TRIM) for name in tuning.INSTANCES]
+    return [tuning.held_reading(name, searches[name], TRIM).offset_pct for name in tuning.INSTANCES]
 
 
 @pytest.mark.parametrize("case, code_a, offset", [
@@ -366,7 +366,7 @@ def test_code_read_twice_just_past_the_spread_bound_fails_in_either_order(tmp_pa
     write_held(tmp_path, 20, 20)
     searches = tuning.read_search(tmp_path, TRIM)
     with pytest.raises(tuning.TuningError, match=rf"instance {name}: code 20 reads 27\.0300 to 27\.0355 MHz, a spread of 0\.0204%"):
-        tuning.trim_offset(name, searches[name], TRIM)
+        tuning.held_reading(name, searches[name], TRIM)
 
 
 def test_code_read_twice_inside_the_bound_counts_by_its_nearer_reading(tmp_path):
@@ -383,7 +383,7 @@ def test_other_code_nearer_than_a_code_read_twice_fails(tmp_path, name):
     write_held(tmp_path, 20, 20)
     searches = tuning.read_search(tmp_path, TRIM)
     with pytest.raises(tuning.TuningError, match=f"{name}: the held code 20 runs at 27.0300 MHz, code 21 at 27.0290 MHz is nearer"):
-        tuning.trim_offset(name, searches[name], TRIM)
+        tuning.held_reading(name, searches[name], TRIM)
 
 
 def test_sample_18_search_holds_its_code(tmp_path):
@@ -394,7 +394,7 @@ def test_sample_18_search_holds_its_code(tmp_path):
     shutil.copy(CASES / "search_sample18.data", tmp_path / "search.data")
     write_held(tmp_path, 44, 44)
     searches = tuning.read_search(tmp_path, trim)
-    offsets = [tuning.trim_offset(name, searches[name], trim) for name in tuning.INSTANCES]
+    offsets = [tuning.held_reading(name, searches[name], trim).offset_pct for name in tuning.INSTANCES]
     assert offsets == pytest.approx([100 * 0.0699 / 27] * 2, rel=1e-6)
 
 
