@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
+.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
 
 all: netlist gds
 
@@ -101,6 +101,13 @@ floor-samples:
 	sed $(subst LOW,$(FLOOR_SAMPLE_INPUT),$(FLOOR_EDIT)) benches/tuning.sp > build/floor/tuning.sp
 	sed -e 's|deck = "benches/tuning.sp"|deck = "build/floor/tuning.sp"|' signoff/vco_adc.toml > build/floor/vco_adc.toml
 	signoff sim build/floor/vco_adc.toml tuning --corner ss_cold --samples 5 --out build/signoff/floor_samples
+
+# TUNING ON MORE SAMPLES
+# The tuning bench at tt on SAMPLES mismatch samples, outside CI. signoff's
+# draw keeps the seeds, so the first five are the samples of the sign-off run.
+SAMPLES := 20
+mismatch: all
+	signoff sim signoff/vco_adc.toml tuning --corner tt --samples $(SAMPLES) --out build/signoff/mismatch_$(SAMPLES)
 
 # R1 SLIPS
 # The tuning bench at the five corners on copies of the design with R1 at a
