@@ -14,6 +14,9 @@ READ_AFTER = 2e-9
 # first half of that budget, the SR latch and the XOR the rest.
 DEADLINE = 1e-9
 MOVE = 0.1
+# The counter bit is valid once it stays within this fraction of the supply of
+# the rail that it holds at the next edge, as the sndr bench reads it.
+SETTLED = 0.1
 
 
 class ReadoutError(ValueError):
@@ -256,6 +259,31 @@ def clock_to_q(time, sample, moments, rising, level, period):
     return float(np.median(delays))
 
 
+# COUNTER TIMING
+
+def valid_time(time, count, edges, periods, supply):
+    """Latest time after an edge at which count is last outside SETTLED of the rail it holds at the next edge.
+
+    A period whose count is still outside the band at the next edge gives the whole period.
+    """
+    latest = 0.0
+    band = SETTLED * supply
+    for k in periods:
+        times, values = stretch(time, count, edges[k], edges[k + 1])
+        rail = supply if values[-1] > supply / 2 else 0.0
+        outside = np.nonzero(np.abs(values - rail) > band)[0]
+        if len(outside) == 0:
+            continue
+        j = outside[-1]
+        if j == len(values) - 1:
+            valid = times[j]
+        else:
+            distance = np.abs(values[j:j + 2] - rail) - band
+            valid = times[j] + distance[0] / (distance[0] - distance[1]) * (times[j + 1] - times[j])
+        latest = max(latest, valid - edges[k])
+    return latest
+
+
 # FIGURES
 
 def figures(table):
@@ -304,6 +332,7 @@ def figures(table):
     wrong = counter_errors(time, table["count"], edges, ideal, level)
     strays = stray(offset, rising, early, rise, fall)
     errors = bit_errors(wrong, periods, excused_edges(owner, offset, slow, strays, low, high))
+    valid = valid_time(time, table["count"], edges, periods, supply)
 
     return [
         ("bit_errors", errors),
@@ -318,6 +347,7 @@ def figures(table):
         ("periods", len(periods)),
         ("uncertain_edges", len(uncertain)),
         ("slow_quiet_edges", len(quiet)),
+        ("valid_ps", valid * 1e12),
     ]
 
 

@@ -20,11 +20,15 @@ RAMP = 5e-9
 LOAD = 5e-15
 SHARPNESS = 35
 HALVES = {"p": 1, "n": -1}
+# The second flip-flop and the adder tree take each counter bit at the next
+# clock edge, and until the adder tree is built it gets 1 ns of the period, so
+# the bench reads 1 ns before the next edge (architecture, section Phase
+# readout). The read at mid-period caught two bits between the rails at
+# ss_cold, where the StrongARM took 4.8 ns to decide (sndr note).
+READ_BEFORE = 1e-9
 # A counter bit is settled within this fraction of a rail at the read. An
 # unsettled bit counts by the middle of the supply, and each half may have a
-# few: at ss_cold one bit was still rising at its read, half a period after
-# its clock edge (sndr note). More than MOST_UNSETTLED points at the deck's
-# timing instead.
+# few. More than MOST_UNSETTLED points at the deck's timing instead.
 SETTLED = 0.1
 MOST_UNSETTLED = 8
 # The second half's mismatch draw takes the sample's seed plus this.
@@ -73,12 +77,12 @@ SETTINGS = {
 
 
 def read_instants(record=RECORD):
-    """Half a period after each of the record's clock edges."""
-    return START + FIRST_EDGE + PERIOD / 2 + PERIOD * np.arange(record)
+    """READ_BEFORE ahead of the clock edge after each of the record's edges."""
+    return START + FIRST_EDGE + PERIOD * (1 + np.arange(record)) - READ_BEFORE
 
 
 def record_end(record=RECORD):
-    return read_instants(record)[-1] + 1e-9
+    return read_instants(record)[-1] + READ_BEFORE
 
 
 def deck(design, sign, settings=SETTINGS["bench"], code=None, record=RECORD, search=True):
@@ -279,30 +283,37 @@ def read_power(path):
 
 
 def read_record(path, stages):
-    """Time and the counter bits of every phase, as written by the deck."""
+    """Time, the counter bits of every phase and the slices' clock, as written by the deck."""
     try:
         table = read_table(path)
         time = column(table, "time", path)
         bits = np.array([column(table, f"v(y{k})", path) for k in range(stages)])
+        clock = column(table, "v(xdut.sample_clk)", path)
     except TuningError as error:
         raise SndrError(str(error)) from error
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise SndrError(f"{path}: time does not rise over two points or more")
     if not np.all(np.isfinite(bits)):
         raise SndrError(f"{path}: a counter bit is not finite")
-    return time, bits
+    if not np.all(np.isfinite(clock)):
+        raise SndrError(f"{path}: the slices' clock is not finite")
+    return time, bits, clock
 
 
 # COUNTS
 
-def counts(time, bits, supply, record=RECORD):
-    """Edges of each clock period, and the number of unsettled reads.
-
-    The counter bits are read half a period after each edge.
-    """
+def counts(time, bits, clock, supply, record=RECORD):
+    """Edges of each clock period, and the number of unsettled reads."""
     instants = read_instants(record)
     if time[-1] < instants[-1]:
         raise SndrError(f"the run reached {time[-1] * 1e9:.6g} ns, short of the last read at {instants[-1] * 1e9:.6g} ns")
+
+    # The clock at the slices lags the source by its buffer. A read that finds
+    # it above half the supply has met the next edge there.
+    late = np.nonzero(np.interp(instants, time, clock) > supply / 2)[0]
+    if len(late):
+        raise SndrError(f"the read at {instants[late[0]] * 1e9:.6g} ns finds the slices' clock high, after the next edge")
+
     levels = np.array([np.interp(instants, time, bit) / supply for bit in bits])
     unsettled = np.abs(levels - 0.5) < 0.5 - SETTLED
     if unsettled.sum() > MOST_UNSETTLED:
@@ -357,9 +368,9 @@ def analyse(folder, stages, record=RECORD):
     for half in HALVES:
         where = folder / half
         power = read_power(where / POWER_DATA)
-        time, bits = read_record(where / RECORD_DATA, stages)
+        time, bits, clock = read_record(where / RECORD_DATA, stages)
         try:
-            count, reads = counts(time, bits, power["supply"], record)
+            count, reads = counts(time, bits, clock, power["supply"], record)
         except SndrError as error:
             raise SndrError(f"{where / RECORD_DATA}: {error}") from error
         halves.append(count)

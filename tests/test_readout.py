@@ -351,6 +351,32 @@ def test_sample_timing_in_either_order(delays):
     assert readout.clock_to_q(time, sample, moments, rising, SUPPLY / 2, PERIOD) == pytest.approx(100e-12)
 
 
+# COUNTER TIMING
+
+@pytest.mark.parametrize("delays", [(300e-12, 900e-12), (900e-12, 300e-12)])
+def test_valid_time_is_the_latest_settling_in_either_order(delays):
+    # The count rises and falls on 20 ps ramps centred at the delays and
+    # enters the 10% band 8 ps after a centre, so the latest is 908 ps.
+    moments = PERIOD * np.arange(1, 4)
+    time, count = steps(moments[:2] + np.array(delays), [SUPPLY, 0.0], 0.0, RAMP, 4 * PERIOD)
+    assert readout.valid_time(time, count, moments, [0, 1], SUPPLY) == pytest.approx(908e-12)
+
+
+@pytest.mark.parametrize("level, valid", [(0.91, 0.0), (0.89, PERIOD)])
+def test_a_count_just_inside_and_outside_the_band_at_the_next_edge(level, valid):
+    moments = PERIOD * np.arange(1, 3)
+    time = np.array([0.0, moments[0] + 100e-12, 3 * PERIOD])
+    count = np.array([level, level, level]) * SUPPLY
+    assert readout.valid_time(time, count, moments, [0], SUPPLY) == pytest.approx(valid)
+
+
+def test_clean_run_count_is_valid_after_its_slowest_decision():
+    # The slowest decision is 250 ps (1 + 5 (1 - 1 / 100)) = 1487.5 ps, and the
+    # count enters its band 148 ps after the decision.
+    found = measured(slice_run()[0])
+    assert found["valid_ps"] <= 1487.5 + 148 + 1e-6 and found["valid_ps"] > 398
+
+
 # FAILURES
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -440,7 +466,7 @@ def test_command_prints_the_figures_in_order(tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in printed] == [
         "bit_errors", "window_ps", "setup_ps", "hold_ps", "threshold_rise_ps", "threshold_fall_ps", "decision_ps",
-        "sample_move_ps", "clock_to_q_ps", "periods", "uncertain_edges", "slow_quiet_edges",
+        "sample_move_ps", "clock_to_q_ps", "periods", "uncertain_edges", "slow_quiet_edges", "valid_ps",
     ]
     # periods is tenth now that the two thresholds follow hold_ps.
     assert printed[0] == "bit_errors = 0" and printed[9] == "periods = 1007"

@@ -181,7 +181,7 @@ def test_a_high_bit_just_inside_and_outside_the_rail_band(level, unsettled):
     time = np.array([0.0, sndr.record_end()])
     bits = np.zeros((8, 2))
     bits[3] = level * SUPPLY
-    count, reads = sndr.counts(time, bits, SUPPLY, record=1)
+    count, reads = sndr.counts(time, bits, np.zeros(2), SUPPLY, record=1)
     assert reads == unsettled
     assert np.all(count == 1)
 
@@ -190,7 +190,7 @@ def test_a_high_bit_just_inside_and_outside_the_rail_band(level, unsettled):
 def test_a_low_bit_just_inside_and_outside_the_rail_band(level, unsettled):
     time = np.array([0.0, sndr.record_end()])
     bits = np.full((8, 2), level * SUPPLY)
-    count, reads = sndr.counts(time, bits, SUPPLY, record=1)
+    count, reads = sndr.counts(time, bits, np.zeros(2), SUPPLY, record=1)
     assert reads == 8 * unsettled
     assert np.all(count == 0)
 
@@ -246,6 +246,14 @@ def test_an_empty_or_garbled_record_fails(tmp_path, capsys, case):
     shutil.copy(CASES / case, tmp_path / "n" / sndr.RECORD_DATA)
     status, found, err = printed(tmp_path, capsys)
     assert status == 1 and found == {}, err
+
+
+def test_a_record_without_the_slices_clock_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    path = tmp_path / "p" / sndr.RECORD_DATA
+    path.write_text(path.read_text().replace("v(xdut.sample_clk)", "v(xdut.clk)", 1))
+    status, found, err = printed(tmp_path, capsys)
+    assert status == 1 and "no column v(xdut.sample_clk)" in err, err
 
 
 @pytest.mark.parametrize("case", ["sndr_power_garbled.data", "sndr_power_two_rows.data", "sndr_power_nan.data"])
@@ -376,12 +384,36 @@ def test_compare_reads_figure_files(tmp_path, capsys):
 
 # TIMING AND SEARCH
 
-def test_reads_fall_in_the_middle_of_each_clock_period():
+def test_reads_fall_1_ns_before_each_next_clock_edge():
     instants = sndr.read_instants()
     assert len(instants) == 1024
-    assert instants[0] == pytest.approx(sndr.START + sndr.FIRST_EDGE + sndr.PERIOD / 2)
+    assert instants[0] == pytest.approx(sndr.START + sndr.FIRST_EDGE + sndr.PERIOD - 1e-9)
     assert np.allclose(np.diff(instants), sndr.PERIOD)
-    assert sndr.record_end() > instants[-1]
+    assert sndr.record_end() == pytest.approx(sndr.START + sndr.FIRST_EDGE + 1024 * sndr.PERIOD)
+
+
+def test_a_bit_that_settles_after_mid_period_reads_settled():
+    # The bit sits at half the supply 5 ns after its edge, where the bench
+    # used to read, and reaches the rail at 8 ns.
+    edge = sndr.START + sndr.FIRST_EDGE
+    time = np.array([0.0, edge, edge + 5e-9, edge + 8e-9, sndr.record_end(1)])
+    bits = np.zeros((8, 5))
+    bits[2] = [0.0, 0.0, 0.5 * SUPPLY, SUPPLY, SUPPLY]
+    assert np.interp(edge + sndr.PERIOD / 2, time, bits[2]) == pytest.approx(0.5 * SUPPLY)
+    count, reads = sndr.counts(time, bits, np.zeros(5), SUPPLY, record=1)
+    assert reads == 0 and count.tolist() == [1]
+
+
+@pytest.mark.parametrize("level, passes", [(0.49, True), (0.51, False)])
+def test_a_read_that_finds_the_slices_clock_high_fails(level, passes):
+    time = np.array([0.0, sndr.record_end(1)])
+    bits = np.zeros((8, 2))
+    clock = np.full(2, level * SUPPLY)
+    if passes:
+        sndr.counts(time, bits, clock, SUPPLY, record=1)
+    else:
+        with pytest.raises(sndr.SndrError, match="finds the slices' clock high"):
+            sndr.counts(time, bits, clock, SUPPLY, record=1)
 
 
 def test_search_runs_as_the_tuning_bench_s(design):
