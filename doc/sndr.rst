@@ -28,13 +28,13 @@ The bench
    * - counter load
      - 5 fF on every counter bit, as in the readout and current benches
    * - reads
-     - every counter bit half a period after each of the record's 1024 clock edges, the first edge at 305 ns and its read at 310 ns
+     - every counter bit 1 ns before the clock edge that follows each of the record's 1024 edges, the first edge at 305 ns and its read at 314 ns
    * - length
-     - 10.541 us after the search
+     - 10.545 us after the search, to the edge after the last read
 
 ``terraphase.sndr`` writes every per-phase line of the deck from the parameter set: the instance's counter bits, their loads and the saved vectors follow ``ring.stages``, and the trim pins follow ``control.trim.weights``. The search's target comes from ``control.trim.target_mhz``, and its lead and hunt are the tuning bench's (a test compares them). Under mismatch the n half's deck sets the sample's seed plus 7919 after the header, so the two halves draw different devices, each the same in every run.
 
-Each deck writes the counter bits, the clock at the slices and the phase pair p0 - n0 into ``record.data``, and the code, the supply, the time reached and the mean VDD current and input power over the record into ``power.data``. The post script reads each bit at its read instant and counts it high above half the supply. A bit between 10% and 90% of the supply there is unsettled and printed as such, and more than 8 in one half fail the run (section Figures gives the reason). A run that stops before the last read, a missing, empty or garbled file, and an ngspice log with an error or a time step too small fail it too. The count of a half is the number of high bits at each read, 0 to N. The pair's code is P less N, and the command writes both halves' counts and the code into ``code.data`` and the spectrum into ``spectrum.data``.
+Each deck writes the counter bits, the clock at the slices and the phase pair p0 - n0 into ``record.data``, and the code, the supply, the time reached and the mean VDD current and input power over the record into ``power.data``. The post script reads each bit at its read instant and counts it high above half the supply. The second flip-flop and the adder tree take the bit at the next edge, and until the adder tree is built we leave it 1 ns of the period, so the read lies there. The slices' clock lags the source by its buffer, and a read that finds it above half the supply fails the run, since the next edge has then begun at the slices. Where the bench searched its code, the post script judges each half's search by the tuning bench's rule (tuning note, section Search) and prints the spread of a code read twice as trim_spread_p_pct and trim_spread_n_pct. The deck itself still holds the nearer of its last two readings, which can differ from the post's choice only when the two codes lie within one spread of the same distance from the target. A bit between 10% and 90% of the supply there is unsettled and printed as such, and more than 8 in one half fail the run (section Figures gives the reason). A run that stops before the last read, a missing, empty or garbled file, and an ngspice log with an error or a time step too small fail it too. The count of a half is the number of high bits at each read, 0 to N. The pair's code is P less N, and the command writes both halves' counts and the code into ``code.data`` and the spectrum into ``spectrum.data``.
 
 .. list-table:: Figures of the sndr bench
    :header-rows: 1

@@ -72,7 +72,9 @@ Search
 
 Two ngspice details shape the deck. ``reset`` brings back the deck's ``.temp``, so the search sets ``option temp=27`` after every reset. An ``option`` given in the control section also falls back to its default at ``reset``, so reltol 1e-4 is now a card of the deck. In the first design's deck it was set in the control section, so its start from the stopped pattern, which followed a reset, ran at the default reltol. We did not rerun those starts. The search itself now uses that fall-back. It sets reltol 1e-3, abstol 1e-10 and itl4 100 in the control section after each reset and a 500 ps step limit, the sndr bench's setting, while the starts and the staircase run at the card's reltol 1e-4 and 200 ps. At tt, ss_cold and ff_hot it chose the same codes as before, and the curves came out to the last printed digit (sndr note, section Trim search). In CI on commit 08d993b the sndr bench's search on the half stopped on a time step too small in the trim bank at tt and code 41, 0.3 ns after the end of the supply's ramp. On that run's deck, the gear rule, reltol 1e-4 or a 2 ns ramp each ran through (25.02, 25.01 and 25.05 MHz), so both searches now integrate with gear, which reset drops again before the starts and the staircase.
 
-The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no other measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. Each code counts by its last reading. The search's last run measures a code again when the code plus one was measured before, and the two readings of one code differ by a few kHz with the other instance's time steps. In CI on commit 19b6209 sample 3 read code 40 at 25.0828 and then 25.0842 MHz, and the check that compared the held code with its own earlier reading failed a true search, as the repairs issue had found on a sample outside CI. A run in which no search measure found three periods (every code 0 Hz) still reaches the post script, because the bench lists those two measures as ``may_fail``, and the post script fails it on the window.
+The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no other measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. Where the search read one code twice, the code counts by the reading nearer the target, and the spread between its readings is printed as trim_spread_pct. The search's last run measures a code again when the code plus one was measured before, and the two readings of one code differ by a few kHz with the other instance's time steps. In CI on commit 19b6209 sample 3 read code 40 at 25.0828 and then 25.0842 MHz, and on b23ef91 sample 18 of a 20-sample run read code 44 at 27.0699 and 27.0713 MHz. A spread over 0.02% of the target, four times the 0.0052% of those two, fails the run with the code named, since time-step noise stays far below it and a code step is near 2%. The held code's own other reading is no rival. A test holds sample 18's search, with its first three runs written to follow the search order because the issue that reported it gave only the last four.
+
+A run in which no search measure found three periods (every code 0 Hz) still reaches the post script, because the bench lists those two measures as ``may_fail``, and the post script fails it on the window.
 
 As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale frequency at 1.2 V and 27 C for all 64 codes on one instance, six periods from 150 ns. We ran it with ``make corner-trim_sweep NAME=sweep PROCESS=tt TEMP=27 RES=typ VDD=1.2 POST=`` on the netlists of the ``signoff run`` below. Its nearest code is 42 at 26.969 MHz, with 41 at 27.367 MHz and 43 at 26.556 MHz. The search of the ``signoff run`` at tt measured codes 32, 48, 40, 44, 42 and 41 at the sweep's frequencies within 0.2 kHz and held 42. On the 6-bit try with R1 at 11 segments the same comparison, run outside the Makefile on that try's netlists, agreed at tt (code 48) and at ss with wcs resistors (code 26). One sweep takes about 32 minutes of one core.
 

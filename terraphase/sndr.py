@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from terraphase import params, spectrum
-from terraphase.tuning import TuningError, column, read_table
+from terraphase.tuning import Search, TuningError, column, held_reading, read_table
 
 RECORD = 1024
 SIGNAL_BIN = 3
@@ -300,6 +300,19 @@ def read_record(path, stages):
     return time, bits, clock
 
 
+def check_search(path, held, trim, half):
+    """The half's search judged as the tuning bench's: nearer reading, spread, nearer code and window."""
+    try:
+        table = read_table(path)
+        codes = column(table, "code", path)
+        frequencies = column(table, "f", path)
+        if len(codes) != trim.bits + 1:
+            raise SndrError(f"{path}: {len(codes)} search runs, a search of {trim.bits} bits makes {trim.bits + 1}")
+        return held_reading(half, Search(codes.astype(int), frequencies, int(held)), trim)
+    except TuningError as error:
+        raise SndrError(str(error)) from error
+
+
 # COUNTS
 
 def counts(time, bits, clock, supply, record=RECORD):
@@ -362,12 +375,15 @@ def figures(code, powers, stages, fvcos, trims, unsettled=(0, 0)):
     return found
 
 
-def analyse(folder, stages, record=RECORD):
+def analyse(folder, stages, record=RECORD, trim=None):
+    """Figures of both halves; with trim, each half's search is judged too."""
     folder = Path(folder)
-    halves, powers, fvcos, trims, unsettled = [], [], [], [], []
+    halves, powers, fvcos, trims, unsettled, spreads = [], [], [], [], [], []
     for half in HALVES:
         where = folder / half
         power = read_power(where / POWER_DATA)
+        if trim is not None:
+            spreads.append((f"trim_spread_{half}_pct", check_search(where / "search.data", power["code"], trim, half).spread_pct))
         time, bits, clock = read_record(where / RECORD_DATA, stages)
         try:
             count, reads = counts(time, bits, clock, power["supply"], record)
@@ -382,7 +398,7 @@ def analyse(folder, stages, record=RECORD):
     np.savetxt(folder / "code.data", np.column_stack([halves[0], halves[1], code]), fmt="%d", header="p n pair", comments="")
     spectrum.write(folder / "spectrum.data", code)
     try:
-        return figures(code, powers, stages, fvcos, trims, unsettled)
+        return figures(code, powers, stages, fvcos, trims, unsettled) + spreads
     except spectrum.SpectrumError as error:
         raise SndrError(f"{folder}: {error}") from error
 
@@ -531,7 +547,8 @@ def main(argv=None):
             decks = write_decks(design, args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                 os.environ.get("SIGNOFF_SEED"), SETTINGS[args.setting], args.code, args.record)
             seconds = simulate(decks)
-        found = analyse(args.folder, design.stages, args.record)
+        searched = args.action == "run" and args.code is None
+        found = analyse(args.folder, design.stages, args.record, design.control.trim if searched else None)
         if args.action == "run":
             found += [(f"cpu_{half}_min", value / 60) for half, value in seconds.items()]
     except (SndrError, params.ParameterError) as error:

@@ -2,6 +2,7 @@ import math
 import os
 import shutil
 import stat
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -246,6 +247,32 @@ def test_an_empty_or_garbled_record_fails(tmp_path, capsys, case):
     shutil.copy(CASES / case, tmp_path / "n" / sndr.RECORD_DATA)
     status, found, err = printed(tmp_path, capsys)
     assert status == 1 and found == {}, err
+
+
+def write_searches(folder, case, held):
+    """Instance a of a tuning search case as each half's search, held at held."""
+    table = np.loadtxt(CASES / case, skiprows=1)
+    for half in sndr.HALVES:
+        rows = [f"{int(run)} {int(code)} {f:.6e}" for run, code, f in table[:, :3]]
+        (folder / half / "search.data").write_text("run code f\n" + "\n".join(rows) + "\n")
+        write_power(folder / half, {**POWERS[half], "code": held})
+
+
+def test_each_half_s_search_is_judged_as_the_tuning_bench_s(tmp_path):
+    trim = SimpleNamespace(weights=(1, 2, 4, 8, 16), bits=5, codes=32, target_mhz=27.0, window_pct=3.0)
+    write_run(tmp_path)
+    write_searches(tmp_path, "search_spread_inside.data", 20)
+    found = dict(sndr.analyse(tmp_path, 8, trim=trim))
+    assert found["trim_spread_p_pct"] == pytest.approx(100 * 5.3e3 / 27e6, rel=1e-3)
+    write_searches(tmp_path, "search_spread_past.data", 20)
+    with pytest.raises(sndr.SndrError, match="instance p: code 20 reads 27.0300 to 27.0355 MHz"):
+        sndr.analyse(tmp_path, 8, trim=trim)
+    write_searches(tmp_path, "search_nearest.data", 21)
+    with pytest.raises(sndr.SndrError, match="instance p: the held code 21 .* is nearer"):
+        sndr.analyse(tmp_path, 8, trim=trim)
+    (tmp_path / "p" / "search.data").unlink()
+    with pytest.raises(sndr.SndrError, match="search.data: cannot read"):
+        sndr.analyse(tmp_path, 8, trim=trim)
 
 
 def test_a_record_without_the_slices_clock_fails(tmp_path, capsys):
