@@ -243,6 +243,8 @@ The pair flips every 4/3 clock periods plus 0.8 ps, so every third flip lands ne
      - median time from the clock edge until q1 crosses half the supply, and the shortest until it leaves its rail by 10% of the supply
    * - uncertain_edges
      - edges whose decision took more than 1 ns
+   * - valid_ps
+     - the latest time after an edge at which y is still outside 10% of the supply from the rail that it holds at the next edge, over every judged period and so over every crossing of the sweep. A period whose y has not settled by the next edge gives the whole period.
 
 The 1 ns deadline is half of the 2 ns output budget, and the SR latch and the XOR get the rest. Like the setup and hold of a flip-flop the window need not hold the clock edge. The sampler decides a little after the edge, and a flip between the edge and its threshold moves its count by one period only. A window that reaches either end of the sweep is reported as an error, not as a width.
 

@@ -72,7 +72,7 @@ Search
 
 Two ngspice details shape the deck. ``reset`` brings back the deck's ``.temp``, so the search sets ``option temp=27`` after every reset. An ``option`` given in the control section also falls back to its default at ``reset``, so reltol 1e-4 is now a card of the deck. In the first design's deck it was set in the control section, so its start from the stopped pattern, which followed a reset, ran at the default reltol. We did not rerun those starts. The search itself now uses that fall-back. It sets reltol 1e-3, abstol 1e-10 and itl4 100 in the control section after each reset and a 500 ps step limit, the sndr bench's setting, while the starts and the staircase run at the card's reltol 1e-4 and 200 ps. At tt, ss_cold and ff_hot it chose the same codes as before, and the curves came out to the last printed digit (sndr note, section Trim search). In CI on commit 08d993b the sndr bench's search on the half stopped on a time step too small in the trim bank at tt and code 41, 0.3 ns after the end of the supply's ramp. On that run's deck, the gear rule, reltol 1e-4 or a 2 ns ramp each ran through (25.02, 25.01 and 25.05 MHz), so both searches now integrate with gear, which reset drops again before the starts and the staircase.
 
-The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no other measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. Where the search read one code twice, the code counts by the reading nearer the target, and the spread between its readings is printed as trim_spread_pct. The search's last run measures a code again when the code plus one was measured before, and the two readings of one code differ by a few kHz with the other instance's time steps. In CI on commit 19b6209 sample 3 read code 40 at 25.0828 and then 25.0842 MHz, and on b23ef91 sample 18 of a 20-sample run read code 44 at 27.0699 and 27.0713 MHz. A spread over 0.02% of the target, four times the 0.0052% of those two, fails the run with the code named, since time-step noise stays far below it and a code step is near 2%. The held code's own other reading is no rival. A test holds sample 18's search, with its first three runs written to follow the search order because the issue that reported it gave only the last four.
+The deck writes every search run into ``search.data`` and the held codes into ``held.data``, and prints them as trim_a and trim_b. The post script checks that every code lies within the bank's range, that no other measured code came nearer the target than the held one, and that the held code lies within ``control.trim.window_pct`` of the target, and fails the run otherwise with a message that names the parameter. Where the search read one code twice, the code counts by the reading nearer the target, and the spread between its readings is printed as trim_spread_pct. The search's last run measures a code again when the code plus one was measured before, and the two readings of one code differ by a few kHz with the other instance's time steps. In CI on commit 19b6209 sample 3 read code 40 at 25.0828 and then 25.0842 MHz, and on b23ef91 sample 18 of a 20-sample run read code 44 at 27.0699 and 27.0713 MHz. A spread over 0.05% of the target fails the run with the code named. That is four times the largest spread of the 20 samples of ``make mismatch`` on 5800daf (0.0116%, sample 10) and a fortieth of a code step, which is near 2%. The held code's own other reading is no rival. A test holds sample 18's search, with its first three runs written to follow the search order because the issue that reported it gave only the last four.
 
 A run in which no search measure found three periods (every code 0 Hz) still reaches the post script, because the bench lists those two measures as ``may_fail``, and the post script fails it on the window.
 
@@ -223,6 +223,44 @@ These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5``
      - 52.8
 
 Every tuning row is met. The spans are 14.34 MHz at tt, 15.21 at ss_cold, 11.82 at ss_hot, 16.20 at ff_cold and 12.20 at ff_hot, against 13.15, 14.05, 10.78, 14.86 and 11.03 MHz for the network before on the same core (sizing model), and 13.4 and 11.0 MHz at tt and ss_hot in CI on b23ef91. The binding figures are the error at ss_hot (0.09 points from the row) and the start at ff_cold (69 ns from it). The centres drift from 21.84 MHz (ff_cold) to 31.18 MHz (ff_hot) at held codes. The model reaches 54 dB at ss_cold only, 50.4 to 54.4 dB over the corners and 48.0 to 53.8 dB over the samples at N = 8, against 44.6 to 52.2 dB and 49.5 to 51.9 dB before, so sndr_model and sndr_mismatch stay open for the choice of N.
+
+Twenty samples
+~~~~~~~~~~~~~~
+
+``make mismatch SAMPLES=20`` runs the tuning bench at tt on 20 mismatch samples through ``signoff sim``, outside CI. We ran it on a clean clone of commit 5800daf, whose tuning post already took the rule of section Search. Its samples 1 to 5 gave the figures of the table above to the printed digit, so they are the samples of the sign-off run. Every sample gave a figure, and every tuning row is met on all 20. The command ends with status 1 because sndr_model and sndr_mismatch are missed, as in CI. The run took 11.5 minutes on the 8-core machine with 78.6 core-minutes of user time, the layouts and extraction included.
+
+.. list-table:: Tuning bench at tt on 20 mismatch samples, both instances, make mismatch on 5800daf
+   :header-rows: 1
+
+   * - figure
+     - samples 1 to 5
+     - samples 6 to 20
+   * - held code
+     - 40 to 41
+     - 40 to 42
+   * - largest trim offset (%)
+     - 0.789
+     - 0.773
+   * - largest spread of a code read twice (%)
+     - 0.0056
+     - 0.0116
+   * - fmin, least (MHz)
+     - 17.56
+     - 17.56
+   * - fmax, greatest (MHz)
+     - 32.22
+     - 32.22
+   * - error, greatest (%)
+     - 0.454
+     - 0.459
+   * - start (ns)
+     - 181.3 to 211.7
+     - 166.1 to 218.5
+   * - model SNDR at N = 8 (dB)
+     - 48.0 to 53.8
+     - 49.3 to 53.8
+
+Beyond the five, sample 20 holds code 42 in instance b, the start reaches 218.5 ns (sample 11, instance b), the error 0.459% (sample 16, instance a) and the spread 0.0116% (sample 10, instance a). Sample 2 keeps the lowest model SNDR of the 20.
 
 Start-up floor
 --------------

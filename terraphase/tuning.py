@@ -257,10 +257,10 @@ def trim_codes(values, trim, path):
 
 
 # Two readings of one code differ by the time steps that the deck's other
-# instance forces: 1.4 kHz (0.0052%) in sample 18 of the 20-sample run on
-# b23ef91 and in CI on 19b6209. The bound is four times that and still under a
-# hundredth of a code step, so a spread past it points at the deck.
-SPREAD_PCT = 0.02
+# instance forces, at most 0.0116% over the 20 samples of `make mismatch` on
+# 5800daf. The bound is four times that and still a fortieth of a code step,
+# so a spread past it points at the deck.
+SPREAD_PCT = 0.05
 
 
 @dataclass

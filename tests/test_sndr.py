@@ -263,9 +263,9 @@ def test_each_half_s_search_is_judged_as_the_tuning_bench_s(tmp_path):
     write_run(tmp_path)
     write_searches(tmp_path, "search_spread_inside.data", 20)
     found = dict(sndr.analyse(tmp_path, 8, trim=trim))
-    assert found["trim_spread_p_pct"] == pytest.approx(100 * 5.3e3 / 27e6, rel=1e-3)
+    assert found["trim_spread_p_pct"] == pytest.approx(100 * 13.2e3 / 27e6, rel=1e-3)
     write_searches(tmp_path, "search_spread_past.data", 20)
-    with pytest.raises(sndr.SndrError, match="instance p: code 20 reads 27.0300 to 27.0355 MHz"):
+    with pytest.raises(sndr.SndrError, match="instance p: code 20 reads 27.0300 to 27.0436 MHz"):
         sndr.analyse(tmp_path, 8, trim=trim)
     write_searches(tmp_path, "search_nearest.data", 21)
     with pytest.raises(sndr.SndrError, match="instance p: the held code 21 .* is nearer"):

@@ -361,16 +361,16 @@ def test_code_read_twice_past_the_spread_bound_fails(tmp_path):
 
 @pytest.mark.parametrize("name", tuning.INSTANCES)
 def test_code_read_twice_just_past_the_spread_bound_fails_in_either_order(tmp_path, name):
-    # Code 20 reads 27.0300 then 27.0355 MHz for instance a and the other way for b.
+    # Code 20 reads 27.0300 then 27.0436 MHz for instance a and the other way for b.
     shutil.copy(CASES / "search_spread_past.data", tmp_path / "search.data")
     write_held(tmp_path, 20, 20)
     searches = tuning.read_search(tmp_path, TRIM)
-    with pytest.raises(tuning.TuningError, match=rf"instance {name}: code 20 reads 27\.0300 to 27\.0355 MHz, a spread of 0\.0204%"):
+    with pytest.raises(tuning.TuningError, match=rf"instance {name}: code 20 reads 27\.0300 to 27\.0436 MHz, a spread of 0\.0504%"):
         tuning.held_reading(name, searches[name], TRIM)
 
 
 def test_code_read_twice_inside_the_bound_counts_by_its_nearer_reading(tmp_path):
-    # Code 20 reads 27.0300 then 27.0353 MHz for instance a and the other way
+    # Code 20 reads 27.0300 then 27.0432 MHz for instance a and the other way
     # for b; the held code's own other reading is no rival.
     offsets = search_case(tmp_path, "search_spread_inside.data", 20, 20)
     assert offsets == pytest.approx([100 * 0.03 / 27] * 2, rel=1e-6)
