@@ -218,7 +218,7 @@ Findings of the review of the drift, the trap and the cost
      - One read on the wrong side takes a 56 dB design to about 52.3 dB.
      - high
      - The counter bits are read 1 ns before the next edge, with y's valid time from the readout bench's worst decision at the five corners.
-     - Not built yet. Build step 9.
+     - Built. The sndr bench reads 1 ns before the next edge, and a test holds a bit that settles between the mid-period and the new read. In CI on ae8d84f no read lay between the rails, ss_cold rose from 46.52 to 54.06 dB and tt and ff_hot kept 57.31 and 56.44 dB. The readout bench's latest valid time of y is 3.6 ns at ss_cold (readout note, section Counter bit valid time).
    * - 24
      - CI was projected for the 54 dB row, not for the 56 dB target.
      - The target needs N of 13 to 16 at the spans the window allows, about 102 to 123 minutes of CI even after the cost cuts.

@@ -23,7 +23,7 @@ Ports
      - static frequency trim code, as in vco_core
    * - y0 to y7
      - out
-     - counter bit of phase k, valid from 2 ns after the rising edge
+     - counter bit of phase k, valid 3.7 ns after the rising edge at ss_cold on the readout bench (readout note, section Counter bit valid time), taken 1 ns before the next edge
    * - vdd, vss
      - supply
      - 1.2 V and ground

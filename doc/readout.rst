@@ -17,7 +17,7 @@ Readout slice
      - 100 MHz sample clock
    * - y
      - out
-     - counter bit, valid from 2 ns after the rising edge until the next one
+     - counter bit, valid 3.7 ns after the rising edge at the slowest corner (ss_cold) until the next edge, and taken 1 ns before it
    * - vdd, vss
      - supply
      - 1.2 V and ground
@@ -247,6 +247,41 @@ The pair flips every 4/3 clock periods plus 0.8 ps, so every third flip lands ne
      - the latest time after an edge at which y is still outside 10% of the supply from the rail that it holds at the next edge, over every judged period and so over every crossing of the sweep. A period whose y has not settled by the next edge gives the whole period.
 
 The 1 ns deadline is half of the 2 ns output budget, and the SR latch and the XOR get the rest. Like the setup and hold of a flip-flop the window need not hold the clock edge. The sampler decides a little after the edge, and a flip between the edge and its threshold moves its count by one period only. A window that reaches either end of the sweep is reported as an error, not as a width.
+
+Counter bit valid time
+~~~~~~~~~~~~~~~~~~~~~~
+
+valid_ps is the latest time after an edge at which y still lies outside 10% of the supply from the rail it holds at the next edge, over every judged period of the sweep, so the crossings at the edge that decide slowest are in it. The sndr bench reads y 1 ns before the next edge, 9 ns after this one, where the second flip-flop and the adder tree take it. In CI on ae8d84f the readout bench read these figures on the extracted slice.
+
+.. list-table:: y's latest valid time after the edge, CI on ae8d84f
+   :header-rows: 1
+
+   * - corner
+     - valid_ps
+     - decision (ps)
+     - uncertain edges
+   * - tt
+     - 1158
+     - 257
+     - 1
+   * - ss_cold
+     - 3615
+     - 397
+     - 109
+   * - ss_hot
+     - 2102
+     - 399
+     - 49
+   * - ff_cold
+     - 726
+     - 175
+     - 0
+   * - ff_hot
+     - 789
+     - 197
+     - 0
+
+The worst, 3.6 ns at ss_cold, leaves 5.4 ns before the read. The half's sampler took 4.8 ns in the event that the sndr note traced at ss_cold, so the bench's ideal pair does not reach the half's slowest case. The port tables of this note and the half note give the ss_cold figure rounded up, as the architecture's port table asks (section Ports).
 
 Results
 -------

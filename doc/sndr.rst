@@ -442,12 +442,55 @@ CI on 19b6209 ran the bench on the network re-sized for the stall sense (tuning 
 
 At tt the SFDR read 59.59 dB, the shaping 22.10 dB, the FOM 154.16 dB, the power 206.4 uW, and HD2 and HD3 -59.6 and -61.9 dBc. The ss_cold run held two reads of the p half between the rails, the event described above. The highest supply current, 160.46 uA, was at ff_hot. Each half run took 16.3 to 17.6 CPU minutes, against 38 to 43 before the change. We have not traced why.
 
+Read before the next edge
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench now reads every counter bit 1 ns before the next clock edge, where the second flip-flop and the adder tree take it (section The bench). CI on ae8d84f ran it on the re-sized network, with the same codes as before. No read lay between the rails at any corner, and ss_cold gained 7.5 dB, since its two unsettled reads had each counted as a wrong count.
+
+.. list-table:: sndr bench at the mid-period read (CI on 50528f2) and 1 ns before the next edge (CI on ae8d84f)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR, mid-period read (dB)
+     - 57.31
+     - 46.52
+     - 56.44
+   * - SNDR, 1 ns before the next edge (dB)
+     - 57.31
+     - 54.06
+     - 56.44
+   * - unsettled reads, p / n, 1 ns before the next edge
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - SFDR (dB)
+     - 59.59
+     - 55.20
+     - 58.99
+   * - shaping (dB)
+     - 22.10
+     - 22.07
+     - 21.13
+   * - FOM (dB)
+     - 154.16
+     - 151.99
+     - 152.03
+   * - power (uW)
+     - 206.3
+     - 161.0
+     - 275.6
+
+sndr_extremes is now met at both corners, with ss_cold 0.06 dB over the row on one draw, and the row has left the pending list. The tt and ff_hot figures did not move, as their records held no unsettled read. The readout bench puts y's latest valid time after the edge at 3.6 ns at ss_cold over its swept crossings (readout note, section Counter bit valid time), and the half's traced decision took 4.8 ns, both well inside the 9 ns before the read. The half runs took 19.5 to 20.7 CPU minutes each in this CI run.
+
 Open
 ----
 
 - A half run cost 38 to 43 core-minutes at N = 8 before the re-sized network and 16.3 to 17.6 after it (section Re-sized network), against the architecture's budget of 20. The drop is not traced, so we keep the earlier costs for planning. CI with the bench took 66 minutes on 8 cores before the change and was not timed on 2 (section CI time). A leaner core is bounded at 20 to 24% by the architecture's probe. The choice of N (build step 9) has to take these costs, about 62 and 83 core-minutes a half run at N = 12 and 16 on the earlier figures.
-- sndr_extremes is missed at ss_cold, 49.65 dB before the re-sized network and 46.52 dB after it with two unsettled reads, and stays open with the model's figures beside it. The row sndr at tt passed by 0.26 dB on one draw before the change and by 3.31 dB after it (CI on 19b6209).
-- At ss_cold three counter bits were between the rails at their reads. In the one we traced, the sampler took 4.8 ns to decide when its pair crossed just after the clock edge, and followed the input while it decided (section Figures). The readout slice and its bench have to take this up.
+- sndr_extremes is met at ss_cold by 0.06 dB on one draw (54.06 dB, CI on ae8d84f). That lies 0.3 dB under the model's 1st percentile of 54.4 dB on the same corner's tuning curves (tuning note), which the model agreement check (build step 10) has to explain. A new draw or a small change may miss the row, and the choice of N has to give it margin.
+- At ss_cold the sampler took 4.8 ns to decide in the event we traced, when its pair crossed just after the clock edge, and it followed the input while it decided (section Figures). Read 1 ns before the next edge, no bit is unsettled, but the slice itself still decides late, and a leaner slice has to keep y valid there with margin for the adder tree.
 - The bench's setting misses the settings check on shaping_db by 2.35 dB against the reference record, a listed miss in the tests. One record of each setting cannot separate the setting from the draw (section Simulator settings).
 - The relaxed setting still stops in the trim bank in some runs: the half at N = 12 with its supply stepped up at t = 0, and the 2 ns step limit without abstol. With the network re-sized for the stall sense (tuning note, section Swing study), the half at tt and code 41 stopped 0.3 ns after a 1 ns ramp, in its search and in its record (CI on 08d993b and on f35756f). The search now integrates with gear and the supply and input rise in 5 ns, which ran through the first 200 ns at that code on the deck of the second run. A new corner, code or N may still stop it.
 - The current bench keeps reltol 1e-4, 500 ps and trtol 20. At reltol 1e-3 with itl4 100 it ran through at tt and ff_hot and read idd_ua within 0.8% of its CI figures, which would save a quarter to a third of its time, but it has not been compared at every corner.
