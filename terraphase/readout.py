@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from terraphase.sndr import SETTLED
 from terraphase.tuning import TuningError, column, read_waveform, rising_crossings, run_post
 
 COLUMNS = ("time", "vdd", "clock", "phase", "set", "reset", "sample", "count")
@@ -14,9 +15,6 @@ READ_AFTER = 2e-9
 # first half of that budget, the SR latch and the XOR the rest.
 DEADLINE = 1e-9
 MOVE = 0.1
-# The counter bit is valid once it stays within this fraction of the supply of
-# the rail that it holds at the next edge, as the sndr bench reads it.
-SETTLED = 0.1
 
 
 class ReadoutError(ValueError):

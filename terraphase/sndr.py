@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from terraphase import params, spectrum
-from terraphase.tuning import Search, TuningError, column, held_reading, read_table
+from terraphase.tuning import Search, TuningError, column, held_reading, read_table, search_runs
 
 RECORD = 1024
 SIGNAL_BIN = 3
@@ -303,12 +303,8 @@ def read_record(path, stages):
 def check_search(path, held, trim, half):
     """The half's search judged as the tuning bench's: nearer reading, spread, nearer code and window."""
     try:
-        table = read_table(path)
-        codes = column(table, "code", path)
-        frequencies = column(table, "f", path)
-        if len(codes) != trim.bits + 1:
-            raise SndrError(f"{path}: {len(codes)} search runs, a search of {trim.bits} bits makes {trim.bits + 1}")
-        return held_reading(half, Search(codes.astype(int), frequencies, int(held)), trim)
+        codes, frequencies = search_runs(read_table(path), path, trim)
+        return held_reading(half, Search(codes, frequencies, int(held)), trim)
     except TuningError as error:
         raise SndrError(str(error)) from error
 

@@ -228,23 +228,29 @@ def read_search(folder, trim):
     table = read_table(runs)
     for name in SEARCH_COLUMNS:
         column(table, name, runs)
-    count = len(table["run"])
-    if count != trim.bits + 1:
-        raise TuningError(f"{runs}: {count} search runs, a search of {trim.bits} bits makes {trim.bits + 1}")
-    if not np.array_equal(table["run"], np.arange(1, count + 1)):
-        raise TuningError(f"{runs}: the runs are not numbered 1 to {count}")
     held = read_table(folder / "held.data")
     searches = {}
     for name in INSTANCES:
-        codes = trim_codes(table[f"code_{name}"], trim, runs)
-        frequencies = table[f"f_{name}"]
-        if not np.all(np.isfinite(frequencies) & (frequencies >= 0)):
-            raise TuningError(f"{runs}: f_{name} holds a value that is no frequency")
+        codes, frequencies = search_runs(table, runs, trim, f"_{name}")
         kept = trim_codes(column(held, f"code_{name}", folder / "held.data"), trim, folder / "held.data")
         if len(kept) != 1:
             raise TuningError(f"{folder / 'held.data'}: {len(kept)} rows, one held code per instance is written")
         searches[name] = Search(codes, frequencies, int(kept[0]))
     return searches
+
+
+def search_runs(table, path, trim, suffix=""):
+    """One instance's codes and frequencies: a run per bit and one more, numbered from 1, each code in the bank."""
+    count = len(column(table, "run", path))
+    if count != trim.bits + 1:
+        raise TuningError(f"{path}: {count} search runs, a search of {trim.bits} bits makes {trim.bits + 1}")
+    if not np.array_equal(table["run"], np.arange(1, count + 1)):
+        raise TuningError(f"{path}: the runs are not numbered 1 to {count}")
+    codes = trim_codes(column(table, f"code{suffix}", path), trim, path)
+    frequencies = column(table, f"f{suffix}", path)
+    if not np.all(np.isfinite(frequencies) & (frequencies >= 0)):
+        raise TuningError(f"{path}: f{suffix} holds a value that is no frequency")
+    return codes, frequencies
 
 
 def trim_codes(values, trim, path):
