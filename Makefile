@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew picture clean
+.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew overrange drift picture clean
 
 all: netlist gds
 
@@ -38,15 +38,17 @@ signoff: all
 # HAND-RUN DECKS
 # One folder per corner; ngspice reads the kit's .spiceinit from the run folder.
 # Any deck under benches/ at one corner: make bench-core_check CORNER=ss TEMP=-40 RES=wcs VDD=1.08
+# CODE holds another trim code in a deck that takes one.
 # VIEW=extracted takes the netlists of the last signoff run in place of the schematic ones.
 VIEW ?= schematic
 VIEW_NETLISTS = $(if $(filter extracted,$(VIEW)),$(wildcard build/signoff/vco_adc/netlists/*.spice),$(NETLISTS))
-RUN = build/benches/$*_$(VIEW)_$(CORNER)_$(TEMP)_$(RES)
+RUN = build/benches/$*_$(VIEW)_$(CORNER)_$(TEMP)_$(RES)$(if $(CODE),_$(CODE))
 bench-%: benches/%.sp $(NETLISTS)
 	mkdir -p $(RUN)
 	test -n "$(VIEW_NETLISTS)"
 	cp $(KIT_NGSPICE)/.spiceinit $(VIEW_NETLISTS) $(RUN)/
-	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' -e 's/^.param vdd=1.2/.param vdd=$(VDD)/' $< > $(RUN)/$*.sp
+	sed -e 's/mos_tt/mos_$(CORNER)/' -e 's/res_typ/res_$(RES)/' -e 's/^.temp 27/.temp $(TEMP)/' -e 's/^.param vdd=1.2/.param vdd=$(VDD)/' \
+	  $(if $(CODE),-e 's/^.param code=[0-9]*/.param code=$(CODE)/') $< > $(RUN)/$*.sp
 	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_()]+ = ' $(RUN)/$*.log | tee $(RUN)/$*.figures
 
@@ -59,7 +61,7 @@ PROCESS ?= tt
 VDD ?= 1.2
 MODELS := $(KIT_NGSPICE)/models
 EDIT ?= -e ''
-POST ?= $(filter tuning current,$*)
+POST ?= $(filter tuning current trap,$*)
 CORNER_RUN = build/benches/$(or $(NAME),$*)_$(PROCESS)_$(TEMP)_$(RES)_$(VDD)
 corner-%: benches/%.sp
 	test -n "$(wildcard build/signoff/vco_adc/netlists/*.spice)"
@@ -152,11 +154,27 @@ sndr:
 # at each process and temperature on the extracted core, 27 C included for the
 # trim point. terraphase.sizing then predicts every network, code and input
 # range from them.
-PAIRS := tt:27 ss:-40 ss:125 ff:-40 ff:125 ss:27 ff:27
+PAIRS := tt:27 ss:-40 ss:125 ff:-40 ff:125 ss:27 ff:27 tt:-40 tt:125
 characteristic:
 	for pair in $(PAIRS); do \
 	  $(MAKE) -s corner-characteristic PROCESS=$${pair%%:*} TEMP=$${pair##*:} RES=typ VDD=1.2 & \
 	done; wait
+
+# DRIFT OVER TEMPERATURE
+# benches/core_check.sp on the extracted netlists of the last signoff run at
+# -40, 27 and 125 C for each process at its corner supply and resistors, with
+# the code that the tuning bench held there, beside the characteristic runs.
+# terraphase.drift splits each centre's drift into the ring's own at the 27 C
+# vctl and the part that the change of vctl gives.
+DRIFT_PROCESSES := tt:typ:1.2:41 ss:wcs:1.08:14 ff:bcs:1.32:53
+drift: characteristic
+	for run in $(DRIFT_PROCESSES); do \
+	  set -- $$(echo $$run | tr ':' ' '); \
+	  for temp in -40 27 125; do \
+	    $(MAKE) -s bench-core_check VIEW=extracted CORNER=$$1 TEMP=$$temp RES=$$2 VDD=$$3 CODE=$$4 > /dev/null & \
+	  done; \
+	done; wait
+	python3 -m terraphase.drift build/benches --design $(DESIGN) $(foreach run,$(DRIFT_PROCESSES),--code $(word 1,$(subst :, ,$(run)))=$(word 4,$(subst :, ,$(run)))) | tee build/benches/drift.log
 
 # Start-up floors as CORNER=MHZ, for instance FLOORS="ss_cold=12.5 ff_cold=12.5".
 # SIZING holds more options of the study, for instance SIZING="--target-max 27.5 --odd 0.1"
@@ -225,6 +243,20 @@ sndr-picture: $(PLOT_PACKAGES)/matplotlib
 readout-crossings:
 	signoff sim signoff/vco_adc.toml readout --corner ff_hot --at vdd=1.08 --out build/signoff/readout_ff_hot_low
 	signoff sim signoff/vco_adc.toml readout --corner ss_cold --at vdd=1.32 --out build/signoff/readout_ss_cold_high
+
+# TRAP AND OVERRANGE
+# benches/trap.sp on the extracted netlists of the last signoff run, from the
+# top of the full scale up to the supply: the running ring's frequency, both
+# starts from the stopped pattern at every step, and the input at which a
+# stuck ring starts again. Five corners with their codes, then tt, ss and ff
+# at 125 C with each supply and the hot crossings of the resistors.
+OVERRANGE_RUNS := tt:27:typ:1.2:41 ss:-40:wcs:1.08:14 ss:125:wcs:1.08:14 ff:-40:bcs:1.32:53 ff:125:bcs:1.32:53 \
+  tt:125:typ:1.08:41 tt:125:typ:1.32:41 ss:125:wcs:1.32:14 ff:125:bcs:1.08:53 ss:125:bcs:1.08:25 ff:125:wcs:1.32:51
+overrange:
+	for run in $(OVERRANGE_RUNS); do \
+	  set -- $$(echo $$run | tr ':' ' '); \
+	  $(MAKE) -s corner-trap NAME=trap_$$5 PROCESS=$$1 TEMP=$$2 RES=$$3 VDD=$$4 EDIT="-e s/^.param.code=[0-9]*/.param\ code=$$5/" POST=trap & \
+	done; wait
 
 # TUNING AT THE CROSSINGS
 # The tuning bench at the six crossings of the tuning note, on the extracted

@@ -10,7 +10,7 @@ tuning curve and start-up of two vco_core instances
 * flo to fhi, both below the slowest corner.
 .param vlow=0.775 vhigh=1.0
 .param flo=12e6 fhi=28e6 cycles=3.6 settle=20n edge=1n ramp=1n startup=300n
-.param stopped=0 vhold=0.4 stop=350n tmax=200p
+.param stopped=0 vhold=0.4 stop=350n tmax=200p top=0
 
 * TRIM SEARCH
 * target is control.trim.target_mhz. A search run holds the input at
@@ -21,7 +21,8 @@ tuning curve and start-up of two vco_core instances
 .param hunt={lead+4/slowest}
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
 
-.param base={vlow+search*(vhigh-vlow)/2}
+.param base={vlow+search*(vhigh-vlow)/2+top*(vhigh-vlow)}
+.param single={max(stopped,top)}
 .param step={(1-search)*(vhigh-vlow)/10} fstep={(fhi-flo)/10}
 .param t0={ramp+startup+settle+cycles/flo}
 .param t1={t0+edge+settle+cycles/(flo+1*fstep)}
@@ -37,8 +38,9 @@ tuning curve and start-up of two vco_core instances
 
 * SUPPLIES AND INPUTS
 * Each instance has sources of its own, so that its currents read apart.
-* stopped=1 holds the supply up from the start for the second start, and
-* search=1 flattens the staircase to mid-scale.
+* stopped=1 holds the supply up from the start for the second start,
+* search=1 flattens the staircase to mid-scale, and top=1 moves a start to
+* the highest input.
 Vdda vdda 0 pwl(0 {vdd*stopped} {ramp} {vdd})
 Vddb vddb 0 pwl(0 {vdd*stopped} {ramp} {vdd})
 Vina vina 0 pwl(0 {base*stopped} {ramp} {base}
@@ -126,11 +128,13 @@ Cnb7 nb7 0 {load}
 .ic v(xb.ring_p6)={high} v(xb.ring_n6)={high} v(xb.ring_p7)=0 v(xb.ring_n7)=0
 
 * ANALYSIS
-* A search run lasts hunt, the staircase runs to t10 and the start from the
-* stopped pattern to stop.
-.tran 1n {search*hunt+(1-search)*(stopped*stop+(1-stopped)*t10)} 0 {tmax} uic
+* A search run lasts hunt, the staircase runs to t10 and every other start
+* to stop.
+.tran 1n {search*hunt+(1-search)*(single*stop+(1-single)*t10)} 0 {tmax} uic
 .csparam hold_from={t0-settle}
 .csparam hold_to={t0}
+.csparam top_from={t10-settle}
+.csparam top_to={t10}
 .csparam corner_vdd={vdd}
 .csparam wait={lead}
 .csparam target={target}
@@ -252,6 +256,8 @@ let ring_a = -i(Vina) - i(Vdda)
 let ring_b = -i(Vinb) - i(Vddb)
 wrdata tuning.data vdd vin phase_a phase_b vctl_a vctl_b ring_a ring_b
 meas tran hold avg v(xa.vctl) from=$&hold_from to=$&hold_to
+meas tran hold_top avg v(xa.vctl) from=$&top_from to=$&top_to
+set vctl_top = "$&hold_top"
 
 * start from the stopped pattern with the supply up
 alterparam stopped=1
@@ -262,5 +268,23 @@ let phase_a = v(pa0) - v(na0)
 let phase_b = v(pb0) - v(nb0)
 let vdd = v(vdda)
 wrdata stopped.data vdd phase_a phase_b
+
+* both starts again at the highest input, where the hot corners' trap lies
+alterparam top=1
+alterparam stopped=0
+reset
+run
+let phase_a = v(pa0) - v(na0)
+let phase_b = v(pb0) - v(nb0)
+let vdd = v(vdda)
+wrdata start_top.data vdd phase_a phase_b
+alterparam stopped=1
+alterparam vhold=$vctl_top
+reset
+run
+let phase_a = v(pa0) - v(na0)
+let phase_b = v(pb0) - v(nb0)
+let vdd = v(vdda)
+wrdata stopped_top.data vdd phase_a phase_b
 .endc
 .end

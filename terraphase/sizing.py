@@ -22,6 +22,22 @@ SEGMENT_OHMS = {
     ("bcs", 125): 826.6,
 }
 
+# Unit segments of W 0.5 um at other lengths in um, from benches/segments.sp
+# (make segments): typ, wcs and bcs at -40, 27 and 125 C. A short segment
+# falls with temperature and a long one rises, because each head's contact
+# resistance falls while the body rises (control note).
+SEGMENT_LENGTHS = {
+    0.5: (400.4, 393.9, 386.1, 425.5, 419.3, 412.0, 375.2, 368.5, 360.2),
+    0.75: (526.1, 520.9, 515.6, 563.8, 559.0, 554.5, 488.4, 482.8, 476.8),
+    1.0: (651.9, 647.8, 645.2, 702.1, 698.6, 697.0, 601.6, 597.0, 593.4),
+    1.5: (903.3, 901.7, 904.3, 978.8, 977.9, 982.0, 827.9, 825.5, 826.6),
+    2.0: (1154.8, 1155.6, 1163.4, 1255.4, 1257.2, 1267.1, 1054.2, 1054.1, 1059.8),
+    3.0: (1657.7, 1663.4, 1681.6, 1808.6, 1815.8, 1837.1, 1506.9, 1511.1, 1526.2),
+    5.0: (2663.6, 2679.1, 2718.1, 2915.1, 2933.0, 2977.2, 2412.1, 2425.2, 2459.0),
+    10.0: (5178.3, 5218.1, 5309.2, 5681.3, 5725.9, 5827.4, 4675.4, 4710.3, 4791.0),
+}
+SEGMENT_KEYS = [(resistors, temp) for resistors in ("typ", "wcs", "bcs") for temp in (-40, 27, 125)]
+
 # Rings are measured per process and temperature, at 27 C too for the trim
 # point; a corner adds its resistors and supply.
 RINGS = {
@@ -56,6 +72,12 @@ class Corner:
     @property
     def segment(self):
         return SEGMENT_OHMS[(self.resistors, self.temp)]
+
+    def ohms(self, length):
+        """One unit segment of length um."""
+        if length not in SEGMENT_LENGTHS:
+            raise network.NetworkError(f"no unit segment of {length} um is measured, only {', '.join(f'{value:g}' for value in SEGMENT_LENGTHS)} um")
+        return SEGMENT_LENGTHS[length][SEGMENT_KEYS.index((self.resistors, self.temp))]
 
     @property
     def trim_point(self):
@@ -115,7 +137,7 @@ TARGETS = [24.0, 25.0, 26.0, 27.0, 27.5, 28.0, 29.0, 30.0]
 # SPREAD TABLE
 # Phases of the reported candidates' tables, and the amplitude grid's step of
 # terraphase.study. The sine keeps the design's share of the half-range.
-PHASES = [8, 12, 16]
+PHASES = [8, 10, 12, 16]
 AMPLITUDE_STEP = 0.01
 
 
@@ -127,6 +149,13 @@ class Network:
     r2: int
     weights: tuple
     r2_return: str = "vss"
+    r1_length: float = SEGMENT[1]
+    r2_length: float = SEGMENT[1]
+
+    @property
+    def lengths(self):
+        """Segment lengths of R1, and of R2 with its bank."""
+        return (self.r1_length, self.r2_length)
 
     @property
     def codes(self):
@@ -172,13 +201,13 @@ class Study:
             current = np.linspace(ring.current[0], ring.current[-1], points)
             self.dense[name] = (current, smooth(ring.current, ring.vctl, current), smooth(ring.current, ring.frequency, current))
 
-    def frequencies(self, corner, r1_segments, r2_segments, r2_return, inputs):
+    def frequencies(self, corner, r1_segments, r2_segments, r2_return, inputs, lengths=(SEGMENT[1], SEGMENT[1])):
         """Frequency in MHz at each input; NaN where the ring was not measured."""
-        key = (corner, r1_segments, r2_segments, r2_return)
+        key = (corner, r1_segments, r2_segments, r2_return, lengths)
         if key not in self.inputs:
             current, vctl, _ = self.dense[corner.ring]
             vreturn = corner.vdd if r2_return == "vdd" else 0.0
-            r1, r2 = r1_segments * corner.segment, r2_segments * corner.segment
+            r1, r2 = r1_segments * corner.ohms(lengths[0]), r2_segments * corner.ohms(lengths[1])
             vin = vctl + r1 * (current - (vreturn - vctl) / r2)
             if np.any(np.diff(vin) <= 0):
                 raise network.NetworkError(f"the input does not rise with the ring current at {corner.process}, {corner.temp} C")
@@ -190,7 +219,8 @@ class Study:
         point = corner.trim_point
         key = (point, net, middle)
         if key not in self.middles:
-            self.middles[key] = np.array([self.frequencies(point, net.r1, net.r2_segments(code), net.r2_return, [middle])[0] for code in range(net.codes)])
+            self.middles[key] = np.array([self.frequencies(point, net.r1, net.r2_segments(code), net.r2_return, [middle], net.lengths)[0]
+                                          for code in range(net.codes)])
         found = self.middles[key]
         if not np.any(np.isfinite(found)):
             raise network.NetworkError(f"no code puts the ring inside its measured range at {point.process}, {point.resistors}")
@@ -210,8 +240,8 @@ class Study:
         result = {}
         for name, corner in corners.items():
             code, frequency = self.code(corner, net, (low + high) / 2, target)
-            curve = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, inputs)
-            above = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, [high + TRAP_MARGIN])[0]
+            curve = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, inputs, net.lengths)
+            above = self.frequencies(corner, net.r1, net.r2_segments(code), net.r2_return, [high + TRAP_MARGIN], net.lengths)[0]
             result[name] = Trimmed(code, frequency, curve, self.step(corner, net, (low + high) / 2, code), above)
         return result
 
@@ -317,22 +347,30 @@ class Candidate:
         return all(check.met for check in self.checks(fmin, fmax, error, odd, window, floors, ceilings))
 
 
-def scan(study, weights, r1_range, r2_range, grid, widths, targets, r2_return="vss"):
-    """Every network, input range and target on the grid whose curves lie inside the measured rings."""
+def scaled(counts, length):
+    """Segment counts of length um nearest the resistance of counts of the 1.5 um segment at tt."""
+    ratio = CORNERS["tt"].ohms(SEGMENT[1]) / CORNERS["tt"].ohms(length)
+    return sorted({max(1, round(count * ratio)) for count in counts})
+
+
+def scan(study, weights, r1_range, r2_range, grid, widths, targets, r2_return="vss", lengths=((SEGMENT[1], SEGMENT[1]),)):
+    """Every network, input range and target on the grid whose curves lie inside the measured rings.
+    R1 and R2 are counted in 1.5 um segments and scaled to each pair of lengths."""
     found = []
-    for r1 in r1_range:
-        for r2 in r2_range:
-            net = Network(r1, r2, tuple(weights), r2_return)
-            for target in targets:
-                for low in grid:
-                    for width in widths:
-                        try:
-                            corners = study.trimmed(net, low, low + width, target)
-                        except network.NetworkError:
-                            continue
-                        candidate = Candidate(net, low, low + width, target, corners)
-                        if all(np.all(np.isfinite(trimmed.curve)) for trimmed in corners.values()):
-                            found.append(candidate)
+    nets = [Network(r1, r2, tuple(weights), r2_return, r1_length, r2_length)
+            for r1_length, r2_length in lengths
+            for r1 in scaled(r1_range, r1_length) for r2 in scaled(r2_range, r2_length)]
+    for net in nets:
+        for target in targets:
+            for low in grid:
+                for width in widths:
+                    try:
+                        corners = study.trimmed(net, low, low + width, target)
+                    except network.NetworkError:
+                        continue
+                    candidate = Candidate(net, low, low + width, target, corners)
+                    if all(np.all(np.isfinite(trimmed.curve)) for trimmed in corners.values()):
+                        found.append(candidate)
     return found
 
 
@@ -427,6 +465,21 @@ def read_floors(texts, option="--floor", high=FMAX):
     return floors
 
 
+def read_lengths(texts):
+    """Pairs of segment lengths given as R1:R2 in um."""
+    pairs = []
+    for text in texts:
+        first, sign, second = text.partition(":")
+        try:
+            pair = (float(first), float(second))
+        except ValueError:
+            raise SizingError(f"--lengths {text!r} is not R1:R2 in um") from None
+        if not sign or any(length not in SEGMENT_LENGTHS for length in pair):
+            raise SizingError(f"--lengths {text!r} is not R1:R2 with lengths of {', '.join(f'{value:g}' for value in SEGMENT_LENGTHS)} um")
+        pairs.append(pair)
+    return pairs
+
+
 def read_rings(folders):
     rings = {}
     for name, folder in folders.items():
@@ -439,7 +492,7 @@ def read_rings(folders):
 def describe(candidate):
     net = candidate.net
     smallest = min(LOCKED, key=lambda name: candidate.corners[name].span)
-    lines = [f"R1 {net.r1} R2 {net.r2} segments, bank {list(net.weights)}, R2 to {net.r2_return}, "
+    lines = [f"R1 {net.r1} of {net.r1_length:g} um, R2 {net.r2} of {net.r2_length:g} um, bank {list(net.weights)}, R2 to {net.r2_return}, "
              f"input {candidate.low:.3f} to {candidate.high:.3f} V, target {candidate.target:g} MHz: "
              f"tt span {candidate.span:.2f} MHz, smallest span {candidate.smallest_span:.2f} MHz at {smallest}, "
              f"fmin {candidate.worst('fmin'):.2f}, fmax {candidate.worst('fmax'):.2f}, "
@@ -482,6 +535,8 @@ def main(argv=None):
     parser.add_argument("--odd", type=float, default=ODD, help="bound on every odd part, in percent of span")
     parser.add_argument("--ceiling", action="append", default=[], metavar="CORNER=MHZ",
                         help="bound on the ring's frequency 50 mV above the top of the full scale at one corner or crossing")
+    parser.add_argument("--lengths", action="append", default=[], metavar="R1:R2",
+                        help="segment lengths in um of R1 and of R2 with its bank; the design's own by default")
     args = parser.parse_args(argv)
     folders = {name: Path(args.runs) / f"characteristic_{process}_{temp}_typ_1.2" for name, (process, temp) in RINGS.items()}
     try:
@@ -490,8 +545,10 @@ def main(argv=None):
         floors = read_floors(args.floor) if args.floor else dict(START_FLOORS)
         ceilings = read_floors(args.ceiling, "--ceiling", params.FS_MHZ / 2)
         design = params.load(args.design)
-        if (design.control.segment.w, design.control.segment.l) != SEGMENT:
-            raise params.ParameterError("control.segment", f"the study holds the resistance of a {SEGMENT[0]} by {SEGMENT[1]} um segment only")
+        if design.control.segment.w != SEGMENT[0] or design.control.segment.l not in SEGMENT_LENGTHS:
+            raise params.ParameterError("control.segment", f"the study holds segments {SEGMENT[0]} um wide and "
+                                        f"{', '.join(f'{value:g}' for value in SEGMENT_LENGTHS)} um long only")
+        lengths = read_lengths(args.lengths) or [(design.control.segment.l, design.control.segment.l)]
         rings = read_rings(folders)
     except (SizingError, tuning.TuningError, network.NetworkError, params.ParameterError) as error:
         print(f"sizing: {error}", file=sys.stderr)
@@ -501,7 +558,7 @@ def main(argv=None):
     study = Study(rings)
     control = design.control
     weights = control.trim.weights
-    net = Network(control.r1_segments, control.r2_segments, weights, control.r2_return)
+    net = Network(control.r1_segments, control.r2_segments, weights, control.r2_return, control.segment.l, control.segment.l)
     chosen = Candidate(net, design.input.lowest, design.input.highest, control.trim.target_mhz,
                        study.trimmed(net, design.input.lowest, design.input.highest, control.trim.target_mhz))
     print("DESIGN")
@@ -519,7 +576,7 @@ def main(argv=None):
     print("ACROSS THE CODES AT TT")
     inputs = np.linspace(design.input.lowest, design.input.highest, tuning.STEPS)
     for code in range(net.codes):
-        curve = study.frequencies(CORNERS["tt"], net.r1, net.r2_segments(code), net.r2_return, inputs)
+        curve = study.frequencies(CORNERS["tt"], net.r1, net.r2_segments(code), net.r2_return, inputs, net.lengths)
         if np.all(np.isfinite(curve)):
             print(f"  code {code}: fmid {curve[tuning.STEPS // 2]:.2f} MHz, span {curve[-1] - curve[0]:.2f} MHz, "
                   f"error {line_errors(curve)[0]:.3f} %, odd {odd_errors(curve)[0]:.3f} %")
@@ -527,7 +584,7 @@ def main(argv=None):
     print("SCAN")
     axes = {"R1": list(range(8, 17)), "R2": [control.r2_segments], "lowest input": np.round(np.arange(0.5, 0.9001, 0.025), 3),
             "input range": np.round(np.arange(0.15, 0.3001, 0.025), 3), "target": [t for t in TARGETS if t <= args.target_max + 1e-9]}
-    found = scan(study, weights, axes["R1"], axes["R2"], axes["lowest input"], axes["input range"], axes["target"])
+    found = scan(study, weights, axes["R1"], axes["R2"], axes["lowest input"], axes["input range"], axes["target"], lengths=lengths)
     print(f"  {len(found)} candidates inside the measured rings; limits fmin {FMIN} MHz"
           + "".join(f", {name} at least {floor:g} MHz" for name, floor in floors.items())
           + "".join(f", {name} at most {ceiling:g} MHz {TRAP_MARGIN * 1e3:g} mV above the top" for name, ceiling in ceilings.items())

@@ -17,6 +17,9 @@ FULL_SWING = 0.5
 LEVEL_TOLERANCE = 1e-6
 SEARCH_COLUMNS = ("run", "code_a", "f_a", "code_b", "f_b")
 
+# The second start at the lowest input, then both starts at the highest.
+START_FILES = ("stopped.data", "start_top.data", "stopped_top.data")
+
 
 class TuningError(ValueError):
     pass
@@ -324,9 +327,8 @@ def analyse(folder, trim):
     folder = Path(folder)
     searches = read_search(folder, trim)
     staircase = folder / "tuning.data"
-    stopped = folder / "stopped.data"
     table = read_waveform(staircase)
-    restart = read_waveform(stopped)
+    starts = {name: (folder / name, read_waveform(folder / name)) for name in START_FILES}
     time = column(table, "time", staircase)
     level = column(table, "vin", staircase)
     supply = column(table, "vdd", staircase)
@@ -334,16 +336,24 @@ def analyse(folder, trim):
     if not stretches:
         raise TuningError(f"{staircase}: no input plateau")
     first_end = stretches[0][1]
+    last_end = stretches[-1][1]
     figures = []
     curves = {}
     for name in INSTANCES:
         phase = column(table, f"phase_{name}", staircase)
         swing = settled_swing(time, phase, first_end - 3 * SETTLE, first_end)
+        swing_top = settled_swing(time, phase, last_end - 3 * SETTLE, last_end)
         from_zero, first_zero = counted_periods(time, supply, phase, swing)
-        from_stopped, first_stopped = counted_periods(
-            column(restart, "time", stopped), column(restart, "vdd", stopped), column(restart, f"phase_{name}", stopped), swing
-        )
-        start = max(from_zero, from_stopped)
+        timed = {}
+        for start_name, (path, run) in starts.items():
+            settled = swing_top if start_name.endswith("_top.data") else swing
+            timed[start_name] = counted_periods(
+                column(run, "time", path), column(run, "vdd", path), column(run, f"phase_{name}", path), settled
+            )
+        from_stopped, first_stopped = timed["stopped.data"]
+        zero_top, first_zero_top = timed["start_top.data"]
+        stopped_top, first_stopped_top = timed["stopped_top.data"]
+        start = max(from_zero, from_stopped, zero_top, stopped_top)
         result = curve(time, level, phase, supply_time(time, supply) + from_zero + SETTLE)
         curves[name] = result
         search = searches[name]
@@ -363,6 +373,10 @@ def analyse(folder, trim):
             ("start_stopped_ns", from_stopped * 1e9),
             ("first_swing_zero", first_zero),
             ("first_swing_stopped", first_stopped),
+            ("start_zero_top_ns", zero_top * 1e9),
+            ("start_stopped_top_ns", stopped_top * 1e9),
+            ("first_swing_zero_top", first_zero_top),
+            ("first_swing_stopped_top", first_stopped_top),
         ]
     return figures, curves
 

@@ -145,8 +145,8 @@ def test_missing_characteristic_run_fails(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
-def test_design_segment_must_be_the_studied_one(design_table, tmp_path, capsys):
-    design_table["control"]["segment"]["l"] = 3.0
+def test_design_segment_must_be_a_studied_one(design_table, tmp_path, capsys):
+    design_table["control"]["segment"]["l"] = 2.5
     path = tmp_path / "design.toml"
     path.write_text(_toml(design_table))
     assert sizing.main([str(tmp_path), "--design", str(path)]) == 1
@@ -156,6 +156,58 @@ def test_design_segment_must_be_the_studied_one(design_table, tmp_path, capsys):
 def test_parameter_set_uses_the_studied_segment():
     segment = params.load(DESIGN).control.segment
     assert (segment.w, segment.l) == sizing.SEGMENT
+
+
+# SEGMENT LENGTHS
+
+def test_the_design_segment_row_is_the_segment_table():
+    for key, ohms in sizing.SEGMENT_OHMS.items():
+        assert sizing.SEGMENT_LENGTHS[sizing.SEGMENT[1]][sizing.SEGMENT_KEYS.index(key)] == ohms
+
+
+def test_short_segments_fall_and_long_ones_rise_with_temperature():
+    hot, cold = sizing.CORNERS["ss_hot"], sizing.CORNERS["ss_cold"]
+    assert hot.ohms(0.5) < cold.ohms(0.5)
+    assert hot.ohms(10.0) > cold.ohms(10.0)
+
+
+def test_hand_value_of_a_segment():
+    # 260 Ohm a square over 3 squares and two heads of about 35 Ohm um over 0.5 um.
+    assert sizing.CORNERS["tt"].ohms(1.5) == pytest.approx(3 * 260 + 2 * 70, rel=0.03)
+
+
+def test_unmeasured_length_fails():
+    with pytest.raises(network.NetworkError, match="no unit segment of 2.5 um"):
+        sizing.CORNERS["tt"].ohms(2.5)
+
+
+def test_counts_scale_to_the_same_resistance():
+    counts = sizing.scaled([10, 15], 0.5)
+    assert counts == [round(10 * 901.7 / 393.9), round(15 * 901.7 / 393.9)]
+    assert sizing.scaled([10], 1.5) == [10]
+
+
+def test_long_r1_slows_the_hot_ring_against_the_cold():
+    # R1 of the same tt resistance in 10 um and in 0.5 um segments: the long one
+    # rises with temperature, so the hot ring runs slower against the cold one.
+    study = straight()
+    ratios = []
+    for length, count in ((10.0, 1), (0.5, 13)):
+        net = sizing.Network(count, 6, WEIGHTS, "vss", length, 1.5)
+        hot = study.frequencies(sizing.CORNERS["ss_hot"], net.r1, 20, "vss", [0.8], net.lengths)[0]
+        cold = study.frequencies(sizing.CORNERS["ss_cold"], net.r1, 20, "vss", [0.8], net.lengths)[0]
+        ratios.append(hot / cold)
+    assert ratios[0] < ratios[1]
+
+
+@pytest.mark.parametrize("text", ["1.5", "1.5:2.5", "one:1.5", "1.5:"])
+def test_garbled_lengths_fail(text):
+    with pytest.raises(sizing.SizingError, match="--lengths"):
+        sizing.read_lengths([text])
+
+
+def test_lengths_read_in_order():
+    assert sizing.read_lengths(["10:0.5", "1.5:1.5"]) == [(10.0, 0.5), (1.5, 1.5)]
 
 
 def _toml(table, prefix=""):

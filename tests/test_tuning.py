@@ -243,6 +243,29 @@ def test_the_worse_start_is_taken(tmp_path, zero, stopped):
     assert stopped_starts == pytest.approx([from_stopped * 1e9] * 2, abs=0.5)
 
 
+@pytest.mark.parametrize("zero_top, stopped_top", [(250e-9, 60e-9), (60e-9, 250e-9)])
+def test_a_late_start_at_the_highest_input_sets_the_start(tmp_path, zero_top, stopped_top):
+    # At 30 MHz each start ends three periods after its first rising crossing.
+    write_run(tmp_path, delay_zero_top=zero_top, delay_stopped_top=stopped_top)
+    figures, curves = tuning.analyse(tmp_path, TRIM)
+    period = 1 / 30e6
+    from_zero = (np.ceil(zero_top / period) + 3) * period - 0.9e-9
+    from_stopped = (np.ceil(stopped_top / period) + 3) * period
+    found = dict(figures)
+    assert found["start_zero_top_ns"] == pytest.approx(from_zero * 1e9, abs=0.5)
+    assert found["start_stopped_top_ns"] == pytest.approx(from_stopped * 1e9, abs=0.5)
+    assert found["start_ns"] == pytest.approx(max(from_zero, from_stopped) * 1e9, abs=0.5)
+
+
+def test_ring_stuck_at_the_highest_input_fails(tmp_path):
+    write_run(tmp_path)
+    table = tuning.read_waveform(tmp_path / "stopped_top.data")
+    table["phase_b"] = table["phase_b"] * 1e-3
+    write_table(tmp_path / "stopped_top.data", table)
+    with pytest.raises(tuning.TuningError, match="no 3 full periods"):
+        tuning.analyse(tmp_path, TRIM)
+
+
 # FILES
 
 def write_table(path, columns):
@@ -264,14 +287,22 @@ def write_held(folder, code_a, code_b):
     (folder / "held.data").write_text(f"code_a code_b\n{code_a} {code_b}\n")
 
 
-def write_run(folder, delay_zero=0.0, delay_stopped=0.0, trim=TRIM):
+def write_start(path, frequency, delay, ramped):
+    """One start of both instances, the supply ramped from 0 V or up from the start."""
+    time, supply, level, phase = staircase([frequency], delay=delay, dwell=200e-9)
+    if not ramped:
+        supply = np.full_like(time, 1.2)
+    write_table(path, {"time": time, "vdd": supply, "phase_a": phase, "phase_b": phase})
+
+
+def write_run(folder, delay_zero=0.0, delay_stopped=0.0, trim=TRIM, delay_zero_top=0.0, delay_stopped_top=0.0):
     write_search(folder, trim)
     frequencies = np.linspace(12e6, 30e6, 11)
     time, supply, level, phase = staircase(frequencies, delay=delay_zero, startup=600e-9)
     write_table(folder / "tuning.data", {"time": time, "vdd": supply, "vin": level, "phase_a": phase, "phase_b": phase})
-    time, supply, level, phase = staircase([12e6], delay=delay_stopped, dwell=200e-9)
-    supply = np.full_like(time, 1.2)
-    write_table(folder / "stopped.data", {"time": time, "vdd": supply, "phase_a": phase, "phase_b": phase})
+    write_start(folder / "stopped.data", 12e6, delay_stopped, ramped=False)
+    write_start(folder / "start_top.data", 30e6, delay_zero_top, ramped=True)
+    write_start(folder / "stopped_top.data", 30e6, delay_stopped_top, ramped=False)
 
 
 def test_command_prints_figures_and_writes_curves(tmp_path, capsys):
@@ -288,7 +319,7 @@ def test_command_prints_figures_and_writes_curves(tmp_path, capsys):
     assert curves[0] == "vin f_a_mhz f_b_mhz" and len(curves) == 12
 
 
-@pytest.mark.parametrize("name", ["stopped.data", "search.data", "held.data"])
+@pytest.mark.parametrize("name", ["stopped.data", "start_top.data", "stopped_top.data", "search.data", "held.data"])
 def test_missing_file_fails(tmp_path, capsys, name):
     write_run(tmp_path, trim=params.load(DESIGN).control.trim)
     (tmp_path / name).unlink()
