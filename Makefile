@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew overrange drift picture clean
+.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew overrange drift segments picture clean
 
 all: netlist gds
 
@@ -159,6 +159,15 @@ characteristic:
 	for pair in $(PAIRS); do \
 	  $(MAKE) -s corner-characteristic PROCESS=$${pair%%:*} TEMP=$${pair##*:} RES=typ VDD=1.2 & \
 	done; wait
+
+# SEGMENT RESISTANCE
+# benches/segments.sp at each resistor corner and temperature: one unit
+# segment per length, the table SEGMENT_LENGTHS of terraphase.sizing.
+segments:
+	for res in typ wcs bcs; do for temp in -40 27 125; do \
+	  $(MAKE) -s bench-segments CORNER=tt TEMP=$$temp RES=$$res > /dev/null & \
+	done; done; wait
+	grep -H '^ohm_' build/benches/segments_schematic_tt_*/segments.log
 
 # DRIFT OVER TEMPERATURE
 # benches/core_check.sp on the extracted netlists of the last signoff run at
