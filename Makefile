@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew overrange drift segments picture clean
+.PHONY: all netlist gds test signoff tuning-crossings floor floor-samples mismatch start-picture slips sndr sndr-picture ring-start core-check control-pole characteristic sizing study readout-crossings current-crossings clock-skew overrange trap-samples drift segments picture clean
 
 all: netlist gds
 
@@ -175,7 +175,7 @@ segments:
 # the code that the tuning bench held there, beside the characteristic runs.
 # terraphase.drift splits each centre's drift into the ring's own at the 27 C
 # vctl and the part that the change of vctl gives.
-DRIFT_PROCESSES := tt:typ:1.2:41 ss:wcs:1.08:14 ff:bcs:1.32:53
+DRIFT_PROCESSES := tt:typ:1.2:50 ss:wcs:1.08:31 ff:bcs:1.32:59
 drift: characteristic
 	for run in $(DRIFT_PROCESSES); do \
 	  set -- $$(echo $$run | tr ':' ' '); \
@@ -259,13 +259,24 @@ readout-crossings:
 # starts from the stopped pattern at every step, and the input at which a
 # stuck ring starts again. Five corners with their codes, then tt, ss and ff
 # at 125 C with each supply and the hot crossings of the resistors.
-OVERRANGE_RUNS := tt:27:typ:1.2:41 ss:-40:wcs:1.08:14 ss:125:wcs:1.08:14 ff:-40:bcs:1.32:53 ff:125:bcs:1.32:53 \
-  tt:125:typ:1.08:41 tt:125:typ:1.32:41 ss:125:wcs:1.32:14 ff:125:bcs:1.08:53 ss:125:bcs:1.08:25 ff:125:wcs:1.32:51
+OVERRANGE_RUNS := tt:27:typ:1.2:50 ss:-40:wcs:1.08:31 ss:125:wcs:1.08:31 ff:-40:bcs:1.32:59 ff:125:bcs:1.32:59 \
+  tt:125:typ:1.08:50 tt:125:typ:1.32:50 ss:125:wcs:1.32:31 ff:125:bcs:1.08:59 ss:125:bcs:1.08:37 ff:125:wcs:1.32:57
 overrange:
 	for run in $(OVERRANGE_RUNS); do \
 	  set -- $$(echo $$run | tr ':' ' '); \
 	  $(MAKE) -s corner-trap NAME=trap_$$5 PROCESS=$$1 TEMP=$$2 RES=$$3 VDD=$$4 EDIT="-e s/^.param.code=[0-9]*/.param\ code=$$5/" POST=trap & \
 	done; wait
+
+# The same deck on the five mismatch samples at ss_hot with the supply at
+# 1.32 V, where the trap lies inside the supply, through signoff with a copy
+# of the configuration that adds the deck as a bench. Every sample holds the
+# ss code of the parameter set's corner runs.
+TRAP_SAMPLES_CODE := 31
+trap-samples:
+	mkdir -p build/trap
+	sed -e 's/^.param code=[0-9]*/.param code=$(TRAP_SAMPLES_CODE)/' benches/trap.sp > build/trap/trap.sp
+	{ cat signoff/vco_adc.toml; printf '\n[[bench]]\nname = "trap"\ndeck = "build/trap/trap.sp"\npost = "python3 -m terraphase.trap"\nmay_fail = ["periods"]\n'; } > build/trap/vco_adc.toml
+	signoff sim build/trap/vco_adc.toml trap --corner ss_hot --at vdd=1.32 --samples 5 --out build/signoff/trap_samples
 
 # TUNING AT THE CROSSINGS
 # The tuning bench at the six crossings of the tuning note, on the extracted

@@ -4,11 +4,11 @@ vco_control pole at vctl, small signal from vin
 .include vco_control.spice
 .temp 27
 
-.param vdd=1.2 vin=1.0
+.param vdd=1.2 vin=0.975
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=41
+.param code=50
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * BIAS
@@ -30,7 +30,7 @@ Xsegment segment 0 0 rppd w=0.5u l=1.5u b=0 m=1
 
 .control
 set num_threads=1
-foreach level 1.0 0.775
+foreach level 0.975 0.75
   alterparam vin=$level
   reset
   op

@@ -4,11 +4,11 @@ vco_core at the lowest, middle and highest input, schematic netlist
 .include vco_core.spice
 .temp 27
 
-.param vdd=1.2 vin=0.8875
+.param vdd=1.2 vin=0.8625
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=41
+.param code=50
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * SUPPLY AND INPUT
@@ -48,7 +48,7 @@ Cn7 n7 0 {load}
 .control
 set num_threads=1
 option reltol=1e-4
-foreach level 0.775 0.8875 1.0
+foreach level 0.75 0.8625 0.975
   alterparam vin=$level
   reset
   tran 50p 1200n uic

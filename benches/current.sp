@@ -10,7 +10,7 @@ supply current of one vco_half with its clock running
 * vlow and vhigh are the parameter set's input range (tests compare them).
 * Each window averages over dwell after a settle that holds a few time
 * constants of the control network's pole, which lies above 20 MHz.
-.param vlow=0.775 vhigh=1.0
+.param vlow=0.75 vhigh=0.975
 .param vmid={(vlow+vhigh)/2}
 .param ramp=1n startup=300n settle=30n dwell=1u edge=1n
 .param begin_low={ramp+startup+settle}
@@ -20,7 +20,7 @@ supply current of one vco_half with its clock running
 
 * TRIM CODE
 * code is control.trim.code of the parameter set (tests compare them).
-.param code=41
+.param code=50
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * CLOCK

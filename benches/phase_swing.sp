@@ -3,11 +3,11 @@ buffered phase swing and edge time of vco_core at its lowest input
 
 * INPUT
 * vlow is the parameter set's lowest input.
-.param vlow=0.775 from=500n to=900n
+.param vlow=0.75 from=500n to=900n
 
 * TRIM CODE
 * code is control.trim.code. trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param code=41
+.param code=50
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 Vdd vdd 0 pwl(0 0 1n {vdd})

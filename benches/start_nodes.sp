@@ -6,8 +6,8 @@ ring nodes of one vco_core in its start from 0 V
 * INPUT AND TRIM CODE
 * vin is the parameter set's common mode and code control.trim.code (tests
 * compare them). trim[b] sits at vdd for a one bit and at 0 for a zero bit.
-.param vin=0.8875
-.param code=41
+.param vin=0.8625
+.param code=50
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * TIMING

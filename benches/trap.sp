@@ -7,8 +7,8 @@ trap and overrange of one vco_core above the full scale
 * vhigh is the top of the parameter set's full scale and code control.trim.code
 * (tests compare them). The inputs run from vhigh to the supply in steps of
 * vstep.
-.param vhigh=1.0 vstep=20m
-.param code=41
+.param vhigh=0.975 vstep=20m
+.param code=50
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * TIMING
@@ -23,7 +23,7 @@ trap and overrange of one vco_core above the full scale
 * vhold, even stages high for odd=0 and odd stages high for odd=1. mode=2 is
 * the running ring's staircase, started from 0 V at vhigh with the supply, and
 * mode=3 the recovery from the stopped pattern at the supply.
-.param mode=2 start=1.0 vhold=0.4 odd=0
+.param mode=2 start=0.975 vhold=0.4 odd=0
 .param stopped={mode==2?0:1} staircase={mode==2?1:0} falls={mode==3?1:0}
 .param length={mode==2?(levels+1)*dwell:stop+falls*(fall_from+fall+100n-stop)}
 .param high_even={vhold*stopped*(1-odd)} high_odd={vhold*stopped*odd}
@@ -36,7 +36,7 @@ Vin source 0 pwl(0 {start*stopped} {ramp} {start}
 
 * STAIRCASE
 * Steps of vstep every dwell on top of Vin while mode=2, up to the supply.
-* The list holds the 16 steps of the highest corner supply, 1.32 V.
+* The list holds the 17 steps up to the highest corner supply, 1.32 V.
 Vstair drive source pwl(0 0
 + {1*dwell} {staircase*vstep*min(0, levels)} {1*dwell+edge} {staircase*vstep*min(1, levels)}
 + {2*dwell} {staircase*vstep*min(1, levels)} {2*dwell+edge} {staircase*vstep*min(2, levels)}
@@ -53,7 +53,8 @@ Vstair drive source pwl(0 0
 + {13*dwell} {staircase*vstep*min(12, levels)} {13*dwell+edge} {staircase*vstep*min(13, levels)}
 + {14*dwell} {staircase*vstep*min(13, levels)} {14*dwell+edge} {staircase*vstep*min(14, levels)}
 + {15*dwell} {staircase*vstep*min(14, levels)} {15*dwell+edge} {staircase*vstep*min(15, levels)}
-+ {16*dwell} {staircase*vstep*min(15, levels)} {16*dwell+edge} {staircase*vstep*min(16, levels)})
++ {16*dwell} {staircase*vstep*min(15, levels)} {16*dwell+edge} {staircase*vstep*min(16, levels)}
++ {17*dwell} {staircase*vstep*min(16, levels)} {17*dwell+edge} {staircase*vstep*min(17, levels)})
 
 * STOPPED PATTERN
 .ic v(xa.vctl)={vhold*stopped}

@@ -8,7 +8,7 @@ mid-scale frequency of one vco_core at every trim code
 * vmid is the parameter set's common mode and target control.trim.target_mhz.
 * Each run measures six periods from 150 ns, later and longer than the
 * search's three from 60 ns, and reads a ring under 14 MHz as 0 Hz.
-.param vmid=0.8875 target=25e6
+.param vmid=0.8625 target=27.5e6
 .param code=0 ramp=1n lead=150n stop=650n tmax=200p
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
 

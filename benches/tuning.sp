@@ -8,7 +8,7 @@ tuning curve and start-up of two vco_core instances
 * vlow and vhigh are the parameter set's input range (tests compare them).
 * Each plateau lasts settle plus cycles periods of a guess that runs from
 * flo to fhi, both below the slowest corner.
-.param vlow=0.775 vhigh=1.0
+.param vlow=0.75 vhigh=0.975
 .param flo=12e6 fhi=28e6 cycles=3.6 settle=20n edge=1n ramp=1n startup=300n
 .param stopped=0 vhold=0.4 stop=350n tmax=200p top=0
 
@@ -16,7 +16,7 @@ tuning curve and start-up of two vco_core instances
 * target is control.trim.target_mhz. A search run holds the input at
 * mid-scale and measures three periods after lead. It ends when a ring at
 * slowest has just made them, so a slower ring reads as 0 Hz.
-.param target=25e6
+.param target=27.5e6
 .param code_a=0 code_b=0 search=0 lead=60n slowest=22e6
 .param hunt={lead+4/slowest}
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}

@@ -206,13 +206,13 @@ Findings of the review of the drift, the trap and the cost
      - vco_core at ss_hot sticks from the stopped pattern at an input of 1.1 V, and widening the span raises vctl at the top input towards the trap.
      - high
      - The input at which a start from the stopped pattern sticks is measured at every corner, the full scale keeps 50 mV below it, and the span is sized on the floor, the ceiling and the drift together.
-     - In part. ``make core-start_nodes STOPPED=1`` starts one extracted core from the stopped pattern. At ss_hot the swing study's widest candidate stuck at the top of its own full scale, so the study bounds the ring's frequency 50 mV above the top at 38.1 MHz at ss_hot and its crossing with bcs resistors, and the design's core ran from the stopped pattern at 1.05 V at ss_hot, ss with bcs resistors at 125 C, tt at 125 C and ff_hot (tuning note, section Candidates). The trap at every corner, crossing and sample comes with build step 10.
+     - Built. ``benches/trap.sp`` starts the core from both stopped patterns at every input from the top of the full scale to the supply, and ``make overrange`` and ``make trap-samples`` run it at the corners, the hot crossings and the samples. With the C-element at the main inverter's length the ring stuck in one pattern at ss, 125 C and 1.32 V from 1.14 V, and on sample 1 from 1.04 V, 40 mV over that design's full scale. The C-element now has half that length and freed every start up to the supply (ring note, section The trap at high vctl). The tuning bench starts from both patterns at the highest input too, and the startup row covers all four starts. The span was then sized on the floor, the 45 MHz row and the drift without a trap ceiling (tuning note, sections Trap and overrange and Drift study).
    * - 22
      - The rppd segment length cannot halve the drift alone.
      - Long bodies and short segments shift the ring by 5 to 9% over 165 K against the 14% that halving the ff drift needs.
      - high
      - The study takes the rest from the operating point and the degeneration.
-     - Not built yet. Build step 10.
+     - Built. ``make segments`` measured the unit segment from 0.5 to 10 um at the three resistor corners and temperatures, and the sizing model took R1 and R2 lengths as a lever. The best pair moved the smallest corner span by 0.1 MHz or less on the grid, and no network on the grid halved the drift. The drift split shows the ring's own drift at a fixed vctl, 1.57 to 1.87 times from -40 to 125 C, of which the fall of vctl takes back about half, leaving 1.23 to 1.43 times at the centre (tuning note, sections Drift over temperature and Drift study). The operating point of the ring is not changed in this step.
    * - 23
      - The mid-period read turns a slow sampler into unshaped errors.
      - One read on the wrong side takes a 56 dB design to about 52.3 dB.

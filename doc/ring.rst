@@ -21,10 +21,10 @@ A stage is a pseudo-differential pair of main inverters with two cross-coupled a
      - 0.38 / 0.5
      - 0.75 / 0.5
    * - start-up device, each of two in series
-     - 1.5 / 0.5
-     - 3.0 / 0.5
+     - 1.5 / 0.25
+     - 3.0 / 0.25
 
-The main to auxiliary ratio is about 4 to 1, and the PMOS is twice the NMOS width. These are starting sizes. The tuning bench on the extracted core decides the final ones.
+The main to auxiliary ratio is about 4 to 1, and the PMOS is twice the NMOS width. These are starting sizes. The tuning bench on the extracted core decides the final ones. The start-up device has half the main inverter's length, so that each of its series pairs is as strong as one main inverter (section The trap at high vctl).
 
 .. list-table:: Ports of vco_stage
    :header-rows: 1
@@ -78,7 +78,7 @@ The circuit has two parts.
      - where
      - action
    * - C-element
-     - two NMOS 1.5 / 0.5 and two PMOS 3.0 / 0.5 in series
+     - two NMOS 1.5 / 0.25 and two PMOS 3.0 / 0.25 in series
      - vco_startup, in front of stage 0
      - drives stage 0's input b away from a while a equals the node two stages up the same chain (n5), which happens only in the stopped pattern
    * - stall sense
@@ -103,6 +103,45 @@ We sense all 2N nodes rather than a few. A stage's two nodes switch through the 
 The load takes its current from vctl while the ring runs, 0.12 uA at ss_cold, 0.39 uA at tt and 0.62 uA at ff_hot (an operating point of the device alone with its drain near vss and vctl at 0.53, 0.52 and 0.45 V), a few percent of the ring's current, which the trim takes out with the rest of the network. It also sets how fast the stall node rises at the symmetric point: the node carries 12 fF of wiring, most of it the Metal4 bus along the buffer row. At ss_cold the stall node passes half of vctl 16 ns after the supply (tuning note, section Start-up floor). A longer load would take less current and start the cold ring later.
 
 The kick lets go as soon as the ring's nodes leave the middle and one of them holds the stall node low again. Tying the load's gate to vss rather than to a ring node keeps it independent of the ring's state.
+
+The trap at high vctl
+---------------------
+
+In the stopped pattern with even stages high, stage 0's inputs a and b sit low, and so does n5. The C-element's PMOS pair then pulls b up against the main NMOS of stage 7, whose gate p6 sits at vctl. That NMOS gains on the PMOS pair as vctl rises and at the hot, slow corner, and above some vctl the pair loses, b stays low and the ring stays in the stopped pattern. The odd polarity pits the NMOS pair against stage 7's main PMOS, which it overpowers. This is the trap that the architecture's probes found at the hot corners (design review, finding 21).
+
+``benches/trap.sp`` (``make overrange``, tuning note, section Trap and overrange) starts the core from both stopped patterns at every input from the top of the full scale to the supply, in steps of 20 mV, with vctl at the running ring's value at that input. With the C-element at L 0.5 um, as long as the main inverter, the ring stuck only in the even pattern. On the extracted core of commit a166ec2 at ss, 125 C, wcs resistors and 1.32 V with code 14 it stuck from 1.14 V upward (vctl 0.608 V), and on mismatch sample 1 of ``make trap-samples`` at the same conditions from 1.04 V, 40 mV over the top of that design's full scale. The five locked corners and the other hot crossings ran free up to their supply.
+
+We tried three stronger C-elements on copies of that design, each drawn, extracted and run with the same deck at ss, 125 C, wcs and 1.32 V with code 14 (one run each, outside the repository's build):
+
+.. list-table:: Start from the stopped pattern with a stronger C-element
+   :header-rows: 1
+
+   * - C-element (W / L in um, NMOS and PMOS)
+     - stuck starts of 34
+     - ring at 1.0 V
+     - vco_stage area
+   * - 1.5 / 0.5 and 3.0 / 0.5 (commit a166ec2)
+     - 10, from 1.14 V
+     - 34.31 MHz
+     - 53.7 um2
+   * - 1.5 / 0.5 and 6.0 / 0.5
+     - 0
+     - 30.79 MHz
+     - 73.0 um2
+   * - 1.5 / 0.5 and 9.0 / 0.5
+     - 0
+     - 27.81 MHz
+     - 92.4 um2
+   * - 1.5 / 0.25 and 3.0 / 0.25
+     - 0
+     - 35.26 MHz
+     - 53.7 um2
+   * - 1.5 / 0.13 and 3.0 / 0.13
+     - 0
+     - 35.69 MHz
+     - 53.7 um2
+
+A wider PMOS sets the height of the PMOS row of every stage, so the ring grows and slows by 10 to 19%. Half the length doubles the pair's W/L in the same row and takes gate load off a and n5, and the ring runs 2.8% faster. The NMOS and PMOS pair share their gate columns, so both take the shorter length. We took 0.25 um rather than the kit's 0.13 um, which gave no more in this run and leaks more. The trap runs of the design itself are in the tuning note.
 
 The parameter set gives the sizes as ``[startup.nmos]``, ``[startup.pmos]`` (the C-element), ``[startup.sense]``, ``[startup.load]`` and ``[startup.kick]``. The build refuses a C-element weaker than the main inverter it must overpower (W/L of either device under the main inverter's) and a load stronger than half of one sense device's W/L, because a running ring could then not hold the kick off. Each refusal names the parameter, as does a device under the kit's minimum of 0.15 um width or 0.13 um length.
 

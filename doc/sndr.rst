@@ -397,7 +397,7 @@ The figures are the runs of ``make sndr SETTING=bench`` on the netlists of commi
 
 sndr and noise_shaping are met at tt, so both rows have left the pending list. The tt figure passes the row by 0.26 dB and is one draw of the quantization pattern, inside the model's spread from 50.6 to 55.9 dB. sndr_extremes is met at ff_hot and missed at ss_cold by 4.3 dB, and stays on the pending list with both figures and the model's beside them. At ss_cold and ff_hot the transistor figure lies above the model's 1st percentile, and at ff_hot above its median too, so none of the three runs points at a loss that the model does not hold. The model's median stays under 54 dB at ss_cold and ff_hot, and the span and the number of phases remain the levers (architecture, section Budgets: SNDR). sfdr and fom_schreier, stretch rows, are missed at tt by 4.7 and 9.0 dB. The third harmonic sets the SFDR at every corner.
 
-The harmonics' signs follow the curves. The third harmonic is compressive at tt and ff_hot and expansive at ss_cold, and the second harmonic, which the pair cancels to the level of matching, lies 60 dB down at tt with nominal devices. The architecture's section Budgets: Linearity puts a third harmonic near -58 dBc for an odd part of 0.15% of span at an 80% sine. The tuning bench reads odd parts of 0.038, 0.037 and 0.021% at tt, ss_cold and ff_hot, at the sine's 84% of the half-range, so the third harmonics of -53 to -57 dBc stand well above what the static curve gives. The half's own bend under a moving input, and the sampler's timing, are candidates that the model agreement check (build step 10) will separate.
+The harmonics' signs follow the curves. The third harmonic is compressive at tt and ff_hot and expansive at ss_cold, and the second harmonic, which the pair cancels to the level of matching, lies 60 dB down at tt with nominal devices. The architecture's section Budgets: Linearity puts a third harmonic near -58 dBc for an odd part of 0.15% of span at an 80% sine. The tuning bench reads odd parts of 0.038, 0.037 and 0.021% at tt, ss_cold and ff_hot, at the sine's 84% of the half-range, so the third harmonics of -53 to -57 dBc stand well above what the static curve gives. The half's own bend under a moving input, and the sampler's timing, are candidates that the model agreement check (build step 14) will separate.
 
 At ss_cold three reads in the two halves lay between the rails. The first is counter bit y2 of the p half at sample 40, at 0.385 of the supply at the read at 710 ns. We ran the p half again to 720 ns with slice 2's inner nodes saved (a copy of the deck outside the repository, code 21 held, the same record parameters), and the event came back at the same read. At the clock edge at 705.1 ns the buffered pair p2, n2 stood at about 0.62 and 0.05 V and was about to cross, which it did near 706 ns. The sense amplifier's two outputs then rose together, slowly, for about 4 ns, the one that the input at the edge favoured ahead at first. The input had crossed by then, the other output overtook near 709 ns, and the latch took the opposite decision 4.8 ns after the edge. So the sample of that edge changed sign half a period late, and y2 was still rising at the read. The readout bench did not show this. It counts only edges outside the sampler's uncertain window, and we have not yet compared its ideal pairs with the half's at ss_cold. A sampler whose decision can take a clock half-period at ss_cold, and that follows its input while it decides, is a finding for the readout slice. Each such event moves one edge into the next sample, a doublet whose mean square is 2 / 1024 of a count squared with 18% of it between 1 and 25 MHz, so the three add about 0.1 dB to the noise there and do not explain the 0.8 dB by which ss_cold exceeds the hand figure below. That excess lies within the spread of one draw, whose 5th to 95th percentile spans 1.9 dB in the model at tt.
 
@@ -485,14 +485,53 @@ The bench now reads every counter bit 1 ns before the next clock edge, where the
 
 sndr_extremes is now met at both corners, with ss_cold 0.06 dB over the row on one draw, and the row has left the pending list. The tt and ff_hot figures did not move, as their records held no unsettled read. The readout bench puts y's latest valid time after the edge at 3.6 ns at ss_cold over its swept crossings (readout note, section Counter bit valid time), and the half's traced decision took 4.8 ns, both well inside the 9 ns before the read. The half runs took 19.5 to 20.7 CPU minutes each in this CI run.
 
+After the drift study
+---------------------
+
+The drift study (tuning note, section Drift study) shortened the C-element, cut R1 to 11 segments, moved the full scale to 0.750 to 0.975 V and the target to 27.5 MHz. The sine keeps its 95 mV, 84% of the unchanged half-range. The spec check of the ``signoff run`` on that design read:
+
+.. list-table:: The sndr bench on the drift study's design
+   :header-rows: 1
+
+   * - corner
+     - code p / n
+     - SNDR (dB)
+     - SFDR (dB)
+     - shaping (dB)
+     - FOM (dB)
+     - unsettled reads p / n
+   * - tt
+     - 50 / 50
+     - 58.28
+     - 60.55
+     - 19.79
+     - 154.86
+     - 0 / 0
+   * - ss_cold
+     - 31 / 31
+     - 55.62
+     - 56.91
+     - 21.20
+     - 153.30
+     - 0 / 0
+   * - ff_hot
+     - 59 / 59
+     - 58.43
+     - 59.26
+     - 21.34
+     - 153.75
+     - 0 / 0
+
+Against the design before, tt rose by 0.97 dB, ss_cold by 1.56 dB and ff_hot by 1.99 dB, and the stretch row sfdr is met at tt (60.55 dB). Each record is one draw, and the model's 1st percentile on the same run's curves lies at 53.0, 53.6 and 53.5 dB, so these rises are no margin that the design target could count on.
+
 Open
 ----
 
 - A half run cost 38 to 43 core-minutes at N = 8 before the re-sized network and 16.3 to 17.6 after it (section Re-sized network), against the architecture's budget of 20. The drop is not traced, so we keep the earlier costs for planning. CI with the bench took 66 minutes on 8 cores before the change and was not timed on 2 (section CI time). A leaner core is bounded at 20 to 24% by the architecture's probe. The choice of N (build step 9) has to take these costs, about 62 and 83 core-minutes a half run at N = 12 and 16 on the earlier figures.
-- sndr_extremes is met at ss_cold by 0.06 dB on one draw (54.06 dB, CI on ae8d84f). That lies 0.3 dB under the model's 1st percentile of 54.4 dB on the same corner's tuning curves (tuning note), which the model agreement check (build step 10) has to explain. A new draw or a small change may miss the row, and the choice of N has to give it margin.
+- sndr_extremes is met at ss_cold by 1.62 dB on one draw on the drift study's design (55.62 dB). Before it the margin was 0.06 dB (54.06 dB, CI on ae8d84f), 0.3 dB under the model's 1st percentile on the same corner's curves, which the model agreement check (build step 14) has to explain. A new draw or a small change may still miss the row, and the choice of N has to give it margin.
 - At ss_cold the sampler took 4.8 ns to decide in the event we traced, when its pair crossed just after the clock edge, and it followed the input while it decided (section Figures). Read 1 ns before the next edge, no bit is unsettled, but the slice itself still decides late, and a leaner slice has to keep y valid there with margin for the adder tree.
 - The bench's setting misses the settings check on shaping_db by 2.35 dB against the reference record, a listed miss in the tests. One record of each setting cannot separate the setting from the draw (section Simulator settings).
 - The relaxed setting still stops in the trim bank in some runs: the half at N = 12 with its supply stepped up at t = 0, and the 2 ns step limit without abstol. With the network re-sized for the stall sense (tuning note, section Swing study), the half at tt and code 41 stopped 0.3 ns after a 1 ns ramp, in its search and in its record (CI on 08d993b and on f35756f). The search now integrates with gear and the supply and input rise in 5 ns, which ran through the first 200 ns at that code on the deck of the second run. A new corner, code or N may still stop it.
 - The current bench keeps reltol 1e-4, 500 ps and trtol 20. At reltol 1e-3 with itl4 100 it ran through at tt and ff_hot and read idd_ua within 0.8% of its CI figures, which would save a quarter to a third of its time, but it has not been compared at every corner.
 - The sndr bench is not run at the crossings (release1:crossings) and not in its 8192-point form (release1:full_form_sndr). Both follow the same command with another header or record length.
-- The open_phase_flop and open_phase_input faults, which this bench must catch, come with the model agreement check (build step 10), because each fault run adds a half run pair to the critical path of CI.
+- The open_phase_flop and open_phase_input faults, which this bench must catch, come with the model agreement check (build step 14), because each fault run adds a half run pair to the critical path of CI.

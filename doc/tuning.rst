@@ -1,7 +1,7 @@
 Tuning curve, frequency trim and corner spread
 ==============================================
 
-This note holds the measured tuning of ``vco_core``, the start of the datasheet. It covers the frequency trim and its search, the tuning bench, the figures at the five locked corners, under mismatch and at the crossings, the start-up floor, and the swing study that sized the control network and the input range. Figure definitions follow the architecture's section Specification. The odd part of a curve, which the pair's differencing does not cancel (architecture, section Budgets: Linearity), is defined below with the bench's figures.
+This note holds the measured tuning of ``vco_core``, the start of the datasheet. It covers the frequency trim and its search, the tuning bench, the figures at the five locked corners, under mismatch and at the crossings, the start-up floor, the swing study that sized the control network and the input range, and the drift over temperature, the trap above the full scale and the drift study that sized them again. Figure definitions follow the architecture's section Specification. The odd part of a curve, which the pair's differencing does not cancel (architecture, section Budgets: Linearity), is defined below with the bench's figures.
 
 Design
 ------
@@ -14,17 +14,17 @@ Design
    * - unit segment
      - rppd, W 0.5 um, L 1.5 um, 902 Ohm at typ (kit model)
    * - R1, from vin
-     - 15 segments, 13.5 kOhm at typ
+     - 11 segments, 9.9 kOhm at typ
    * - R2, into vctl
      - 12 segments, 10.8 kOhm at typ, returned to vss through the trim bank
    * - trim bank
      - chains of 1, 2, 4, 8, 16 and 32 segments in series with R2, each shorted by an NMOS switch (W 40 um in 5 fingers) when its trim bit is high
    * - trim target
-     - 25.0 MHz at mid-scale, 1.2 V and 27 C, window 3%
+     - 27.5 MHz at mid-scale, 1.2 V and 27 C, window 3%
    * - full-scale input of one half
-     - 0.775 to 1.000 V (0.8875 V common mode, 0.1125 V either side)
+     - 0.750 to 0.975 V (0.8625 V common mode, 0.1125 V either side)
 
-The swing study of this note chose R1, the full scale and the target after the stall sense lowered the start-up floor (sections Start-up floor and Swing study). Until then R1 held 13 segments, the full scale ran from 0.785 to 0.975 V and the target was 27.0 MHz, which the sections below that name earlier commits describe.
+The drift study of this note chose R1, the full scale and the target once the shorter C-element had freed the ring from the stopped pattern at the hot corners (sections Trap and overrange and Drift study). Before it R1 held 15 segments, the full scale ran from 0.775 to 1.000 V and the target was 25.0 MHz, as the swing study had chosen after the stall sense lowered the start-up floor (sections Start-up floor and Swing study). Before that R1 held 13 segments, the full scale ran from 0.785 to 0.975 V and the target was 27.0 MHz. The sections below that name earlier commits describe those designs.
 
 The code n takes n segments off the bank's 63, so R2 and the bank together run from 75 segments at code 0 to 12 segments at code 63, and the frequency falls as the code rises. The core note describes the bank's netlist, its switch and its layout.
 
@@ -81,7 +81,7 @@ As the second calculation, ``benches/trim_sweep.sp`` measures the mid-scale freq
 Tuning bench
 ------------
 
-``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with a capacitor on every buffered phase for a sampler input and its wire. It was 10 fF in every run of this note, and is 2.5 fF since the half note measured the extracted slice's input, which moved the codes and the curves (half note, section Load of the tuning bench). After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 12 to 28 MHz, below the slowest corner (13 to 30 MHz until the swing study widened the span). A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal.
+``benches/tuning.sp`` holds two extracted ``vco_core`` instances, each on its own supply, input and trim sources, with a capacitor on every buffered phase for a sampler input and its wire. It was 10 fF in every run of this note, and is 2.5 fF since the half note measured the extracted slice's input, which moved the codes and the curves (half note, section Load of the tuning bench). After the search, every node starts at 0 V, and the supply and the input ramp up together in 1 ns. The input then holds the lowest level for 300 ns of start-up allowance and steps through the 11 levels of the full-scale range, 1 ns per step. Each plateau lasts 20 ns of settling plus 3.6 periods of a frequency guess that runs from 12 to 28 MHz, below the slowest corner (13 to 30 MHz until the swing study widened the span). A second run starts from the stopped pattern, with the supply up from t = 0, vctl at its value on the first plateau and each stage's outputs equal. Two more runs repeat both starts at the highest input, from 0 V and from the stopped pattern with vctl at its value on the last plateau, because the trap of the stopped pattern lies at high vctl (ring note, section The trap at high vctl). Each of these lasts 350 ns.
 
 The post script ``python3 -m terraphase.tuning`` prints, for each instance:
 
@@ -99,20 +99,138 @@ The post script ``python3 -m terraphase.tuning`` prints, for each instance:
    * - odd_pct
      - the odd part of the curve about its middle point, (f(u) - f(-u)) / 2, and its largest distance from its own least-squares line through the middle, in percent of fmax - fmin
    * - start_ns
-     - the worse of the two starts, from the supply at 90% to the end of the third full period
+     - the worst of the four starts, from the supply at 90% to the end of the third full period
    * - start_zero_ns, start_stopped_ns
-     - each start on its own, from 0 V and from the stopped pattern
-   * - first_swing_zero, first_swing_stopped
+     - each start at the lowest input on its own, from 0 V and from the stopped pattern
+   * - start_zero_top_ns, start_stopped_top_ns
+     - the same at the highest input, each judged on the settled swing of the last plateau
+   * - first_swing_zero, first_swing_stopped, first_swing_zero_top, first_swing_stopped_top
      - the swing of each start's first counted period over the settled swing
    * - curves.data
      - both tuning curves, for the phase-domain model
 
-The rest of the analysis is unchanged from the first design. A missing or garbled file, a plateau count other than 11, a falling curve, a ring that never makes three full periods, a search of the wrong length, a code out of range, a held code that is not the nearest and a held code outside the window all fail the run. ``tests/test_tuning.py`` covers each of these, with cases just inside and just past the window, the nearest code with its neighbours in both orders, the odd part of a pure quadratic (none), a pure cubic (against its hand value) and a curve with both, each start on its own, and a first counted period grown to 0.55 and 0.95 of its swing against one of 0.45, which does not count.
+The rest of the analysis is unchanged from the first design. A missing or garbled file, a plateau count other than 11, a falling curve, a ring that never makes three full periods, a search of the wrong length, a code out of range, a held code that is not the nearest and a held code outside the window all fail the run. ``tests/test_tuning.py`` covers each of these, with cases just inside and just past the window, the nearest code with its neighbours in both orders, the odd part of a pure quadratic (none), a pure cubic (against its hand value) and a curve with both, each start on its own, a late start at the highest input setting start_ns in either order, a ring that stays stopped at the highest input, and a first counted period grown to 0.55 and 0.95 of its swing against one of 0.45, which does not count.
 
 The time step stays at 200 ps, as chosen for the first design. In the ``signoff run`` below the spec check's 20 runs (ten of this bench, ten of the readout bench) took 1056 s on the 8 cores. That run used 139 core-minutes of user time, and with ten readout runs at 3.7 core-minutes each, one tuning run with its search comes to about 6.8 core-minutes over the 15 tuning runs of the spec and fault checks. The search is 1.69 us of the deck's 4.54 us of simulated time, about a third. Two runs of the deck on the 6-bit try, side by side on the shared machine, took 435 s at tt and 449 s at ss_cold, the search 164 and 160 s of them. The first design's deck took 2.3 core-minutes.
 
 Results at the locked corners
 -----------------------------
+
+These are the figures of the tuning bench in the ``signoff run`` of the design that the drift study chose, on its extracted netlists, with the four starts. Both instances gave the same figures at each corner. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
+
+.. list-table:: Tuning of the extracted, trimmed vco_core after the drift study
+   :header-rows: 1
+
+   * - corner
+     - code
+     - search (MHz)
+     - fmin / fmid / fmax (MHz)
+     - error (%)
+     - odd part (%)
+     - start from 0 V / stopped, lowest input (ns)
+     - start from 0 V / stopped, highest input (ns)
+     - model 1st percentile / median (dB)
+   * - tt
+     - 50
+     - 27.18
+     - 18.46 / 27.17 / 35.76
+     - 0.278
+     - 0.075
+     - 161.1 / 175.0
+     - 80.6 / 91.7
+     - 53.0 / 56.9
+   * - ss_cold
+     - 31
+     - 27.39
+     - 16.04 / 25.51 / 34.79
+     - 0.364
+     - 0.079
+     - 208.9 / 204.5
+     - 90.1 / 98.7
+     - 53.6 / 56.9
+   * - ss_hot
+     - 31
+     - 27.39
+     - 24.09 / 31.37 / 38.38
+     - 0.589
+     - 0.024
+     - 119.7 / 139.9
+     - 74.9 / 90.7
+     - 54.8 / 59.4
+   * - ff_cold
+     - 59
+     - 26.93
+     - 13.41 / 22.89 / 32.63
+     - 0.602
+     - 0.171
+     - 238.1 / 234.8
+     - 92.6 / 99.4
+     - 50.5 / 52.8
+   * - ff_hot
+     - 59
+     - 26.93
+     - 26.27 / 33.52 / 40.62
+     - 0.360
+     - 0.038
+     - 104.8 / 119.0
+     - 68.1 / 78.5
+     - 53.5 / 57.0
+   * - row
+     -
+     - within 3% of 27.5
+     - at least 5 / 22.5 to 27.5 at tt (stretch) / at most 45
+     - at most 0.75
+     - budget 0.15
+     - at most 300
+     - at most 300
+     - at least 54
+
+Every tuning row is met. The spans are 17.30 MHz at tt, 18.76 at ss_cold, 14.28 at ss_hot, 19.23 at ff_cold and 14.34 at ff_hot, against 14.34, 15.21, 11.82, 16.20 and 12.20 MHz before the drift study. The sizing model had given 17.37 MHz at tt and 14.28 MHz at ss_hot. The binding figures are fmax at ff_hot (40.62 MHz, 4.4 MHz from the row) and the start from 0 V at ff_cold (238.1 ns, 62 ns from it). The starts at the highest input take 68 to 99 ns. The odd part at ff_cold, 0.171%, lies over the 0.15% budget, where the sizing model put 0.143%. It is no row, but it bounds the third harmonic (architecture, section Budgets: Linearity). The model reaches 54 dB at ss_hot only, 50.5 (ff_cold) to 54.8 dB over the corners at N = 8, so sndr_model stays open for the choice of N.
+
+.. list-table:: Five mismatch samples at tt after the drift study, instance a / instance b
+   :header-rows: 1
+
+   * - sample
+     - code
+     - fmin / fmax (MHz)
+     - error (%)
+     - start (ns)
+     - model 1st percentile / median (dB)
+   * - 1
+     - 49 / 50
+     - 18.90 / 36.19, 18.49 / 35.74
+     - 0.318 / 0.284
+     - 168.5 / 171.7
+     - 52.5 / 57.0
+   * - 2
+     - 49 / 50
+     - 18.59 / 35.75, 18.66 / 35.95
+     - 0.302 / 0.290
+     - 175.1 / 169.6
+     - 53.1 / 57.1
+   * - 3
+     - 49 / 49
+     - 18.93 / 36.20, 19.03 / 36.31
+     - 0.328 / 0.325
+     - 170.1 / 202.8
+     - 52.8 / 57.8
+   * - 4
+     - 50 / 49
+     - 18.69 / 36.04, 18.84 / 36.11
+     - 0.292 / 0.311
+     - 164.0 / 172.4
+     - 53.7 / 57.5
+   * - 5
+     - 50 / 49
+     - 18.57 / 35.87, 18.84 / 36.06
+     - 0.288 / 0.314
+     - 177.4 / 171.4
+     - 51.8 / 56.9
+
+Every mismatch row is met. The model gives 51.8 to 53.7 dB over the samples at N = 8, against 48.0 to 53.8 dB before, so sndr_mismatch stays open too.
+
+Results at the locked corners before the drift study
+----------------------------------------------------
 
 These are the figures of ``signoff sim signoff/vco_adc.toml tuning --samples 5`` on the extracted netlists of this design, the tuning bench as the sign-off runs it, at the 200 ps step limit. The search then still integrated with the trapezoidal rule. With gear (section Search) the tuning bench of the interrupted CI run on commit f35756f chose the same codes at every corner and sample and gave the same curves to the last printed digit, and its search read 25.02 MHz at tt and 25.41 MHz at ff, the figures given here. Both instances gave the same figures at each corner, as they should without mismatch. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
 
@@ -543,12 +661,190 @@ Where the study stops
 
 The study reaches a smallest corner span of 11.82 MHz at ss_hot and 14.34 MHz at tt, against 10.78 and 13.15 MHz for the network before it on the same characteristics, about a tenth more. The stall sense lowered the start-up floor from about 18.5 to 12.5 MHz at ss_cold, and the floor no longer binds. What binds now is the trap at the hot corners: the ring's frequency 50 mV above the top of the full scale at ss_hot with bcs resistors lies 0.7% under the ceiling, and the top input at 1.0 V. Without the trap the network would reach 14.55 MHz, bound by fmax at ff_hot, the ff codes and the odd part at ff_cold. The drift over temperature, which spreads the corners' centres from 21.8 to 31.2 MHz at a held code, and the trap are the next levers (the drift issue).
 
+Drift over temperature
+----------------------
+
+The trim holds each part's code over supply and temperature, so what spends the window is the drift of the centre at a held code. ``make drift`` measures it on the extracted netlists of the last signoff run. It runs ``benches/core_check.sp`` at -40, 27 and 125 C for each process at its corner supply and resistors, with the code that the tuning bench held there, and ``make characteristic`` at the same nine pairs of process and temperature. ``terraphase.drift`` then splits each centre's ratio to its 27 C value into two factors.
+
+- The ring's own drift: the characteristic's frequency at the 27 C centre's vctl, at the temperature over 27 C.
+- The rest, which the change of vctl gives: the total over the ring's own drift.
+
+.. list-table:: Drift of the centre at a held code, extracted core of commit a166ec2 (codes 41, 14 and 53)
+   :header-rows: 1
+
+   * - process
+     - temperature (C)
+     - fmid (MHz)
+     - vctl (V)
+     - total
+     - ring at fixed vctl
+     - from vctl
+     - vctl change (mV)
+   * - tt
+     - -40
+     - 22.40
+     - 0.5126
+     - 0.896
+     - 0.789
+     - 1.136
+     - +11.3
+   * - tt
+     - 125
+     - 29.73
+     - 0.4765
+     - 1.190
+     - 1.358
+     - 0.876
+     - -24.7
+   * - ss
+     - -40
+     - 23.23
+     - 0.5688
+     - 0.931
+     - 0.831
+     - 1.121
+     - +10.8
+   * - ss
+     - 125
+     - 28.54
+     - 0.5336
+     - 1.144
+     - 1.304
+     - 0.877
+     - -24.4
+   * - ff
+     - -40
+     - 21.84
+     - 0.4545
+     - 0.860
+     - 0.754
+     - 1.141
+     - +11.1
+   * - ff
+     - 125
+     - 31.20
+     - 0.4182
+     - 1.229
+     - 1.407
+     - 0.874
+     - -25.2
+
+At 27 C the centres were 24.99, 24.96 and 25.38 MHz at vctl of 0.5012, 0.5580 and 0.4434 V. The ring alone at a fixed vctl runs 1.72 times faster at 125 C than at -40 C at tt, 1.57 times at ss and 1.87 times at ff. The network lets vctl fall by about 25 mV hot and rise by about 11 mV cold, which takes back about half of that in the logarithm and leaves 1.33, 1.23 and 1.43 times at the centre. The ring's drift is the larger term at every process. The fmid of core_check agrees with the tuning bench's at the same corners, 23.23 against 23.24 MHz at ss_cold, 28.54 against 28.53 at ss_hot and 31.20 against 31.18 at ff_hot, which is the second calculation behind these centres. Tests hold the split against a hand case (a ring 1.5 times faster at a fixed vctl whose vctl falls by 25 mV, 1.3125 in all and 0.875 from vctl) and refuse a garbled or missing figure file, a vctl outside the characteristic and a process without a code.
+
+Drift study
+-----------
+
+Method
+~~~~~~
+
+The study sizes the span once on the start-up floor, the ceiling and the drift together (architecture, section Frequency window). We ran ``make sizing`` with the floors of the swing study (``FLOORS="ss_cold=12.5 ss_cold_low_resistors=12.5 ss_cold_high_supply=12.5 ff_cold=12.0 ff_cold_high_resistors=12.0"``) on two sets of characteristics, those of commit a166ec2 (``make characteristic`` in section Drift over temperature) and those of the same core with the C-element at L 0.25 um, drawn, extracted and run in a copy of the sources. The scan covers R1 from 8 to 16 segments, the lowest input from 0.5 to 0.9 V, ranges of 0.15 to 0.30 V with the top at most 1.0 V, and targets up to 30 MHz, or up to 27.5 MHz where the stretch row fvco_mid is kept. The spread tables now run at N = 8, 10, 12 and 16.
+
+Three levers were scanned.
+
+- **Ceiling.** The swing study bounded the ring's frequency 50 mV over the top of the full scale at 38.1 MHz at ss_hot and its crossing with bcs resistors. The trap measured in section Trap and overrange lay higher, and the shorter C-element removes it, so we ran the scan with a ceiling of 40.1 MHz (the last free step of commit a166ec2 at ss, 125 C and 1.32 V) and with none.
+- **Segment lengths.** ``--lengths R1:R2`` draws R1, and R2 with its bank, from unit segments of other lengths, with their resistance at each corner and temperature from ``benches/segments.sp`` (``make segments``). Counts scale so that each chain keeps its resistance at tt. A 0.5 um segment falls by 3.6% from -40 to 125 C at typ, the 1.5 um segment rises by 0.1% and a 10 um one by 2.5%, as the architecture gives. The 1.5 um segment reads 901.7 Ohm at typ and 27 C against a hand value of 920 Ohm (three squares of 260 Ohm and two heads of 70 Ohm). A test checks the sign of the lever: R1 of 10 um segments slows the hot ring against the cold more than R1 of 0.5 um segments of the same resistance.
+- **Degeneration and operating point.** R1 against R2, the input range and the target, as in the swing study. The ring's own sizes were not changed in this step.
+
+Candidates
+~~~~~~~~~~
+
+Each row is the candidate of the widest smallest corner span on its scan. Spans, fmax and worst error and odd part are over the locked corners and crossings of the sizing model. The spread columns give the worst 1st percentile and the worst median of the spread table over the locked corners, in dB, at the sine of 84% of the half-range.
+
+.. list-table:: Drift study, sizing model
+   :header-rows: 1
+
+   * - candidate
+     - smallest / tt span (MHz)
+     - fmax (MHz)
+     - error / odd (%)
+     - N = 8
+     - N = 10
+     - N = 12
+     - N = 16
+   * - the swing study's design, characteristics of a166ec2
+     - 11.82 / 14.34
+     - 37.13
+     - 0.661 / 0.119
+     - 47.0 / 52.4
+     - 48.8 / 53.3
+     - 50.8 / 53.5
+     - 51.6 / 54.5
+   * - ceiling 40.1 MHz: R1 14, 0.775 to 1.000 V, 26 MHz
+     - 12.24 / 14.86
+     - 38.37
+     - 0.659 / 0.111
+     - 45.1 / 49.9
+     - 48.4 / 52.9
+     - 49.3 / 53.6
+     - 51.3 / 54.8
+   * - no ceiling: R1 11, 0.725 to 0.950 V, 27.5 MHz
+     - 14.14 / 17.18
+     - 40.91
+     - 0.683 / 0.134
+     - 47.9 / 52.8
+     - 49.6 / 53.1
+     - 50.1 / 53.1
+     - 50.6 / 53.4
+   * - no ceiling, R1 of 3 um and R2 of 3 um segments: R1 6, R2 7, 0.700 to 0.925 V, 28 MHz
+     - 14.28 / 17.52
+     - 41.59
+     - 0.744 / 0.121
+     - 48.2 / 52.9
+     - 49.7 / 54.0
+     - 50.2 / 53.9
+     - 51.7 / 54.2
+   * - no ceiling, R1 of 1.5 um and R2 of 0.5 um: R1 10, R2 27, 0.775 to 1.000 V, 28 MHz
+     - 14.20 / 17.28
+     - 41.13
+     - 0.574 / 0.130
+     - 47.9 / 53.0
+     - 50.0 / 53.2
+     - 49.3 / 53.2
+     - 51.4 / 53.6
+   * - no ceiling, R1 of 10 um and R2 of 0.5 um: R1 2, R2 27, 0.800 to 1.000 V, 26 MHz
+     - 11.57 / 14.22
+     - 37.06
+     - 0.483 / 0.118
+     - 44.5 / 49.5
+     - 47.7 / 52.0
+     - 47.9 / 52.5
+     - 51.1 / 54.2
+   * - the swing study's design, C-element at L 0.25 um
+     - 12.15 / 14.73
+     - 37.41
+     - 0.633 / 0.148
+     - 47.6 / 52.2
+     - 48.6 / 52.4
+     - 49.4 / 52.6
+     - 50.4 / 52.9
+   * - chosen, C-element at L 0.25 um: R1 11, 0.750 to 0.975 V, 27.5 MHz
+     - 14.28 / 17.37
+     - 41.67
+     - 0.604 / 0.143
+     - 48.2 / 52.4
+     - 48.8 / 52.3
+     - 50.3 / 52.7
+     - 50.3 / 53.0
+
+The runs with other segment lengths kept targets up to 30 MHz. We also ran the lengths 0.75:0.75, 1:1, 5:0.5, 10:1.5 and 5:5 um, which gave smallest spans of 14.01, 14.12, 11.41, 13.67 and 10.66 MHz. Without the ceiling, what binds is fmax at ff_hot against 42.5 MHz, then the odd part at ff_cold and the error at ss_hot. The long R1 with short R2, the pair that moves the drift most, pushes the ss codes to the bank's lower margin and the top input to 1.0 V, and loses span.
+
+Where the study stops
+~~~~~~~~~~~~~~~~~~~~~
+
+The design takes the last row. It lifts the smallest corner span from 11.82 to 14.28 MHz and the tt span from 14.34 to 17.37 MHz in the model, and the tuning bench measured 14.28 and 17.30 MHz (section Results at the locked corners). We aimed at the drift halved and the smallest span at 17 MHz or more, and reached neither.
+
+- No network on the grid changed the drift of the centre by more than a few percent. The centres still lie at 22.9 (ff_cold), 25.5 (ss_cold), 27.2 (tt), 31.4 (ss_hot) and 33.5 MHz (ff_hot), +23% from -40 to 125 C at ss and +46% at ff.
+- The segment lengths move the smallest span by 0.1 MHz or less, within the grid's step, as the architecture's bound of 5 to 9% on the ring led us to expect.
+- The ring's own drift at a fixed vctl, 1.57 to 1.87 times over temperature, is what is left. Its operating point (stage sizes and lengths) is the lever that this step did not change. The earlier variants at L 0.35 and 1.0 um (section The ring's operating point) gave more drift or too little speed per current.
+
+On the spread table the wider span does not lift the worst 1st percentile: at N = 16 it reads 50.3 dB against 51.6 dB for the swing study's design, because ff_cold's odd part grows with the span and the table's cells move by 2 to 3 dB with the centre (architecture, section Budgets: SNDR). The transistor records moved up (sndr note): 58.28, 55.62 and 58.43 dB at tt, ss_cold and ff_hot at N = 8 against 57.31, 54.06 and 56.44 dB before.
+
 Crossings
 ---------
 
-The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. ``make tuning-crossings`` runs ``make corner-tuning NAME=crossing`` at six of them, on the extracted netlists of this design, each with its code searched at 1.2 V and 27 C with its own process and resistor models and held. Each is one run of the same deck and post script, and both instances gave the same figures.
+The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. ``make tuning-crossings`` runs ``make corner-tuning NAME=crossing`` at six of them, on the extracted netlists of the design, each with its code searched at 1.2 V and 27 C with its own process and resistor models and held. Each is one run of the same deck and post script, with the four starts, and both instances gave the same figures. The table holds the runs on the design that the drift study chose.
 
-.. list-table:: Tuning at the crossings, outside CI, code held
+.. list-table:: Tuning at the crossings after the drift study, outside CI, code held
    :header-rows: 1
 
    * - process, temperature, resistors, supply
@@ -560,60 +856,76 @@ The architecture asks for the tuning bench at the crossings that the ranges allo
      - odd part (%)
      - start (ns)
    * - ff, 125 C, bcs, 1.08 V
-     - 53
-     - 25.00
-     - 31.20
-     - 37.21
-     - 0.481
-     - 0.023
-     - 130.0
+     - 59
+     - 26.30
+     - 33.55
+     - 40.65
+     - 0.362
+     - 0.038
+     - 119.1
    * - ss, -40 C, wcs, 1.32 V
-     - 14
-     - 15.51
-     - 23.24
-     - 30.72
-     - 0.500
-     - 0.045
-     - 211.8
+     - 31
+     - 16.03
+     - 25.50
+     - 34.79
+     - 0.364
+     - 0.079
+     - 209.0
    * - ss, -40 C, bcs, 1.08 V
-     - 25
-     - 14.64
-     - 23.01
-     - 31.22
-     - 0.355
-     - 0.074
-     - 228.2
+     - 37
+     - 15.31
+     - 25.49
+     - 35.61
+     - 0.187
+     - 0.110
+     - 224.7
    * - ss, 125 C, bcs, 1.08 V
-     - 25
-     - 22.41
-     - 28.90
-     - 35.16
-     - 0.580
-     - 0.022
-     - 160.3
+     - 37
+     - 24.09
+     - 31.87
+     - 39.41
+     - 0.492
+     - 0.036
+     - 138.7
    * - ff, -40 C, wcs, 1.32 V
-     - 51
-     - 14.46
-     - 22.04
-     - 29.54
-     - 0.244
-     - 0.084
-     - 220.7
+     - 57
+     - 15.15
+     - 24.29
+     - 33.46
+     - 0.161
+     - 0.118
+     - 208.5
    * - ff, 125 C, wcs, 1.32 V
-     - 51
-     - 24.79
-     - 30.60
-     - 36.21
-     - 0.568
-     - 0.016
-     - 131.6
+     - 57
+     - 26.87
+     - 33.80
+     - 40.51
+     - 0.495
+     - 0.026
+     - 116.9
 
-No crossing misses a row. The codes are those the sizing model gave, and every frequency lies within 0.08 MHz and every error and odd part within 0.01 points of its prediction (section Candidates). The ss crossing at -40 C with bcs resistors starts slowest, 228.2 ns, 72 ns from the row, at 14.6 MHz, above the floor. The ss crossing at 125 C with bcs resistors has the largest error, 0.580%. The supply crossings (ff at 125 C and 1.08 V, ss at -40 C and 1.32 V) read within 0.02 MHz of ff_hot and ss_cold, because with R2 returned to vss and the code held nothing in the core but the switches' gates sees the supply. We therefore lock none as a corner.
+No crossing misses a row. The codes are those the sizing model gave for the crossings, and the codes of the locked corners came out one above the model at tt and ff. The ss crossing at -40 C with bcs resistors starts slowest, 224.7 ns, 75 ns from the row. The ss crossing at 125 C with bcs resistors has the largest error, 0.492%, and the two ff crossings at 125 C the highest fmax, 40.65 MHz. The supply crossings (ff at 125 C and 1.08 V, ss at -40 C and 1.32 V) read within 0.04 MHz of ff_hot and ss_cold, because with R2 returned to vss and the code held nothing in the core but the switches' gates sees the supply. We therefore lock none as a corner. The same six crossings met every row before the drift study too, on the extracted netlists of the swing study's design.
 
 Planted fault
 -------------
 
-The fault missized_degeneration (``tests/faults/missized_degeneration.patch``) draws R1 with eleven unit segments instead of fifteen, the count of the 6-bit try of the network kept by mistake. With each code searched again the sizing model put the error at ff_cold at 0.825%, and the tuning bench reads 0.829% there, over the 0.75% of the row tuning_error, with the ff code at 61, two short of the top of the bank. Its [[fault]] entry expects that row to fail.
+The fault missized_degeneration (``tests/faults/missized_degeneration.patch``) draws R1 with ten unit segments instead of eleven, one short. On the drift study's design the trim re-centres almost any R1, so we searched for a slip that the error itself catches, each count drawn, extracted and run with the tuning bench at the five corners in a copy of the sources (``signoff sim signoff/vco_adc.toml tuning --samples 0``), after the sizing model had run every count from 6 to 30.
+
+.. list-table:: The tuning bench with R1 slipped on the drift study's design
+   :header-rows: 1
+
+   * - R1 (segments)
+     - what the bench did
+   * - 6
+     - the search held code 59 at ss_cold and read an error of 0.843% there, but at tt and the ff corners code 63 stayed more than 3% over the target and the post refused the part. signoff counts a row that some corners could not measure as not measured, so the fault was not caught
+   * - 9
+     - codes 56, 45 and 62 at tt, ss and ff, and at ff code 62 lay 3.36% over the target, outside the window, so the ff corners were refused again
+   * - 10
+     - codes 53, 38 and 61, every search inside the window (ff at -2.58%), errors 0.213% (tt), 0.276% (ss_cold), 0.540% (ss_hot), 0.812% (ff_cold) and 0.298% (ff_hot): caught at ff_cold
+
+The sizing model put the error of R1 at ten segments at ff_cold at 0.538%, 0.27 points under the bench, as it read the design's own ff_cold error at 0.386% against the bench's 0.602%. At ff_cold the model misses the bend by about a quarter of a point on this core, which we have not traced. The rest of this section describes the fault on the swing study's design.
+
+On the swing study's design the fault drew R1 with eleven unit segments instead of fifteen, the count of the 6-bit try of the network kept by mistake. With each code searched again the sizing model put the error at ff_cold at 0.825%, and the tuning bench reads 0.829% there, over the 0.75% of the row tuning_error, with the ff code at 61, two short of the top of the bank. Its [[fault]] entry expects that row to fail.
 
 Before the re-sizing the fault drew nine segments instead of thirteen, and the trim re-centred that part so well that its error stayed at 0.611% and the fault was not caught. The trim takes out most of what a wrong R1 does, and what is left is the change of the R1 to R2 balance. ``make slips`` runs the tuning bench at the five corners on copies of the design with R1 at slipped counts, each rebuilt and extracted in a folder of its own: a dropped digit of 15 or of the earlier 13 (1, 3 and 5), a digit too many (130 and 150) and the 11 of the earlier try.
 

@@ -78,8 +78,9 @@ def trap_figures(table, top):
 # RECOVERY
 
 def recovery_input(table):
-    """The input at the first of three full periods after the fall begins, or None
-    for a ring that already ran before it."""
+    """The input at the first of three full periods after the fall begins, None
+    for a ring that already ran before it, and NaN for one that stayed stuck
+    down to the end of the fall."""
     time, level, phase = table["time"], table["vin"], table["phase"]
     hold = (time >= FALL_FROM - 3 * SETTLE) & (time <= FALL_FROM)
     if not np.any(hold):
@@ -94,7 +95,11 @@ def recovery_input(table):
         inside = (times >= crossings[k]) & (times <= crossings[k + MIN_PERIODS])
         if np.ptp(values[inside]) >= swing_needed:
             return float(np.interp(crossings[k], time, level))
-    raise TrapError("the stuck ring never started again while the input fell")
+    return float("nan")
+
+
+def level_at_end(table):
+    return table["vin"][-1]
 
 
 # FIGURES
@@ -115,8 +120,10 @@ def analyse(folder):
     found = recovery_input(recovery)
     if found is None:
         figures.append(("stuck_at_supply", 0))
+    elif np.isnan(found):
+        figures += [("stuck_at_supply", 1), ("recovered", 0), ("stuck_down_to_vin", float(level_at_end(recovery)))]
     else:
-        figures += [("stuck_at_supply", 1), ("recovery_vin", found)]
+        figures += [("stuck_at_supply", 1), ("recovered", 1), ("recovery_vin", found)]
     return figures
 
 

@@ -17,6 +17,7 @@ from terraphase import kit, netlist, params
         ("narrow_decap.toml", "control.decap.w", "under the kit's minimum width"),
         ("short_decap.toml", "control.decap.l", "under the kit's minimum length"),
         ("narrow_segment.toml", "control.segment.w", "minimum rppd width"),
+        ("short_segment.toml", "control.segment.l", "minimum rppd length"),
         ("guard_inside.toml", "guard.clearance", "inside what it should enclose"),
         ("guard_near_well.toml", "guard.clearance", "closer to the enclosed NWell"),
         ("r2_to_vin.toml", "control.r2_return", "neither vdd nor vss"),
@@ -60,6 +61,11 @@ def test_guard_at_the_well_spacing_is_taken(design_table):
 def test_trim_just_inside_its_limits_is_taken(design_table, field, value):
     design_table["control"]["trim"][field] = value
     assert getattr(params.build(design_table).control.trim, field) == value
+
+
+def test_segment_at_the_kit_minimum_length_is_taken(design_table):
+    design_table["control"]["segment"]["l"] = 0.5
+    assert params.build(design_table).control.segment.l == 0.5
 
 
 def test_switch_at_the_kit_minimum_is_taken(design_table):

@@ -63,10 +63,12 @@ def test_start_up_just_inside_its_limits_is_taken(case):
         assert (device.w, device.l) == (size["w"], size["l"])
 
 
-def test_design_c_element_sits_at_the_main_inverter_strength():
+def test_design_c_element_is_twice_the_main_inverter():
+    # At the main inverter's strength the series pair lost to stage 7 at ss,
+    # 125 C and high vctl, and the ring stayed in the stopped pattern.
     design = params.load(DESIGN)
     for side in ("nmos", "pmos"):
-        assert params.strength(getattr(design.startup, side)) == params.strength(getattr(design.main, side))
+        assert params.strength(getattr(design.startup, side)) == pytest.approx(2 * params.strength(getattr(design.main, side)))
 
 
 def test_equal_strength_at_another_length_is_taken():

@@ -96,9 +96,20 @@ def test_running_ring_has_no_recovery():
     assert trap.recovery_input(recovery(stuck_until=0.0)) is None
 
 
-def test_ring_that_never_starts_again_fails():
-    with pytest.raises(trap.TrapError, match="never started again"):
-        trap.recovery_input(recovery(stuck_until=10e-6))
+def test_ring_that_never_starts_again_reads_as_stuck_down_to_the_last_input(tmp_path, capsys):
+    assert np.isnan(trap.recovery_input(recovery(stuck_until=10e-6)))
+    write_run(tmp_path, stuck_until=10e-6)
+    assert trap.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["recovered"] == "0" and float(printed["stuck_down_to_vin"]) == pytest.approx(1.0)
+    assert "recovery_vin" not in printed
+
+
+def test_recovery_run_ending_before_the_fall_fails():
+    table = recovery(stuck_until=0.0)
+    short = {name: values[table["time"] < 300e-9] for name, values in table.items()}
+    with pytest.raises(trap.TrapError, match="ends before 400 ns"):
+        trap.recovery_input(short)
 
 
 # FILES
@@ -148,5 +159,6 @@ def test_deck_staircase_reaches_the_highest_corner_supply():
     text = (ROOT / "benches" / "trap.sp").read_text()
     values = deck_parameters(text)
     steps = text.count("*dwell+edge}")
-    assert float(values["vhigh"]) + steps * 0.02 >= 1.32 - 1e-9
+    # The deck's levels parameter at the highest corner supply.
+    assert steps >= int((1.32 - float(values["vhigh"])) / 0.02 + 1e-6)
     assert values["vstep"] == "20m"

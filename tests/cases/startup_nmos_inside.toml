@@ -1,3 +1,7 @@
 [startup.nmos]
 w = 1.51
 l = 0.5
+
+[startup.pmos]
+w = 3.0
+l = 0.5

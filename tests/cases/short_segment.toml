@@ -1,0 +1,2 @@
+[control.segment]
+l = 0.49

@@ -40,7 +40,7 @@ The tests:
 |---|---|
 | terraphase/ | parameter reader, netlister, tiler, the tuning, readout, current and sndr analyses (the sndr bench's decks too), the phase-spacing and escape figures, the spectrum analysis, the phase-domain model, its spread table and the studies |
 | designs/vco_adc.toml | the parameter set, and vco_adc_n12.toml and vco_adc_n16.toml, which change only what N = 12 and 16 need |
-| benches/ | ngspice decks: tuning.sp, readout.sp and current.sp, which the sign-off runs (the sndr bench's decks are written by `terraphase.sndr`, and `make sndr` runs them outside the sign-off at any corner), and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it, among them characteristic.sp for `make characteristic`, trim_sweep.sp, which measures every trim code, and phase_spacing.sp and start_nodes.sp for `make core-DECK` on one extracted core. `make floor`, `make floor-samples`, `make tuning-crossings`, `make slips` and `make mismatch SAMPLES=20` run the tuning deck for the start-up floor, the crossings, R1's slips and more mismatch samples |
+| benches/ | ngspice decks: tuning.sp, readout.sp and current.sp, which the sign-off runs (the sndr bench's decks are written by `terraphase.sndr`, and `make sndr` runs them outside the sign-off at any corner), and decks for `make bench-DECK CORNER= TEMP= RES= VDD= VIEW=` and `make corner-DECK` outside it, among them characteristic.sp for `make characteristic`, trim_sweep.sp, which measures every trim code, and phase_spacing.sp and start_nodes.sp for `make core-DECK` on one extracted core. `make floor`, `make floor-samples`, `make tuning-crossings`, `make slips` and `make mismatch SAMPLES=20` run the tuning deck for the start-up floor, the crossings, R1's slips and more mismatch samples. `make overrange` and `make trap-samples` run trap.sp above the full scale for the trap and the overrange, `make drift` runs core_check.sp at three temperatures per process beside the characteristic, and `make segments` measures the rppd unit segment at several lengths (segments.sp) |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes |
