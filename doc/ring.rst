@@ -141,7 +141,7 @@ We tried three stronger C-elements on copies of that design, each drawn, extract
      - 35.69 MHz
      - 53.7 um2
 
-A wider PMOS sets the height of the PMOS row of every stage, so the ring grows and slows by 10 to 19%. Half the length doubles the pair's W/L in the same row and takes gate load off a and n5, and the ring runs 2.8% faster. The NMOS and PMOS pair share their gate columns, so both take the shorter length. We took 0.25 um rather than the kit's 0.13 um, which gave no more in this run and leaks more. The trap runs of the design itself are in the tuning note.
+A wider PMOS sets the height of the PMOS row of every stage, so the ring grows and slows by 10 to 19%. Half the length doubles the pair's W/L in the same row and takes gate load off a and n5, and the ring runs 2.8% faster. The NMOS and PMOS pair share their gate columns, so both take the shorter length. We took 0.25 um rather than the kit's 0.13 um, which freed the ring as well in this run but stands at the kit's minimum length. We did not measure the leakage of either. The trap runs of the design itself are in the tuning note.
 
 The parameter set gives the sizes as ``[startup.nmos]``, ``[startup.pmos]`` (the C-element), ``[startup.sense]``, ``[startup.load]`` and ``[startup.kick]``. The build refuses a C-element weaker than the main inverter it must overpower (W/L of either device under the main inverter's) and a load stronger than half of one sense device's W/L, because a running ring could then not hold the kick off. Each refusal names the parameter, as does a device under the kit's minimum of 0.15 um width or 0.13 um length.
 

@@ -731,6 +731,165 @@ The trim holds each part's code over supply and temperature, so what spends the 
 
 At 27 C the centres were 24.99, 24.96 and 25.38 MHz at vctl of 0.5012, 0.5580 and 0.4434 V. The ring alone at a fixed vctl runs 1.72 times faster at 125 C than at -40 C at tt, 1.57 times at ss and 1.87 times at ff. The network lets vctl fall by about 25 mV hot and rise by about 11 mV cold, which takes back about half of that in the logarithm and leaves 1.33, 1.23 and 1.43 times at the centre. The ring's drift is the larger term at every process. The fmid of core_check agrees with the tuning bench's at the same corners, 23.23 against 23.24 MHz at ss_cold, 28.54 against 28.53 at ss_hot and 31.20 against 31.18 at ff_hot, which is the second calculation behind these centres. Tests hold the split against a hand case (a ring 1.5 times faster at a fixed vctl whose vctl falls by 25 mV, 1.3125 in all and 0.875 from vctl) and refuse a garbled or missing figure file, a vctl outside the characteristic and a process without a code.
 
+Trap and overrange
+------------------
+
+A ring started from the stopped pattern at high vctl can stay there at the hot corners (ring note, section The trap at high vctl). ``benches/trap.sp`` measures where, and what the ring does above the full scale. It holds one extracted core with a held code and the tuning bench's load, and runs three parts in one ngspice job.
+
+- **Running ring.** A start from 0 V at the top of the full scale, then the input climbs to the supply in steps of 20 mV, 200 ns each, with the ring running. ``terraphase.trap`` takes the frequency of each step from its last 180 ns, and vctl on each step becomes the hold of that step's stopped starts.
+- **Stopped starts.** At every step both stopped patterns (even stages high, odd stages high), with the supply and input up and vctl at its running value. A start that makes no three periods, or whose pair swings by less than vctl over the last 150 ns of its 400 ns, is stuck. The lowest stuck input is the trap, and its distance above the top of the full scale the margin.
+- **Recovery.** The even pattern at the supply's input, then the input falls to the top of the full scale over 2 us. The input at the first of three full periods is where a stuck ring starts again. At a fall of 0.16 V/us at 1.32 V, a restart delay of 100 ns reads 16 mV low.
+
+``make overrange`` runs the deck at the five corners and at six hot crossings, each with the code that the tuning bench held there, on the extracted netlists of the last signoff run, and ``make trap-samples`` runs it on the five mismatch samples at ss_hot with the supply at 1.32 V, where the input can reach highest at the slow hot corner. The samples hold the corner's code rather than a searched one. Tests hold the post on hand cases: the trap picked as the lowest stuck input with the rows in either order, a swing just under and just over vctl, a start without three periods, a recovery read at a hand input of 1.128 V, a ring that never starts again, and missing, garbled or mislabelled files.
+
+Before the C-element was shortened (commit a166ec2, codes 41, 14 and 53), the five corners and five of the six hot crossings ran free from every stopped start up to the supply. At ss, 125 C, wcs and 1.32 V the ring stuck in the even pattern from 1.14 V (vctl 0.608 V), 140 mV over that design's full scale, and started again when the input fell to 1.104 V. On the samples at the same conditions, samples 2 and 4 ran free, sample 5 stuck from 1.20 V and restarted at 1.172 V, sample 1 stuck from 1.04 V, and sample 3 stuck already at 1.00 V, the top of the full scale. Samples 1 and 3 stayed stuck down to 1.0 V in the recovery run. So that design had a ring stuck inside its full scale on a sample at a crossing, which the design had to change for.
+
+On the drift study's design no start stuck anywhere:
+
+.. list-table:: Trap and overrange after the drift study, make overrange
+   :header-rows: 1
+
+   * - corner or crossing
+     - code
+     - ring at 0.975 V (MHz)
+     - ring at the highest step (MHz)
+     - stuck starts
+     - input at which the ring passes fs/2
+   * - tt, 27 C, typ, 1.2 V
+     - 50
+     - 35.76
+     - 51.70 at 1.195 V
+     - none of 24
+     - 1.171 V
+   * - ss_cold
+     - 31
+     - 34.79
+     - 42.76 at 1.075 V
+     - none of 12
+     - not reached
+   * - ss_hot
+     - 31
+     - 38.38
+     - 44.35 at 1.075 V
+     - none of 12
+     - not reached
+   * - ff_cold
+     - 59
+     - 32.63
+     - 60.69 at 1.315 V
+     - none of 36
+     - 1.181 V
+   * - ff_hot
+     - 59
+     - 40.62
+     - 60.58 at 1.315 V
+     - none of 36
+     - 1.130 V
+   * - tt, 125 C, typ, 1.08 V
+     - 50
+     - 39.57
+     - 45.67 at 1.075 V
+     - none of 12
+     - not reached
+   * - tt, 125 C, typ, 1.32 V
+     - 50
+     - 39.55
+     - 59.37 at 1.315 V
+     - none of 36
+     - 1.149 V
+   * - ss, 125 C, wcs, 1.32 V
+     - 31
+     - 38.37
+     - 57.73 at 1.315 V
+     - none of 36
+     - 1.174 V
+   * - ff, 125 C, bcs, 1.08 V
+     - 59
+     - 40.65
+     - 46.77 at 1.075 V
+     - none of 12
+     - not reached
+   * - ss, 125 C, bcs, 1.08 V
+     - 37
+     - 39.41
+     - 45.86 at 1.075 V
+     - none of 12
+     - not reached
+   * - ff, 125 C, wcs, 1.32 V
+     - 57
+     - 40.51
+     - 59.20 at 1.315 V
+     - none of 36
+     - 1.142 V
+
+``make trap-samples`` on this design (code 31) found no stuck start either: all 36 stopped starts of each of the five samples ran, up to 1.315 V, and the running ring read 37.78 to 38.59 MHz over the samples at 0.975 V. The highest step lies under the supply by less than one step (1.075 V at 1.08 V). Since no ring stuck, no recovery run had anything to recover, and the trap's margin above the top of the full scale is at least the distance to the supply, 105 mV at 1.08 V and 340 mV at 1.32 V.
+
+Under overrange the ring keeps running and speeds up. Where the supply allows it, it passes fs/2 = 50 MHz between 1.130 V (ff_hot) and 1.181 V (ff_cold), 155 to 206 mV over the full scale, and from there each counter bit folds: a ring at 50 + x MHz counts like one at 50 - x MHz, so the code falls again as the input rises. With the trap gone, the fold and not a stuck ring gives the low code under overrange. At 1.08 V no run reached fs/2. One ``make overrange`` of the swing study's design took 7m47s on the 8 cores and 46 core-minutes.
+
+The same split on the drift study's design (``make drift`` on the extracted netlists of commit 1866e76, codes 50, 31 and 59):
+
+.. list-table:: Drift of the centre at a held code after the drift study
+   :header-rows: 1
+
+   * - process
+     - temperature (C)
+     - fmid (MHz)
+     - vctl (V)
+     - total
+     - ring at fixed vctl
+     - from vctl
+     - vctl change (mV)
+   * - tt
+     - -40
+     - 24.27
+     - 0.5179
+     - 0.893
+     - 0.806
+     - 1.109
+     - +9.6
+   * - tt
+     - 125
+     - 32.46
+     - 0.4874
+     - 1.195
+     - 1.332
+     - 0.897
+     - -20.9
+   * - ss
+     - -40
+     - 25.50
+     - 0.5758
+     - 0.930
+     - 0.848
+     - 1.096
+     - +9.1
+   * - ss
+     - 125
+     - 31.38
+     - 0.5460
+     - 1.145
+     - 1.274
+     - 0.899
+     - -20.7
+   * - ff
+     - -40
+     - 22.88
+     - 0.4566
+     - 0.850
+     - 0.763
+     - 1.115
+     - +9.3
+   * - ff
+     - 125
+     - 33.55
+     - 0.4262
+     - 1.246
+     - 1.391
+     - 0.896
+     - -21.1
+
+The centre now moves 1.34, 1.23 and 1.47 times from -40 to 125 C at tt, ss and ff, against 1.33, 1.23 and 1.43 before. The ring alone moves 1.65, 1.50 and 1.82 times at the new operating point. The smaller R1 drives the ring more by voltage, so vctl moves less (about -21 and +9 mV) and takes back a smaller share of the ring's drift. The wider span came from removing the trap's ceiling, not from a smaller drift (section Drift study).
+
 Drift study
 -----------
 
