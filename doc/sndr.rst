@@ -488,7 +488,7 @@ sndr_extremes is now met at both corners, with ss_cold 0.06 dB over the row on o
 After the drift study
 ---------------------
 
-The drift study (tuning note, section Drift study) shortened the C-element, cut R1 to 11 segments, moved the full scale to 0.750 to 0.975 V and the target to 27.5 MHz. The sine keeps its 95 mV, 84% of the unchanged half-range. The spec check of the ``signoff run`` on that design read:
+The drift study (tuning note, section Drift study) shortened the C-element, cut R1 to 11 segments, moved the full scale to 0.750 to 0.975 V and the target to 27.5 MHz. The sine keeps its 95 mV, 84% of the unchanged half-range. The spec check of the ``signoff run`` on that design read as below, and CI on commit 69191aa read the same figures, with half runs of 16.9 to 18.5 CPU minutes:
 
 .. list-table:: The sndr bench on the drift study's design
    :header-rows: 1

@@ -116,7 +116,7 @@ The time step stays at 200 ps, as chosen for the first design. In the ``signoff 
 Results at the locked corners
 -----------------------------
 
-These are the figures of the tuning bench in the ``signoff run`` of the design that the drift study chose, on its extracted netlists, with the four starts. Both instances gave the same figures at each corner. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
+These are the figures of the tuning bench in the ``signoff run`` of the design that the drift study chose, on its extracted netlists, with the four starts. CI on commit 69191aa gave the same figures. Both instances gave the same figures at each corner. The model columns are the model's 1st percentile and median at N = 8 and the 95 mV sine.
 
 .. list-table:: Tuning of the extracted, trimmed vco_core after the drift study
    :header-rows: 1
@@ -822,7 +822,7 @@ On the drift study's design no start stuck anywhere:
      - none of 36
      - 1.142 V
 
-``make trap-samples`` on this design (code 31) found no stuck start either: all 36 stopped starts of each of the five samples ran, up to 1.315 V, and the running ring read 37.78 to 38.59 MHz over the samples at 0.975 V. The highest step lies under the supply by less than one step (1.075 V at 1.08 V). Since no ring stuck, no recovery run had anything to recover, and the trap's margin above the top of the full scale is at least the distance to the supply, 105 mV at 1.08 V and 340 mV at 1.32 V.
+``make trap-samples`` on this design (code 31) found no stuck start either: all 36 stopped starts of each of the five samples ran, up to 1.315 V, and the running ring read 37.78 to 38.59 MHz over the samples at 0.975 V. The highest step lies under the supply by less than one step (1.075 V at 1.08 V). Since no ring stuck, no recovery run had anything to recover, and the trap's margin above the top of the full scale is at least the distance to the highest step, 100 mV at 1.08 V, 220 mV at 1.2 V and 340 mV at 1.32 V.
 
 Under overrange the ring keeps running and speeds up. Where the supply allows it, it passes fs/2 = 50 MHz between 1.130 V (ff_hot) and 1.181 V (ff_cold), 155 to 206 mV over the full scale, and from there each counter bit folds: a ring at 50 + x MHz counts like one at 50 - x MHz, so the code falls again as the input rises. With the trap gone, the fold and not a stuck ring gives the low code under overrange. At 1.08 V no run reached fs/2. One ``make overrange`` of the swing study's design took 7m47s on the 8 cores and 46 core-minutes.
 
