@@ -206,7 +206,7 @@ Findings of the review of the drift, the trap and the cost
      - vco_core at ss_hot sticks from the stopped pattern at an input of 1.1 V, and widening the span raises vctl at the top input towards the trap.
      - high
      - The input at which a start from the stopped pattern sticks is measured at every corner, the full scale keeps 50 mV below it, and the span is sized on the floor, the ceiling and the drift together.
-     - Built. ``benches/trap.sp`` starts the core from both stopped patterns at every input from the top of the full scale to the supply, and ``make overrange`` and ``make trap-samples`` run it at the corners, the hot crossings and the samples. With the C-element at the main inverter's length the ring stuck in one pattern at ss, 125 C and 1.32 V from 1.14 V, and on sample 1 from 1.04 V, 40 mV over that design's full scale. The C-element now has half that length and freed every start up to the supply (ring note, section The trap at high vctl). The tuning bench starts from both patterns at the highest input too, and the startup row covers all four starts. The span was then sized on the floor, the 45 MHz row and the drift without a trap ceiling (tuning note, sections Trap and overrange and Drift study).
+     - Built. ``benches/trap.sp`` starts the core from both stopped patterns at every input from the top of the full scale to the supply, and ``make overrange`` and ``make trap-samples`` run it at the corners, the hot crossings and the samples. With the C-element at the main inverter's length the ring stuck in one pattern at ss, 125 C and 1.32 V from 1.14 V, on sample 1 from 1.04 V, 40 mV over that design's full scale, and on sample 3 already at 1.00 V, the top of it. The C-element now has half that length and freed every start up to the supply (ring note, section The trap at high vctl). The tuning bench starts from both patterns at the highest input too, and the startup row covers all four starts. The span was then sized on the floor, the 45 MHz row and the drift without a trap ceiling (tuning note, sections Trap and overrange and Drift study).
    * - 22
      - The rppd segment length cannot halve the drift alone.
      - Long bodies and short segments shift the ring by 5 to 9% over 165 K against the 14% that halving the ff drift needs.

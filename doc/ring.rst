@@ -109,7 +109,7 @@ The trap at high vctl
 
 In the stopped pattern with even stages high, stage 0's inputs a and b sit low, and so does n5. The C-element's PMOS pair then pulls b up against the main NMOS of stage 7, whose gate p6 sits at vctl. That NMOS gains on the PMOS pair as vctl rises and at the hot, slow corner, and above some vctl the pair loses, b stays low and the ring stays in the stopped pattern. The odd polarity pits the NMOS pair against stage 7's main PMOS, which it overpowers. This is the trap that the architecture's probes found at the hot corners (design review, finding 21).
 
-``benches/trap.sp`` (``make overrange``, tuning note, section Trap and overrange) starts the core from both stopped patterns at every input from the top of the full scale to the supply, in steps of 20 mV, with vctl at the running ring's value at that input. With the C-element at L 0.5 um, as long as the main inverter, the ring stuck only in the even pattern. On the extracted core of commit a166ec2 at ss, 125 C, wcs resistors and 1.32 V with code 14 it stuck from 1.14 V upward (vctl 0.608 V), and on mismatch sample 1 of ``make trap-samples`` at the same conditions from 1.04 V, 40 mV over the top of that design's full scale. The five locked corners and the other hot crossings ran free up to their supply.
+``benches/trap.sp`` (``make overrange``, tuning note, section Trap and overrange) starts the core from both stopped patterns at every input from the top of the full scale to the supply, in steps of 20 mV, with vctl at the running ring's value at that input. With the C-element at L 0.5 um, as long as the main inverter, the ring stuck only in the even pattern. On the extracted core of commit a166ec2 at ss, 125 C, wcs resistors and 1.32 V with code 14 it stuck from 1.14 V upward (vctl 0.608 V), and on the mismatch samples of ``make trap-samples`` at the same conditions from 1.04 V on sample 1, 40 mV over the top of that design's full scale, and already at 1.00 V, the top itself, on sample 3. The five locked corners and the other hot crossings ran free up to their supply.
 
 We tried three stronger C-elements on copies of that design, each drawn, extracted and run with the same deck at ss, 125 C, wcs and 1.32 V with code 14 (one run each, outside the repository's build):
 

@@ -111,7 +111,7 @@ The post script ``python3 -m terraphase.tuning`` prints, for each instance:
 
 The rest of the analysis is unchanged from the first design. A missing or garbled file, a plateau count other than 11, a falling curve, a ring that never makes three full periods, a search of the wrong length, a code out of range, a held code that is not the nearest and a held code outside the window all fail the run. ``tests/test_tuning.py`` covers each of these, with cases just inside and just past the window, the nearest code with its neighbours in both orders, the odd part of a pure quadratic (none), a pure cubic (against its hand value) and a curve with both, each start on its own, a late start at the highest input setting start_ns in either order, a ring that stays stopped at the highest input, and a first counted period grown to 0.55 and 0.95 of its swing against one of 0.45, which does not count.
 
-The time step stays at 200 ps, as chosen for the first design. In the ``signoff run`` below the spec check's 20 runs (ten of this bench, ten of the readout bench) took 1056 s on the 8 cores. That run used 139 core-minutes of user time, and with ten readout runs at 3.7 core-minutes each, one tuning run with its search comes to about 6.8 core-minutes over the 15 tuning runs of the spec and fault checks. The search is 1.69 us of the deck's 4.54 us of simulated time, about a third. Two runs of the deck on the 6-bit try, side by side on the shared machine, took 435 s at tt and 449 s at ss_cold, the search 164 and 160 s of them. The first design's deck took 2.3 core-minutes.
+The time step stays at 200 ps, as chosen for the first design. In the ``signoff run`` below the spec check's 20 runs (ten of this bench, ten of the readout bench) took 1056 s on the 8 cores. That run used 139 core-minutes of user time, and with ten readout runs at 3.7 core-minutes each, one tuning run with its search comes to about 6.8 core-minutes over the 15 tuning runs of the spec and fault checks. The search is 1.69 us of the deck's 4.54 us of simulated time, about a third. The two starts at the highest input add 0.7 us, and in CI on commit 69191aa the tt run with its search took 4.1 minutes of wall time on the full machine. Two runs of the deck on the 6-bit try, side by side on the shared machine, took 435 s at tt and 449 s at ss_cold, the search 164 and 160 s of them. The first design's deck took 2.3 core-minutes.
 
 Results at the locked corners
 -----------------------------
