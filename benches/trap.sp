@@ -107,7 +107,6 @@ Cn7 n7 0 {load}
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-set steps = "$&count"
 
 * RUNNING RING
 * One start at the top of the full scale, then the input climbs to the supply

@@ -746,7 +746,7 @@ Before the C-element was shortened (commit a166ec2, codes 41, 14 and 53), the fi
 
 On the drift study's design no start stuck anywhere:
 
-.. list-table:: Trap and overrange after the drift study, make overrange
+.. list-table:: Trap and overrange after the drift study, make overrange on the extracted netlists of commit 1866e76
    :header-rows: 1
 
    * - corner or crossing
@@ -822,7 +822,7 @@ On the drift study's design no start stuck anywhere:
      - none of 36
      - 1.142 V
 
-``make trap-samples`` on this design (code 31) found no stuck start either: all 36 stopped starts of each of the five samples ran, up to 1.315 V, and the running ring read 37.78 to 38.59 MHz over the samples at 0.975 V. The highest step lies under the supply by less than one step (1.075 V at 1.08 V). Since no ring stuck, no recovery run had anything to recover, and the trap's margin above the top of the full scale is at least the distance to the highest step, 100 mV at 1.08 V, 220 mV at 1.2 V and 340 mV at 1.32 V.
+``make trap-samples`` on this design (commit 1866e76, code 31) found no stuck start either: all 36 stopped starts of each of the five samples ran, up to 1.315 V, and the running ring read 37.78 to 38.59 MHz over the samples at 0.975 V. The highest step lies under the supply by less than one step (1.075 V at 1.08 V). Since no ring stuck, no recovery run had anything to recover, and the trap's margin above the top of the full scale is at least the distance to the highest step, 100 mV at 1.08 V, 220 mV at 1.2 V and 340 mV at 1.32 V.
 
 Under overrange the ring keeps running and speeds up. Where the supply allows it, it passes fs/2 = 50 MHz between 1.130 V (ff_hot) and 1.181 V (ff_cold), 155 to 206 mV over the full scale, and from there each counter bit folds: a ring at 50 + x MHz counts like one at 50 - x MHz, so the code falls again as the input rises. With the trap gone, the fold and not a stuck ring gives the low code under overrange. At 1.08 V no run reached fs/2. One ``make overrange`` of the swing study's design took 7m47s on the 8 cores and 46 core-minutes.
 
@@ -1001,7 +1001,7 @@ On the spread table the wider span does not lift the worst 1st percentile: at N 
 Crossings
 ---------
 
-The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. ``make tuning-crossings`` runs ``make corner-tuning NAME=crossing`` at six of them, on the extracted netlists of the design, each with its code searched at 1.2 V and 27 C with its own process and resistor models and held. Each is one run of the same deck and post script, with the four starts, and both instances gave the same figures. The table holds the runs on the design that the drift study chose.
+The architecture asks for the tuning bench at the crossings that the ranges allow before the corners count as closed. ``make tuning-crossings`` runs ``make corner-tuning NAME=crossing`` at six of them, on the extracted netlists of the design, each with its code searched at 1.2 V and 27 C with its own process and resistor models and held. Each is one run of the same deck and post script, with the four starts, and both instances gave the same figures. The table holds the runs on the extracted netlists of commit 1866e76, the design that the drift study chose.
 
 .. list-table:: Tuning at the crossings after the drift study, outside CI, code held
    :header-rows: 1

@@ -10,13 +10,9 @@ from terraphase import network, params, sizing, tuning
 TEMPS = (-40, 27, 125)
 REFERENCE = 27
 
-# Each process at its corner supply and resistors, with the code that the
-# tuning bench holds there.
-PROCESSES = {
-    "tt": ("typ", 1.2),
-    "ss": ("wcs", 1.08),
-    "ff": ("bcs", 1.32),
-}
+# The resistors of each process's corners, whose runs the core_check folders
+# name. The supply is the Makefile's and does not enter the split.
+PROCESSES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
@@ -67,9 +63,7 @@ def ring_frequency(ring, vctl, path):
 
 def read_ring(folder):
     try:
-        table = tuning.read_waveform(Path(folder) / "tuning.data")
-        after = tuning.supply_time(table["time"], table["vdd"]) + 350e-9
-        return network.measured_ring(table, after)
+        return sizing.read_rings({"ring": folder})["ring"]
     except (tuning.TuningError, network.NetworkError) as error:
         raise DriftError(f"{folder}: {error}") from error
 
@@ -112,7 +106,7 @@ def main(argv=None):
         runs = Path(args.runs)
         middle = design.input.common_mode
         print("process temp fmid_mhz vctl_v total ring vctl vctl_change_mv")
-        for process, (resistors, vdd) in PROCESSES.items():
+        for process, resistors in PROCESSES.items():
             centres, rings, paths = {}, {}, {}
             for temp in TEMPS:
                 run = runs / f"core_check_extracted_{process}_{temp}_{resistors}_{held[process]}"

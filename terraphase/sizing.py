@@ -7,23 +7,12 @@ import numpy as np
 
 from terraphase import model, network, params, spread, tuning
 
-# One rppd unit segment (W 0.5 um, L 1.5 um) in the kit's model, from the
-# segment line of benches/control_pole.sp, by resistor corner and temperature.
+# The design's rppd unit segment, W 0.5 um and L 1.5 um.
 SEGMENT = (0.5, 1.5)
-SEGMENT_OHMS = {
-    ("typ", -40): 903.3,
-    ("typ", 27): 901.7,
-    ("typ", 125): 904.3,
-    ("wcs", -40): 978.8,
-    ("wcs", 27): 977.9,
-    ("wcs", 125): 982.0,
-    ("bcs", -40): 827.9,
-    ("bcs", 27): 825.5,
-    ("bcs", 125): 826.6,
-}
 
-# Unit segments of W 0.5 um at other lengths in um, from benches/segments.sp
-# (make segments): typ, wcs and bcs at -40, 27 and 125 C. A short segment
+# Unit segments of W 0.5 um by length in um, from benches/segments.sp
+# (make segments): typ, wcs and bcs at -40, 27 and 125 C. The 1.5 um row is
+# also what the segment line of benches/control_pole.sp gave. A short segment
 # falls with temperature and a long one rises, because each head's contact
 # resistance falls while the body rises (control note).
 SEGMENT_LENGTHS = {
@@ -37,6 +26,7 @@ SEGMENT_LENGTHS = {
     10.0: (5178.3, 5218.1, 5309.2, 5681.3, 5725.9, 5827.4, 4675.4, 4710.3, 4791.0),
 }
 SEGMENT_KEYS = [(resistors, temp) for resistors in ("typ", "wcs", "bcs") for temp in (-40, 27, 125)]
+SEGMENT_OHMS = dict(zip(SEGMENT_KEYS, SEGMENT_LENGTHS[SEGMENT[1]]))
 
 # Rings are measured per process and temperature, at 27 C too for the trim
 # point; a corner adds its resistors and supply.

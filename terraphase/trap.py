@@ -1,11 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from terraphase.tuning import MIN_PERIODS, SETTLE, TuningError, column, edges, frequency, plateaus, read_table, read_waveform
+from terraphase.tuning import MIN_PERIODS, SETTLE, TuningError, edges, frequency, plateaus, read_table, read_waveform, run_post
 
 TRAP_COLUMNS = ["vin", "odd", "vhold", "swing", "periods"]
 WAVE_COLUMNS = ["time", "vin", "phase", "vctl"]
@@ -58,16 +56,15 @@ def running_frequencies(table, path):
 
 # STOPPED STARTS
 
-def stuck_inputs(table):
-    """Inputs at which a start from the stopped pattern, of either polarity, stays stuck."""
-    stuck = (table["periods"] <= 0) | (table["swing"] < RUNNING * table["vhold"])
-    return sorted(set(np.round(table["vin"][stuck], 6)))
+def stuck_starts(table):
+    """Which starts from the stopped pattern, of either polarity, stay stuck."""
+    return (table["periods"] <= 0) | (table["swing"] < RUNNING * table["vhold"])
 
 
 def trap_figures(table, top):
-    stuck = stuck_inputs(table)
-    figures = [("stopped_starts", len(table["vin"])), ("stuck_starts", int(np.sum(
-        (table["periods"] <= 0) | (table["swing"] < RUNNING * table["vhold"]))))]
+    stuck_rows = stuck_starts(table)
+    stuck = sorted(set(np.round(table["vin"][stuck_rows], 6)))
+    figures = [("stopped_starts", len(table["vin"])), ("stuck_starts", int(np.sum(stuck_rows)))]
     if stuck:
         figures += [("trap_vin", stuck[0]), ("trap_margin_mv", (stuck[0] - top) * 1e3)]
     else:
@@ -98,10 +95,6 @@ def recovery_input(table):
     return float("nan")
 
 
-def level_at_end(table):
-    return table["vin"][-1]
-
-
 # FIGURES
 
 def analyse(folder):
@@ -121,24 +114,14 @@ def analyse(folder):
     if found is None:
         figures.append(("stuck_at_supply", 0))
     elif np.isnan(found):
-        figures += [("stuck_at_supply", 1), ("recovered", 0), ("stuck_down_to_vin", float(level_at_end(recovery)))]
+        figures += [("stuck_at_supply", 1), ("recovered", 0), ("stuck_down_to_vin", float(recovery["vin"][-1]))]
     else:
         figures += [("stuck_at_supply", 1), ("recovered", 1), ("recovery_vin", found)]
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="terraphase.trap")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        found = analyse(args.folder)
-    except TrapError as error:
-        print(f"trap: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("trap", analyse, (TrapError,), argv)
 
 
 if __name__ == "__main__":

@@ -17,8 +17,9 @@ FULL_SWING = 0.5
 LEVEL_TOLERANCE = 1e-6
 SEARCH_COLUMNS = ("run", "code_a", "f_a", "code_b", "f_b")
 
-# The second start at the lowest input, then both starts at the highest.
-START_FILES = ("stopped.data", "start_top.data", "stopped_top.data")
+# The second start at the lowest input, then both starts at the highest,
+# each with whether it is judged on the highest plateau's swing.
+START_FILES = {"stopped.data": False, "start_top.data": True, "stopped_top.data": True}
 
 
 class TuningError(ValueError):
@@ -346,7 +347,7 @@ def analyse(folder, trim):
         from_zero, first_zero = counted_periods(time, supply, phase, swing)
         timed = {}
         for start_name, (path, run) in starts.items():
-            settled = swing_top if start_name.endswith("_top.data") else swing
+            settled = swing_top if START_FILES[start_name] else swing
             timed[start_name] = counted_periods(
                 column(run, "time", path), column(run, "vdd", path), column(run, f"phase_{name}", path), settled
             )
