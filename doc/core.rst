@@ -45,14 +45,14 @@ R1, R2 and the bank are chains of one rppd unit segment, so their ratios hold ov
      - rppd, W 0.5 um, L 1.5 um
      - 0.902 kOhm
    * - R1
-     - 13 segments
-     - 11.72 kOhm
+     - 11 segments
+     - 9.92 kOhm
    * - R2
      - 12 segments, from vctl to bank6
      - 10.82 kOhm
    * - trim bank
-     - chains of 1, 2, 4, 8, 16 and 32 segments, code 42 in the decks
-     - 56.8 kOhm at code 0, 18.9 kOhm at code 42
+     - chains of 1, 2, 4, 8, 16 and 32 segments, code 50 in the decks
+     - 56.8 kOhm at code 0
    * - trim switch
      - sg13_lv_nmos, W 40 um in 5 fingers, L 0.13 um
      - 15 to 33 Ohm
@@ -60,8 +60,8 @@ R1, R2 and the bank are chains of one rppd unit segment, so their ratios hold ov
      - sg13_lv_nmos, W 3 um, L 2 um, gate on vctl
      - at most 92.5 fF
    * - full-scale input of one half
-     - 0.88 V common mode, 0.095 V either side
-     - 0.785 to 0.975 V
+     - 0.8625 V common mode, 0.1125 V either side
+     - 0.750 to 0.975 V
 
 The typical values of the resistors are the kit model's 901.7 Ohm per segment from our run of ``benches/control_pole.sp`` at tt (below). Those of the switch are from ``benches/trim_switch.sp`` at tt with its source at vss and at 0.35 V. The bank's values leave out the closed switches.
 
@@ -92,7 +92,7 @@ The first sizing came from a sweep of the ring with its buffers against an ideal
 Frequency trim
 ~~~~~~~~~~~~~~
 
-The bank sits in series with R2 at its vss end. Bit b is a chain of ``control.trim.weights[b]`` unit segments between the nodes bank{b+1} and bank{b}, where bank0 is vss, with an NMOS switch across it whose gate is the pin trim{b}. A high trim[b] shorts the chain, so the code takes its own value in segments off the bank's 63, and the frequency falls as the code rises. The tuning bench searches the code, and the decks outside the search hold ``control.trim.code``, which is 42.
+The bank sits in series with R2 at its vss end. Bit b is a chain of ``control.trim.weights[b]`` unit segments between the nodes bank{b+1} and bank{b}, where bank0 is vss, with an NMOS switch across it whose gate is the pin trim{b}. A high trim[b] shorts the chain, so the code takes its own value in segments off the bank's 63, and the frequency falls as the code rises. The tuning bench searches the code, and the decks outside the search hold ``control.trim.code``, which is 50.
 
 .. list-table:: Trim bank in the parameter set
    :header-rows: 1

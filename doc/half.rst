@@ -14,7 +14,7 @@ Ports
      - description
    * - vin
      - in
-     - analog input of the half, 0.785 to 0.975 V full scale
+     - analog input of the half, 0.750 to 0.975 V full scale
    * - clk
      - in
      - 100 MHz sample clock, into the clock buffer

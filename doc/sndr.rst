@@ -18,9 +18,9 @@ The bench
    * - trim code
      - the half's own search at 1.2 V and 27 C, then held (section Trim search)
    * - start
-     - 300 ns at the common mode of 0.88 V
+     - 300 ns at the common mode of 0.8625 V
    * - input
-     - 0.88 V plus 80 mV (``input.sine_amplitude``) times the sine, with the sign of the half, from 300 ns
+     - 0.8625 V plus 95 mV (``input.sine_amplitude``) times the sine, with the sign of the half, from 300 ns
    * - sine
      - bin 3 of a 1024-point record, 292.97 kHz, three whole periods in the record
    * - clock
